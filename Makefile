@@ -1,0 +1,68 @@
+# didtia build, simulation and checks
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+export TMPDIR := /tmp
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+CELLS := rgc_core postamp offset_loop test_dac bias
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
+
+CORNER ?= mos_tt
+VDD ?= 1.2
+TEMP ?= 27
+RES ?= res_typ
+CAP ?= cap_typ
+BENCH ?= ac
+
+.PHONY: all netlists logic sim eye testmode unit signoff test clean
+
+all: netlists logic
+
+# NETLISTS
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch $(SCHEMATICS)
+	@mkdir -p build/netlist $(HOME)/.xschem
+	rm -f $@
+	cd xschem && xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o ../build/netlist -N $*.spice $*.sch
+	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* into $@"; rm -f $@; exit 1; }
+
+# LOGIC
+logic: build/logic/sequencer.spice
+
+build/logic/sequencer.v: rtl/sequencer.sv scripts/synth.tcl
+	@mkdir -p build/logic
+	SEQUENCER_NETLIST=$@ yosys -q -l build/logic/synth.log -c scripts/synth.tcl
+
+build/logic/sequencer.spice: build/logic/sequencer.v scripts/gates_to_spice.tcl
+	tclsh scripts/gates_to_spice.tcl $< $(STDCELL_SPICE) $@
+
+# SIMULATION
+sim: all
+	tclsh scripts/sim.tcl $(BENCH) $(CORNER) $(VDD) $(TEMP) $(RES) $(CAP)
+
+eye: all
+	tclsh scripts/sim.tcl eye $(CORNER) $(VDD) $(TEMP) $(RES) $(CAP)
+
+testmode: logic
+	@mkdir -p build/icarus
+	iverilog -g2012 -Wall -o build/icarus/sequencer_tb.vvp rtl/sequencer.sv tb/sequencer_tb.sv
+	vvp -n build/icarus/sequencer_tb.vvp
+
+# CHECKS
+unit:
+	tclsh tests/run.tcl
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: all
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+test: all unit testmode signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,43 @@
+ac: transimpedance of the whole front end, 1 MHz to 20 GHz
+.include ../spice/didtia.spice
+.include supply.inc
+.include fixture.inc
+.include normal.inc
+
+Ipd pd 0 DC 0 AC 1
+Xdut vdd vss inp outp outn code0 code1 code2 dac_on hold itest didtia
+
+.control
+save outp outn xdut.d_sig xdut.xcore.xsig.a
+ac dec 40 1e6 20e9
+let zt = vdb(outp,outn)
+meas ac zt_100m_dbohm find zt at=100e6
+let zt_cut = zt_100m_dbohm - 3
+meas ac f3db_hz when zt=$&zt_cut fall=last
+meas ac zt_peak_dbohm max zt from=100e6 to=20e9
+let bw_ghz = f3db_hz / 1e9
+let peaking_db = zt_peak_dbohm - zt_100m_dbohm
+print bw_ghz
+print peaking_db
+
+* POLE ESTIMATES
+* The -3 dB frequency of each node's own response to Ipd, against its level at 100 MHz.
+let node_a = vdb(xdut.xcore.xsig.a)
+let node_d = vdb(xdut.d_sig)
+let node_out = vdb(outp)
+meas ac a_100m find node_a at=100e6
+meas ac d_100m find node_d at=100e6
+meas ac out_100m find node_out at=100e6
+let a_cut = a_100m - 3
+let d_cut = d_100m - 3
+let out_cut = out_100m - 3
+meas ac a_3db_hz when node_a=$&a_cut fall=last
+meas ac d_3db_hz when node_d=$&d_cut fall=last
+meas ac out_3db_hz when node_out=$&out_cut fall=last
+let pole_a_ghz = a_3db_hz / 1e9
+let pole_d_ghz = d_3db_hz / 1e9
+let pole_out_ghz = out_3db_hz / 1e9
+print pole_a_ghz
+print pole_d_ghz
+print pole_out_ghz
+.endc

@@ -1,0 +1,65 @@
+testmode: sequencer gates drive the front end through HOLD, codes 1 and 6, a 2 ms hold and test_en falling
+.include ../spice/didtia.spice
+.include ../build/logic/sequencer.spice
+.include supply.inc
+.include fixture.inc
+
+.param texit=2.0021m
+Ipd pd 0 DC 0 AC 1
+Xdut vdd vss inp outp outn code0 code1 code2 dac_on hold itest didtia
+Xsequencer clk rst_n test_en cmd_valid cmd_0 cmd_1 code0 code1 code2 dac_on hold ready vdd vss sequencer
+
+* TESTER
+* The tester holds itest at the operating X voltage and reads the replica DAC's current there.
+Vitest itest 0 DC 0.45
+Vclk clk_drive 0 PULSE(0 {vdd} 5n 100p 100p 4.9n 10n 210)
+Rclk clk_drive clk 100
+Vrst rst_drive 0 PWL(0 0 20n 0 20.1n {vdd})
+Rrst rst_drive rst_n 100
+Vtest test_drive 0 PWL(0 0 30n 0 30.1n {vdd} {texit} {vdd} {texit + 100p} 0)
+Rtest test_drive test_en 100
+Vvalid valid_drive 0 PWL(0 0 50n 0 50.1n {vdd} 60n {vdd} 60.1n 0 70n 0 70.1n {vdd} 80n {vdd} 80.1n 0 1000n 0 1000.1n {vdd} 1050n {vdd} 1050.1n 0)
+Rvalid valid_drive cmd_valid 100
+Vcmd0 cmd0_drive 0 PWL(0 0 60n 0 60.1n {vdd})
+Rcmd0 cmd0_drive cmd_0 100
+Rcmd1 vss cmd_1 100
+
+.option method=gear reltol=1e-4
+.control
+save outp outn inp xdut.corr i(vitest) code0 code1 code2 dac_on hold
+op
+let vx = v(inp)
+alter vitest dc = $&vx
+ac dec 10 50e6 200e6
+let zt = vdb(outp,outn)
+meas ac zt_100m_dbohm find zt at=100e6
+set zt_100m = "$&zt_100m_dbohm"
+
+tran 0.2n 2.0126m 0 2u
+let vdiff = v(outp) - v(outn)
+let idac = -i(vitest)
+meas tran vdiff_1 avg vdiff from=0.8u to=1.0u
+meas tran vdiff_6 avg vdiff from=1.8u to=2.0u
+meas tran idac_1 avg idac from=0.8u to=1.0u
+meas tran idac_6 avg idac from=1.8u to=2.0u
+let dac_current_1_ua = 1e6 * idac_1
+let dac_current_6_ua = 1e6 * idac_6
+let dc_zt_dbohm = 20 * log10((vdiff_6 - vdiff_1) / (idac_6 - idac_1))
+let dc_zt_error_db = dc_zt_dbohm - $zt_100m
+print dac_current_1_ua
+print dac_current_6_ua
+print dc_zt_dbohm
+print dc_zt_error_db
+
+meas tran vdiff_hold_start find vdiff at=2.2u
+meas tran vdiff_hold_end find vdiff at=2.0011m
+let hold_drift_mv = 1000 * abs(vdiff_hold_end - vdiff_hold_start)
+meas tran corr_before find v(xdut.corr) at=2.00209m
+meas tran corr_after find v(xdut.corr) at=2.00212m
+let release_kick_mv = 1000 * abs(corr_after - corr_before)
+meas tran vdiff_exit find vdiff at=2.0121m
+let exit_offset_mv = 1000 * abs(vdiff_exit)
+print hold_drift_mv
+print release_kick_mv
+print exit_offset_mv
+.endc

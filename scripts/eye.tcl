@@ -1,0 +1,125 @@
+# Usage: tclsh scripts/eye.tcl ?FOLDER?
+# Reads eye_wave.txt and run.log of one eye run (FOLDER, else $SIGNOFF_DIR) and prints the eye figures.
+source [file join [file dirname [file normalize [info script]]] prbs.tcl]
+
+namespace eval eye {
+    variable phases 40       ;# sampling phases tried in each unit interval
+    variable latency_bits 4  ;# longest delay searched through the front end
+    variable skip_bits 7     ;# first bits follow the constant lead-in, not a real bit history
+}
+
+proc eye::fail {message} {
+    puts stderr "eye: $message"
+    exit 1
+}
+
+proc eye::read_wave {path} {
+    if {![file readable $path]} {fail "no waveform $path"}
+    set channel [open $path r]
+    set times {}
+    set values {}
+    set number {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$}
+    foreach line [split [read $channel] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0} continue
+        if {[llength $words] != 2 || ![regexp $number [lindex $words 0]] || ![regexp $number [lindex $words 1]]} {
+            close $channel
+            fail "$path: unreadable line '$line'"
+        }
+        if {[llength $times] && [lindex $words 0] <= [lindex $times end]} {
+            close $channel
+            fail "$path: time does not increase at '$line'"
+        }
+        lappend times [lindex $words 0]
+        lappend values [lindex $words 1]
+    }
+    close $channel
+    if {[llength $times] < 100} {fail "$path holds [llength $times] points"}
+    return [list $times $values]
+}
+
+# the one 'eye_reference = value' line of the run's log
+proc eye::read_reference {path} {
+    if {![file readable $path]} {fail "no log $path"}
+    set channel [open $path r]
+    set found [regexp -all -inline -line {^\s*eye_reference\s*=\s*(\S+)\s*$} [read $channel]]
+    close $channel
+    if {[llength $found] != 2} {fail "$path needs exactly one line 'eye_reference = value'"}
+    set value [lindex $found 1]
+    if {![string is double -strict $value] || $value <= 0} {fail "$path: eye_reference is '$value'"}
+    return $value
+}
+
+# linear interpolation on a uniform or non-uniform time axis
+proc eye::sample {times values time} {
+    set low 0
+    set high [expr {[llength $times] - 1}]
+    if {$time < [lindex $times 0] || $time > [lindex $times end]} {return {}}
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $time} {set low $middle} else {set high $middle}
+    }
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    set v0 [lindex $values $low]
+    set v1 [lindex $values $high]
+    if {$t1 == $t0} {return $v0}
+    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+}
+
+# Opening, errors and delay at the best sampling delay.
+# Bits are labelled from the stimulus, and a sample above zero is read as a one.
+proc eye::measure {times values bits reference} {
+    variable phases
+    variable latency_bits
+    variable skip_bits
+    set unit [expr {$prbs::unit_ps * 1e-12}]
+    set start [expr {$prbs::lead_ps * 1e-12}]
+    set best {}
+    for {set step 0} {$step < $latency_bits * $phases} {incr step} {
+        set delay [expr {$step * $unit / $phases}]
+        set low_one Inf
+        set high_zero -Inf
+        set errors 0
+        set checked 0
+        set index 0
+        foreach bit $bits {
+            if {$index >= $skip_bits} {
+                set value [sample $times $values [expr {$start + $index * $unit + $delay}]]
+                if {$value ne ""} {
+                    incr checked
+                    if {$bit} {
+                        if {$value < $low_one} {set low_one $value}
+                        if {$value <= 0} {incr errors}
+                    } else {
+                        if {$value > $high_zero} {set high_zero $value}
+                        if {$value > 0} {incr errors}
+                    }
+                }
+            }
+            incr index
+        }
+        if {$checked < [llength $bits] / 2 || $low_one == Inf || $high_zero == -Inf} continue
+        set opening [expr {$low_one - $high_zero}]
+        if {$best eq "" || $opening > [lindex $best 0]} {
+            set best [list $opening $errors $delay $checked]
+        }
+    }
+    if {$best eq ""} {fail "the waveform does not cover the pattern"}
+    lassign $best opening errors delay checked
+    return [dict create eye_opening_mv [expr {1000 * $opening}] eye_ratio [expr {$opening / $reference}] \
+        bit_errors $errors eye_delay_ps [expr {$delay * 1e12}] bits_checked $checked]
+}
+
+if {[info script] eq $::argv0} {
+    set folder [lindex $argv 0]
+    if {$folder eq ""} {
+        if {![info exists env(SIGNOFF_DIR)]} {eye::fail "give a run folder or set SIGNOFF_DIR"}
+        set folder $env(SIGNOFF_DIR)
+    }
+    lassign [eye::read_wave [file join $folder eye_wave.txt]] times values
+    set reference [eye::read_reference [file join $folder run.log]]
+    dict for {name value} [eye::measure $times $values [prbs::pattern] $reference] {
+        puts [format "%s = %.6g" $name $value]
+    }
+}

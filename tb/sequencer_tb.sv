@@ -1,0 +1,99 @@
+// Self-checking Icarus testbench of the test-mode sequencer.
+`timescale 1ns / 1ps
+
+module sequencer_tb;
+
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b0;
+    logic       test_en = 1'b0;
+    logic       cmd_valid = 1'b0;
+    logic [1:0] cmd = 2'b00;
+    logic [2:0] code;
+    logic       dac_on, hold, ready;
+    logic       running = 1'b1;
+    integer     failures = 0;
+    integer     checks = 0;
+
+    sequencer dut (.*);
+
+    always #5 if (running) clk = ~clk;
+
+    task automatic expect_outputs(input [2:0] want_code, input want_dac, input want_hold, input string what);
+        checks = checks + 1;
+        if (code !== want_code || dac_on !== want_dac || hold !== want_hold) begin
+            failures = failures + 1;
+            $display("FAIL %s: code %b dac_on %b hold %b, expected %b %b %b", what, code, dac_on, hold, want_code, want_dac, want_hold);
+        end
+    endtask
+
+    task automatic command(input [1:0] value);
+        @(negedge clk);
+        cmd = value;
+        cmd_valid = 1'b1;
+        @(negedge clk);
+        cmd_valid = 1'b0;
+    endtask
+
+    task automatic clocks(input integer count);
+        repeat (count) @(negedge clk);
+    endtask
+
+    initial begin
+        clocks(2);
+        expect_outputs(0, 0, 0, "in reset");
+        rst_n = 1'b1;
+        clocks(2);
+        command(2'b00);
+        expect_outputs(0, 0, 0, "HOLD ignored without test_en");
+
+        // HOLD, STEP, CLEAR
+        test_en = 1'b1;
+        clocks(3);
+        command(2'b01);
+        expect_outputs(0, 0, 0, "STEP ignored unless held");
+        command(2'b00);
+        expect_outputs(0, 0, 1, "HOLD asserts hold first");
+        clocks(1);
+        expect_outputs(0, 1, 1, "then dac_on with code 0");
+        clocks(16);
+        checks = checks + 1;
+        if (ready !== 1'b1) begin failures = failures + 1; $display("FAIL ready after settling"); end
+        repeat (9) command(2'b01);
+        expect_outputs(7, 1, 1, "STEP saturates at 7");
+        command(2'b11);
+        expect_outputs(0, 1, 1, "CLEAR returns to code 0 and stays held");
+        repeat (6) command(2'b01);
+        expect_outputs(6, 1, 1, "code 6");
+
+        // RELEASE: dac_on and code at once, hold 16 clocks later
+        command(2'b10);
+        expect_outputs(0, 0, 1, "RELEASE drops dac_on and code");
+        clocks(15);
+        expect_outputs(0, 0, 1, "hold still asserted 15 clocks after RELEASE");
+        clocks(1);
+        expect_outputs(0, 0, 0, "hold released 16 clocks after RELEASE");
+
+        // test_en falling at code 7 with the clock stopped
+        command(2'b00);
+        clocks(2);
+        repeat (7) command(2'b01);
+        expect_outputs(7, 1, 1, "code 7 before test_en falls");
+        running = 1'b0;
+        #20 test_en = 1'b0;
+        #1 expect_outputs(0, 0, 0, "test_en low clears at once without a clock");
+        #20 rst_n = 1'b0;
+        #20 rst_n = 1'b1;
+        #20 test_en = 1'b1;
+        #1 expect_outputs(0, 0, 0, "nothing returns when test_en rises");
+        running = 1'b1;
+        clocks(5);
+        expect_outputs(0, 0, 0, "outputs stay low until HOLD");
+        command(2'b00);
+        expect_outputs(0, 0, 1, "HOLD after return");
+
+        $display("%0d checks, %0d failures", checks, failures);
+        if (failures != 0) $fatal(1, "sequencer testbench failed");
+        $finish;
+    end
+
+endmodule
