@@ -57,8 +57,9 @@ let hold_drift_mv = 1000 * abs(vdiff_hold_end - vdiff_hold_start)
 meas tran corr_before find v(xdut.corr) at=2.00209m
 meas tran corr_after find v(xdut.corr) at=2.00212m
 let release_kick_mv = 1000 * abs(corr_after - corr_before)
+meas tran vdiff_dark find vdiff at=40n
 meas tran vdiff_exit find vdiff at=2.0121m
-let exit_offset_mv = 1000 * abs(vdiff_exit)
+let exit_offset_mv = 1000 * abs(vdiff_exit - vdiff_dark)
 print hold_drift_mv
 print release_kick_mv
 print exit_offset_mv

@@ -71,7 +71,7 @@ if {$status || [regexp -line {^(Error|ERROR)|Timestep too small|simulation\(s\) 
     puts stderr "ngspice failed, see $folder/run.log"
     exit 1
 }
-array set posts {eye {tclsh scripts/eye.tcl}}
+array set posts {eye {tclsh scripts/eye.tcl} noise {tclsh scripts/noise_rank.tcl}}
 if {[info exists posts($bench)]} {
     set env(SIGNOFF_DIR) $folder
     cd $root
