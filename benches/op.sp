@@ -27,7 +27,8 @@ let dsig_v = v(xdut.d_sig)
 let dref_v = v(xdut.d_ref)
 let drain_min_v = (dsig_v + dref_v - abs(dsig_v - dref_v)) / 2
 let output_cm_v = (v(outp) + v(outn)) / 2
-print dsig_v dref_v drain_min_v output_cm_v
+let output_headroom_v = v(vdd) - output_cm_v
+print dsig_v dref_v drain_min_v output_cm_v output_headroom_v
 
 * SATURATION MARGINS
 let m1_overdrive_v = @n.xdut.xcore.xsig.xm1.nsg13_lv_nmos[vgs] - @n.xdut.xcore.xsig.xm1.nsg13_lv_nmos[vth]

@@ -6,6 +6,7 @@ startup: bias start-up after a supply ramp from zero
 .param ramp_us=1
 Vsupply supply 0 PWL(0 0 {ramp_us * 1u} {vdd})
 Rsupply supply vdd 0.5
+Cdecouple vdd 0 100p
 Ipd pd 0 DC 0
 Xdut vdd vss inp outp outn code0 code1 code2 dac_on hold itest didtia
 

@@ -1,10 +1,10 @@
-testmode: sequencer gates drive the front end through HOLD, codes 1 and 6, a 2 ms hold and test_en falling
+testmode: sequencer gates drive the front end through codes 1 and 6, RELEASE, a 2 ms hold and test_en falling
 .include ../spice/didtia.spice
 .include ../build/logic/sequencer.spice
 .include supply.inc
 .include fixture.inc
 
-.param texit=2.0021m
+.param texit=2.0031m
 Ipd pd 0 DC 0 AC 1
 Xdut vdd vss inp outp outn code0 code1 code2 dac_on hold itest didtia
 Xsequencer clk rst_n test_en cmd_valid cmd_0 cmd_1 code0 code1 code2 dac_on hold ready vdd vss sequencer
@@ -12,19 +12,26 @@ Xsequencer clk rst_n test_en cmd_valid cmd_0 cmd_1 code0 code1 code2 dac_on hold
 * TESTER
 * The tester holds itest at the operating X voltage and reads the replica DAC's current there.
 Vitest itest 0 DC 0.45
-Vclk clk_drive 0 PULSE(0 {vdd} 5n 100p 100p 4.9n 10n 210)
+Vclk clk_drive 0 PULSE(0 {vdd} 5n 100p 100p 4.9n 10n 290)
 Rclk clk_drive clk 100
 Vrst rst_drive 0 PWL(0 0 20n 0 20.1n {vdd})
 Rrst rst_drive rst_n 100
 Vtest test_drive 0 PWL(0 0 30n 0 30.1n {vdd} {texit} {vdd} {texit + 100p} 0)
 Rtest test_drive test_en 100
-Vvalid valid_drive 0 PWL(0 0 50n 0 50.1n {vdd} 60n {vdd} 60.1n 0 70n 0 70.1n {vdd} 80n {vdd} 80.1n 0 1000n 0 1000.1n {vdd} 1050n {vdd} 1050.1n 0)
+Vvalid valid_drive 0 PWL(0 0 50n 0 50.1n {vdd} 60n {vdd} 60.1n 0 70n 0 70.1n {vdd} 80n {vdd} 80.1n 0
++ 1000n 0 1000.1n {vdd} 1050n {vdd} 1050.1n 0 2000n 0 2000.1n {vdd} 2010n {vdd} 2010.1n 0
++ 2600n 0 2600.1n {vdd} 2610n {vdd} 2610.1n 0 2700n 0 2700.1n {vdd} 2760n {vdd} 2760.1n 0)
 Rvalid valid_drive cmd_valid 100
-Vcmd0 cmd0_drive 0 PWL(0 0 60n 0 60.1n {vdd})
+Vcmd0 cmd0_drive 0 PWL(0 0 60n 0 60.1n {vdd} 1990n {vdd} 1990.1n 0 2650n 0 2650.1n {vdd})
 Rcmd0 cmd0_drive cmd_0 100
-Rcmd1 vss cmd_1 100
+Vcmd1 cmd1_drive 0 PWL(0 0 1990n 0 1990.1n {vdd} 2020n {vdd} 2020.1n 0)
+Rcmd1 cmd1_drive cmd_1 100
 
-.option method=gear reltol=1e-4
+* Long steps ahead of a clock edge ended in 'timestep too small' at some corners, so a pacing
+* source holds the step under 0.5 ns while the clock runs, and the 2 ms hold stays coarse.
+Vpace pace 0 PULSE(0 1 0 0.1n 0.1n 0.15n 0.5n 6000)
+Rpace pace 0 1k
+.option method=gear klu
 .control
 save outp outn inp xdut.corr i(vitest) code0 code1 code2 dac_on hold
 op
@@ -35,7 +42,7 @@ let zt = vdb(outp,outn)
 meas ac zt_100m_dbohm find zt at=100e6
 set zt_100m = "$&zt_100m_dbohm"
 
-tran 0.2n 2.0126m 0 2u
+tran 0.2n 2.0136m 0 2u
 let vdiff = v(outp) - v(outn)
 let idac = -i(vitest)
 meas tran vdiff_1 avg vdiff from=0.8u to=1.0u
@@ -51,14 +58,23 @@ print dac_current_6_ua
 print dc_zt_dbohm
 print dc_zt_error_db
 
-meas tran vdiff_hold_start find vdiff at=2.2u
-meas tran vdiff_hold_end find vdiff at=2.0011m
+meas tran vdiff_hold_start find vdiff at=3.2u
+meas tran vdiff_hold_end find vdiff at=2.0021m
 let hold_drift_mv = 1000 * abs(vdiff_hold_end - vdiff_hold_start)
-meas tran corr_before find v(xdut.corr) at=2.00209m
-meas tran corr_after find v(xdut.corr) at=2.00212m
-let release_kick_mv = 1000 * abs(corr_after - corr_before)
+* RELEASE drops the DAC at 2.005 us and hold 16 clocks later, once the sense filters have
+* settled, so corr's largest excursion within 300 ns of hold falling is the kick alone.
+meas tran hold_before find v(hold) at=2.1u
+meas tran hold_after find v(hold) at=2.3u
+let release_hold_v = hold_before - hold_after
+print release_hold_v
+meas tran corr_before find v(xdut.corr) at=2.16u
+meas tran corr_high max v(xdut.corr) from=2.166u to=2.466u
+meas tran corr_low min v(xdut.corr) from=2.166u to=2.466u
+let kick_up = abs(corr_high - corr_before)
+let kick_down = abs(corr_low - corr_before)
+let release_kick_mv = 1000 * (kick_up + kick_down + abs(kick_up - kick_down)) / 2
 meas tran vdiff_dark find vdiff at=40n
-meas tran vdiff_exit find vdiff at=2.0121m
+meas tran vdiff_exit find vdiff at=2.0131m
 let exit_offset_mv = 1000 * abs(vdiff_exit - vdiff_dark)
 print hold_drift_mv
 print release_kick_mv

@@ -106,3 +106,53 @@ covers it; a row of the project's own configuration (``signoff/didtia.toml``) st
      - Degrades the exit from test mode
      - None yet. The release_kick row runs without mismatch.
      - Listed on ``signoff/pending`` (release_kick_mismatch).
+
+The post-amplifier's cascodes, bleed sources and cross-coupled pair, the held cref with the
+hold buffers, the replica DAC and the beta multiplier's unequal channels changed the plan, and
+were reviewed the same way by a reviewer who had no part in them, by hand and with small
+decks at the four corners and the two crossings (ffhl is ff at 1.08 V and 85 C with wcs
+resistors). It found the cross-coupled pair stable and free of latch-up for pulses and steps
+up to 200 uA, the replica DAC within 0.08 dB of the main one, and one operating point and a
+clean start of the beta multiplier at every case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - L2
+     - The release kick was read 20 ns after hold opened, while the step of corr peaks near
+       100 ns (0.79 mV read against 1.67 mV peak at ss_hot, before the OTA fix of F9). With
+       mismatch, out - corr in hold has a sigma of 7.6 mV at tt, and 25 of 30 samples step
+       corr by more than 1 mV.
+     - Degrades the exit from test mode
+     - The bench now issues RELEASE, which drops the DAC at once and hold 16 clocks later, and
+       takes the largest excursion of corr within 300 ns of hold falling. Read the same way at
+       test_en falling, the 2.7 mV at ss_hot is the loop answering the DAC step still in the
+       sense filters, which row test_exit judges. The mismatch part is L1 and stays open,
+       since the OTA's own offset enters the kick too.
+     - Row release_kick; ``signoff/pending`` (release_kick_mismatch).
+   * - L3
+     - With mismatch the output common mode has a sigma of about 11 mV, so mean - 3 sigma is
+       0.720 V at ffhl and 0.730 V at ss_hot against 0.75 V. MB, the bleed reference MBR and
+       its PMOS diode MPD carry most of it.
+     - Breaks the output common-mode budget on real parts
+     - None yet. Larger MB, MBR and MPD at the same W/L, or a common-mode loop on the bleed.
+     - Row op_output_cm has no mismatch; ``signoff/pending`` (output_cm_mismatch).
+   * - L4
+     - With mismatch corr sits tens of mV from cref (sigma 29 mV), so their leakages no
+       longer cancel, and the output drift over 2 ms of hold at ffhl has a 3 sigma of
+       0.77 mV against 0.5 mV.
+     - Degrades dc_zt as a tester measures it (about 0.12 dB)
+     - None yet. A 20 pF hold capacitor would halve it.
+     - Row hold_drift has no mismatch; ``signoff/pending`` (hold_drift_mismatch).
+   * - L5
+     - The post-amplifier's tail has 8 mV of vds - vdsat at ss_hot in the dark and 0 at
+       100 uA of light; one of 30 mismatch samples goes to -1 mV.
+     - Loss of common-mode rejection only
+     - None yet. A lower vdsat of MT.
+     - Row op_saturation (no mismatch).

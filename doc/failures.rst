@@ -13,12 +13,28 @@ F1. Common-gate DC current gain (x below 10)
   gain then sits 1.2 dB under the gain at 100 MHz, and dc_zt measured -1.09 dB at tt in the
   testmode bench (limit +-1.5 dB). Row op_x stays open.
 
-F2. Post-amplifier input capacitance closes the band
-  The whole front end gave 1.53 GHz at tt while the RGC alone (60 fF on d_sig) gave 2.89 GHz
-  and the post-amplifier alone 4.2 GHz. The pair (130 um at 1 mA a side) puts about 200 fF
-  on d_sig: gate-drain overlap of about 55 fF counted 2.5 times, because d_ref is held quiet
-  and the pair is driven from one side, plus the gate-source terms. The d_sig pole estimate
-  was 1.79 GHz.
+F2. Bandwidth of the whole front end
+  Three attempts were made, each on the whole front end at the four corners with
+  ``scripts/sim.tcl ac`` (schematic, the 40 um limiting-amplifier load unless said).
+
+  - First cut: 1.42 GHz at tt and 57.4 dBOhm (1.53 GHz with a 16 um load). The RGC alone
+    (60 fF on d_sig) gave 2.89 GHz and the post-amplifier alone 4.2 GHz, but the pair (130 um
+    at 1 mA a side) put about 200 fF on d_sig: 55 fF of gate-drain overlap counted 2.5 times,
+    because d_ref is held quiet and the pair is driven from one side, plus the gate-source
+    terms.
+  - Second: a 60 um pair at 1.45 mA a side under cascodes, PMOS bleed sources past RL, MB
+    doubled with RB halved. 1.90 GHz at tt, 1.75 at ss_cold, 1.76 at ss_hot, 2.03 at
+    ff_cold, with 57.6 to 58.5 dBOhm. The output node then dominated.
+  - Third: a cross-coupled pair with separate sinks and an 85 fF cmim between its sources
+    puts a negative capacitance on the outputs, with more bleed at L = 0.18 um and smaller
+    cascodes. 2.72 GHz at tt, 2.50 at ss_cold, 2.48 at ss_hot and 2.92 at ff_cold, 57.9 to
+    58.8 dBOhm, peaking at most 0.58 dB (ss_cold), noise at most 17.5 pA/rtHz (ss_hot), and
+    idd 9.0 mA at tt and 10.6 mA at ff_cold.
+
+  Rejected on the way: M1 at 60 or 96 um (x fell to 4.5), RD of 180 Ohm (54.9 dBOhm), a
+  cascode on M1 (M1 in triode), larger cross-pair capacitors (1.1 to 3.3 dB of peaking) and
+  a 48 um pair (the tail left saturation at ss_hot). The input current gain now limits near
+  3 GHz, since the auxiliary pole at A sits near 1.1 GHz with Cgd1 counted about five times.
 
 F3. Hold droop from gate leakage
   The first hold drifted corr by 4 to 27 mV over 2 ms, depending on corner. Thin-oxide gate
@@ -30,9 +46,11 @@ F3. Hold droop from gate leakage
   over 2 ms in the block bench of the offset loop.
 
 F4. Output common mode at ss_hot
-  The post-amplifier's output common mode is 0.70 to 0.72 V at ss_hot with wcs resistors,
-  against at least 0.75 V for the limiting amplifier's input. The beta-multiplier bias does
-  not lower the pair current enough there (1.05 of nominal at ss_hot).
+  The first post-amplifier's output common mode was 0.70 to 0.72 V at ss_hot with wcs
+  resistors, against at least 0.75 V for the limiting amplifier's input, because the
+  beta-multiplier bias does not lower the pair current there (1.05 of nominal at ss_hot). The
+  PMOS bleed sources of the second and third attempts of F2 carry part of the pair current
+  past RL, and the third gives 0.77 V at ss_hot.
 
 F5. Beta-multiplier spread
   A plain beta multiplier gave -30% of its current at ss_cold. The left device now has a
@@ -49,3 +67,23 @@ F7. Transient of the 2 ms hold crawled
   The testmode bench took 5 ns steps through the 2 ms hold after the clock stopped, since no
   step ceiling was given. The transient now has a 2 us ceiling, and the digital edges still
   set their own breakpoints.
+
+F8. Testmode transient stopped at clock edges
+  Under signoff the testmode bench stopped with 'timestep too small' at node vdd on a rising
+  clock edge (65 ns, 115 ns or 1.03 to 1.2 us, depending on corner and options) while the
+  sequencer's flops toggled. A 100 pF decoupling capacitor on the bench supply, tighter
+  tolerances (reltol 1e-4, abstol 1e-11, vntol 1e-5, itl4 50), a larger gmin and trapezoidal
+  integration did not cure it at every corner. A 0.5 ns step ceiling did, but makes the 2 ms
+  hold far too slow. KLU alone still failed at ss_hot. The bench now holds the step under
+  0.5 ns with a pacing pulse source while the clock runs (2.2 us), and uses Gear with KLU.
+
+F9. Systematic offset of the loop
+  With the second post-amplifier the dark output offset, without mismatch, was -1.3 mV at
+  tt, -2.9 mV at ss_cold and -3.9 mV at ss_hot, and the eye's start offset failed its 1 mV
+  check. The OTA's input pair sat in triode: its 4/5 um diode load needed about 0.56 V at ss,
+  which left the pair 0.19 to 0.21 V against a saturation voltage of 0.245 V once the
+  outputs rose to 0.8 to 0.9 V. The first-stage gain fell to a few, and the second stage's
+  imbalance appeared at the input. A 10/2 um load, and a second stage whose input device
+  matches the load's VSG, brought the offset to within 0.15 mV at every corner
+  (``scripts/sim.tcl offset``, schematic). The fix needs vdd less the output common mode of at
+  least 0.18 V at ss.

@@ -34,35 +34,35 @@ C {lab_pin.sym} 1060 0 0 0 {name=l14 lab=inp}
 C {lab_pin.sym} 1100 30 0 1 {name=l15 lab=tail}
 C {lab_pin.sym} 1100 0 0 1 {name=l16 lab=vss}
 T {20 um2, high VGS for headroom} 1020 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1340 0 0 0 {name=M3 l=5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 0 0 0 {name=M3 l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1360 -30 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 1320 0 0 0 {name=l18 lab=d1}
 C {lab_pin.sym} 1360 30 0 1 {name=l19 lab=d1}
 C {lab_pin.sym} 1360 0 0 1 {name=l20 lab=vdd}
-T {20 um2 load} 1280 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=M4 l=5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {wide load, low VSG keeps M1 and M2 saturated up to a 0.9 V input} 1280 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=M4 l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 1580 0 0 0 {name=l22 lab=d1}
 C {lab_pin.sym} 1620 30 0 1 {name=l23 lab=o1}
 C {lab_pin.sym} 1620 0 0 1 {name=l24 lab=vdd}
 T {matches M3} 1540 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1860 0 0 0 {name=M6 l=1u w=40u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1860 0 0 0 {name=M6 l=1u w=50u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1880 -30 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 1840 0 0 0 {name=l26 lab=o1}
 C {lab_pin.sym} 1880 30 0 1 {name=l27 lab=out}
 C {lab_pin.sym} 1880 0 0 1 {name=l28 lab=vdd}
-T {Vsg matches M3, gm 0.45 mS} 1800 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2120 0 0 0 {name=M7 l=2u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {VSG equals that of M3, so o1 sits at d1 and the pair has no systematic offset} 1800 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2120 0 0 0 {name=M7 l=2u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2140 -30 0 1 {name=l29 lab=out}
 C {lab_pin.sym} 2100 0 0 0 {name=l30 lab=ibias}
 C {lab_pin.sym} 2140 30 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 2140 0 0 1 {name=l32 lab=vss}
-T {second stage 40 uA} 2060 45 0 0 0.2 0.2 {}
+T {second stage about 12 uA, low VSG on M6} 2060 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 200 0 0 {name=RZ w=0.5e-6 l=5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 170 0 0 {name=l33 lab=o1}
 C {lab_pin.sym} 300 230 0 0 {name=l34 lab=z}
-T {about 2.6 kOhm, near 1/gm6} 240 245 0 0 0.2 0.2 {}
+T {about 2.6 kOhm, zero above 10 MHz} 240 245 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 560 200 0 0 {name=CC model=cap_cmim w=63e-6 l=63e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 560 170 0 0 {name=l35 lab=z}
 C {lab_pin.sym} 560 230 0 0 {name=l36 lab=out}
-T {6 pF, crossover near 145 kHz} 500 245 0 0 0.2 0.2 {}
+T {6 pF, loop crossover near 180 kHz} 500 245 0 0 0.2 0.2 {}

@@ -40,7 +40,7 @@ T {matches M1} 1020 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1340 0 0 0 {name=RL1 w=4e-6 l=4.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1340 -30 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} 1340 30 0 0 {name=l18 lab=outp}
-T {about 320 Ohm, CM 0.92 V at tt} 1280 45 0 0 0.2 0.2 {}
+T {about 320 Ohm, CM 0.89 V at tt} 1280 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=RL2 w=4e-6 l=4.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 -30 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 1600 30 0 0 {name=l20 lab=outn}
@@ -85,13 +85,13 @@ C {sg13g2_pr/cap_cpara.sym} 1600 200 0 0 {name=CW3 model=cparasitic C=10f spicep
 C {lab_pin.sym} 1600 170 0 0 {name=l43 lab=tail}
 C {lab_pin.sym} 1600 230 0 0 {name=l44 lab=vss}
 T {tail routing} 1540 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 400 0 0 {name=M1C l=0.13u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 400 0 0 {name=M1C l=0.13u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 840 370 0 1 {name=l45 lab=outp}
 C {lab_pin.sym} 800 400 0 0 {name=l46 lab=vdd}
 C {lab_pin.sym} 840 430 0 1 {name=l47 lab=cp}
 C {lab_pin.sym} 840 400 0 1 {name=l48 lab=vss}
 T {cascode, lifts output resistance} 760 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 400 0 0 {name=M2C l=0.13u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 400 0 0 {name=M2C l=0.13u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 370 0 1 {name=l49 lab=outn}
 C {lab_pin.sym} 1060 400 0 0 {name=l50 lab=vdd}
 C {lab_pin.sym} 1100 430 0 1 {name=l51 lab=cn}
@@ -103,21 +103,49 @@ C {lab_pin.sym} 280 600 0 0 {name=l54 lab=ibias}
 C {lab_pin.sym} 320 630 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 320 600 0 1 {name=l56 lab=vss}
 T {50 uA into PMOS diode} 240 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 600 0 0 {name=MPD l=0.25u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 600 0 0 {name=MPD l=0.18u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 570 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 540 600 0 0 {name=l58 lab=pbias}
 C {lab_pin.sym} 580 630 0 1 {name=l59 lab=pbias}
 C {lab_pin.sym} 580 600 0 1 {name=l60 lab=vdd}
 T {bleed reference diode} 500 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 820 600 0 0 {name=MPP l=0.25u w=56u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 820 600 0 0 {name=MPP l=0.18u w=74u ng=37 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 840 570 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 800 600 0 0 {name=l62 lab=pbias}
 C {lab_pin.sym} 840 630 0 1 {name=l63 lab=outp}
 C {lab_pin.sym} 840 600 0 1 {name=l64 lab=vdd}
-T {bleeds 0.7 mA past RL1} 760 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 600 0 0 {name=MPN l=0.25u w=56u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bleeds 1.0 mA past RL1} 760 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 600 0 0 {name=MPN l=0.18u w=74u ng=37 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1100 570 0 1 {name=l65 lab=vdd}
 C {lab_pin.sym} 1060 600 0 0 {name=l66 lab=pbias}
 C {lab_pin.sym} 1100 630 0 1 {name=l67 lab=outn}
 C {lab_pin.sym} 1100 600 0 1 {name=l68 lab=vdd}
 T {matches MPP} 1020 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 800 0 0 {name=MXP l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 840 770 0 1 {name=l69 lab=outp}
+C {lab_pin.sym} 800 800 0 0 {name=l70 lab=outn}
+C {lab_pin.sym} 840 830 0 1 {name=l71 lab=sxp}
+C {lab_pin.sym} 840 800 0 1 {name=l72 lab=vss}
+T {cross pair, negative C at outputs} 760 845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 800 0 0 {name=MXN l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 770 0 1 {name=l73 lab=outn}
+C {lab_pin.sym} 1060 800 0 0 {name=l74 lab=outp}
+C {lab_pin.sym} 1100 830 0 1 {name=l75 lab=sxn}
+C {lab_pin.sym} 1100 800 0 1 {name=l76 lab=vss}
+T {matches MXP} 1020 845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 800 0 0 {name=MSXP l=0.3u w=112u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1360 770 0 1 {name=l77 lab=sxp}
+C {lab_pin.sym} 1320 800 0 0 {name=l78 lab=ibias}
+C {lab_pin.sym} 1360 830 0 1 {name=l79 lab=vss}
+C {lab_pin.sym} 1360 800 0 1 {name=l80 lab=vss}
+T {350 uA, separate sinks so no latch} 1280 845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 800 0 0 {name=MSXN l=0.3u w=112u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 770 0 1 {name=l81 lab=sxn}
+C {lab_pin.sym} 1580 800 0 0 {name=l82 lab=ibias}
+C {lab_pin.sym} 1620 830 0 1 {name=l83 lab=vss}
+C {lab_pin.sym} 1620 800 0 1 {name=l84 lab=vss}
+T {matches MSXP} 1540 845 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1860 800 0 0 {name=CX model=cap_cmim w=7.5e-6 l=7.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1860 770 0 0 {name=l85 lab=sxp}
+C {lab_pin.sym} 1860 830 0 0 {name=l86 lab=sxn}
+T {85 fF, sets the negative C} 1800 845 0 0 0.2 0.2 {}

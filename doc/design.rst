@@ -1,0 +1,78 @@
+Design
+======
+
+This note describes the circuit as it is drawn in ``xschem/``, and where it departs from
+the plan that was reviewed. Figures are from the schematic and name the run that made them.
+
+Input stage
+-----------
+
+Each RGC half (``rgc``) has the common-gate device M1 (120 um, 0.13 um, about 1.3 mA at tt),
+the auxiliary device MB (24 replica fingers of 2 um, about 1.2 mA) with RB of about 0.6 kOhm,
+RD of about 260 Ohm and RS of about 340 Ohm. The rppd divider RB1 and RB2 (19 and 103 kOhm)
+sets G from the supply, Cc (3.75 pF) couples A to G, and Cb (1 pF) couples X to MB's gate,
+which an rppd of 41 kOhm biases from the replica finger in ``bias``. ``rgc_core`` holds the
+signal half, the dummy half and a 3.2 pF cmim from d_ref to vdd.
+
+x = VX (gm/ID)(1 + gmb/gm) is about 6 at tt and 5 at ss_hot, not the 10 of the plan. See
+F1 in ``failures.rst``.
+
+Post-amplifier
+--------------
+
+The plan's resistively loaded pair did not leave the band (F2), so ``postamp`` now has:
+
+- an NMOS pair of 60 um at about 1.45 mA a side, under NMOS cascodes whose gates sit on vdd;
+- PMOS current sources that bleed about 1 mA a side past the rppd loads RL (about 320 Ohm),
+  so that RL can be larger at the same output common mode;
+- a cross-coupled NMOS pair with separate sinks and an 85 fF cmim between its sources, which
+  puts a negative capacitance on the outputs at high frequency and none at DC;
+- the degenerated steering pair on the same loads, whose gates are corr and cref.
+
+Offset loop
+-----------
+
+``offset_loop`` senses outp and outn through 51 kOhm and 1 pF, and a two-stage Miller OTA
+drives corr through the hold switch onto a 10 pF cmim. cref comes from an rppd divider at
+0.70 vdd through a twin switch onto a twin 10 pF cmim, so that gate leakage in hold moves corr
+and cref alike. In hold the OTA follows small buffers of corr and of its own output, so no
+large gate sits on corr, and the open switch sees only the buffers' offset.
+
+Test DAC and bias
+-----------------
+
+``test_dac`` has seven cascoded 8 uA units in groups of 1, 2 and 4 (code0 to code2), steered
+to inp or dumped to vdd, and a matched replica of the same units whose output is the test
+port itest. The tester holds itest at the operating X voltage and measures the current there
+at codes 1 and 6. ``bias`` is a beta multiplier with an rppd, whose left device has a shorter
+channel than the right one to flatten its current over temperature, with a start-up leg that
+turns off once the core runs, and PMOS mirrors to every block.
+
+Sequencer
+---------
+
+``rtl/sequencer.sv`` takes one command a clock from the tester. Every flop is cleared
+asynchronously while rst_n or test_en is low, and test_en is synchronised before commands are
+accepted. Yosys maps it to about 70 cells of sg13g2_stdcell, and the gate netlist runs on
+transistors in the testmode bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - cmd
+     - Action
+   * - HOLD
+     - 00
+     - hold rises, then dac_on with code 0 on the next clock
+   * - STEP
+     - 01
+     - code rises by one, up to 7, only while held
+   * - RELEASE
+     - 10
+     - dac_on and code fall at once, hold 16 clocks later
+   * - CLEAR
+     - 11
+     - code returns to 0, hold stays
+
+ready is high while held, once 15 clocks have passed since the last change of code.
