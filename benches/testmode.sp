@@ -4,7 +4,7 @@ testmode: sequencer gates drive the front end through codes 1 and 6, RELEASE, a 
 .include supply.inc
 .include fixture.inc
 
-.param texit=2.0031m
+.param texit=2.0131m
 Ipd pd 0 DC 0 AC 1
 Xdut vdd vss inp outp outn code0 code1 code2 dac_on hold itest didtia
 Xsequencer clk rst_n test_en cmd_valid cmd_0 cmd_1 code0 code1 code2 dac_on hold ready vdd vss sequencer
@@ -42,7 +42,7 @@ let zt = vdb(outp,outn)
 meas ac zt_100m_dbohm find zt at=100e6
 set zt_100m = "$&zt_100m_dbohm"
 
-tran 0.2n 2.0136m 0 2u
+tran 0.2n 2.0236m 0 2u
 let vdiff = v(outp) - v(outn)
 let idac = -i(vitest)
 meas tran vdiff_1 avg vdiff from=0.8u to=1.0u
@@ -58,8 +58,10 @@ print dac_current_6_ua
 print dc_zt_dbohm
 print dc_zt_error_db
 
-meas tran vdiff_hold_start find vdiff at=3.2u
-meas tran vdiff_hold_end find vdiff at=2.0021m
+* The DAC's gated bias takes microseconds to settle after dac_on returns, so the drift is taken
+* over 2 ms from 13 us.
+meas tran vdiff_hold_start find vdiff at=13u
+meas tran vdiff_hold_end find vdiff at=2.0121m
 let hold_drift_mv = 1000 * abs(vdiff_hold_end - vdiff_hold_start)
 * RELEASE drops the DAC at 2.005 us and hold 16 clocks later, once the sense filters have
 * settled, so corr's largest excursion within 300 ns of hold falling is the kick alone.
@@ -74,7 +76,7 @@ let kick_up = abs(corr_high - corr_before)
 let kick_down = abs(corr_low - corr_before)
 let release_kick_mv = 1000 * (kick_up + kick_down + abs(kick_up - kick_down)) / 2
 meas tran vdiff_dark find vdiff at=40n
-meas tran vdiff_exit find vdiff at=2.0131m
+meas tran vdiff_exit find vdiff at=2.0231m
 let exit_offset_mv = 1000 * abs(vdiff_exit - vdiff_dark)
 print hold_drift_mv
 print release_kick_mv

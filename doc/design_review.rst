@@ -156,3 +156,11 @@ clean start of the beta multiplier at every case.
      - Loss of common-mode rejection only
      - None yet. A lower vdsat of MT.
      - Row op_saturation (no mismatch).
+   * - L6
+     - After RELEASE and a new HOLD, dac_on re-enables the DAC's gated bias, whose output
+       settles over microseconds: read 0.45 us after code 6, the output still moved 1.25 mV
+       over the following 2 ms at ss_hot. ready rises 15 clocks (150 ns) after a change of
+       code, well before that.
+     - Degrades dc_zt as a tester measures it, right after a new HOLD
+     - None yet in the sequencer. The bench takes its drift from 13 us on.
+     - ``signoff/pending`` (ready_after_hold).

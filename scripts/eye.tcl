@@ -1,6 +1,7 @@
 # Usage: tclsh scripts/eye.tcl ?FOLDER?
 # Reads eye_wave.txt and run.log of one eye run (FOLDER, else $SIGNOFF_DIR) and prints the eye figures.
 source [file join [file dirname [file normalize [info script]]] prbs.tcl]
+source [file join [file dirname [file normalize [info script]]] files.tcl]
 
 namespace eval eye {
     variable phases 40       ;# sampling phases tried in each unit interval
@@ -9,41 +10,32 @@ namespace eval eye {
 }
 
 proc eye::fail {message} {
-    puts stderr "eye: $message"
-    exit 1
+    files::fail eye $message
 }
 
 proc eye::read_wave {path} {
-    if {![file readable $path]} {fail "no waveform $path"}
-    set channel [open $path r]
     set times {}
     set values {}
     set number {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$}
-    foreach line [split [read $channel] \n] {
+    foreach line [files::read_lines eye $path] {
         set words [regexp -all -inline {\S+} $line]
         if {[llength $words] == 0} continue
         if {[llength $words] != 2 || ![regexp $number [lindex $words 0]] || ![regexp $number [lindex $words 1]]} {
-            close $channel
             fail "$path: unreadable line '$line'"
         }
         if {[llength $times] && [lindex $words 0] <= [lindex $times end]} {
-            close $channel
             fail "$path: time does not increase at '$line'"
         }
         lappend times [lindex $words 0]
         lappend values [lindex $words 1]
     }
-    close $channel
     if {[llength $times] < 100} {fail "$path holds [llength $times] points"}
     return [list $times $values]
 }
 
 # the one 'eye_reference = value' line of the run's log
 proc eye::read_reference {path} {
-    if {![file readable $path]} {fail "no log $path"}
-    set channel [open $path r]
-    set found [regexp -all -inline -line {^\s*eye_reference\s*=\s*(\S+)\s*$} [read $channel]]
-    close $channel
+    set found [regexp -all -inline -line {^\s*eye_reference\s*=\s*(\S+)\s*$} [join [files::read_lines eye $path] \n]]
     if {[llength $found] != 2} {fail "$path needs exactly one line 'eye_reference = value'"}
     set value [lindex $found 1]
     if {![string is double -strict $value] || $value <= 0} {fail "$path: eye_reference is '$value'"}

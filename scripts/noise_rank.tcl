@@ -1,21 +1,18 @@
 # Usage: tclsh scripts/noise_rank.tcl ?FOLDER?
 # Ranks the devices of one noise run (noise_totals.txt and run.log in FOLDER, else $SIGNOFF_DIR)
 # by their input-referred noise, averaged over the band as the row is.
+source [file join [file dirname [file normalize [info script]]] files.tcl]
+
 namespace eval noise_rank {
     variable shown 6
 }
 
 proc noise_rank::fail {message} {
-    puts stderr "noise_rank: $message"
-    exit 1
+    files::fail noise_rank $message
 }
 
 proc noise_rank::read_lines {path} {
-    if {![file readable $path]} {fail "no file $path"}
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return [split $text \n]
+    return [files::read_lines noise_rank $path]
 }
 
 # {name value} of every 'inoise_total... = value' line
