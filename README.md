@@ -28,7 +28,30 @@ reads the current it applied.
 
 ## Results
 
-<!-- RESULTS -->
+The figures below are from `signoff run signoff/didtia.toml` on the commit that added this
+table (run of 2026-12-22 on a clean clone, 22.5 minutes on 8 cores). Every analog block is
+simulated from its schematic with estimated wire loads; nothing is extracted yet. The typical
+column is the corner tt (1.2 V, 27 C), and the worst is over tt, ss_cold, ss_hot and ff_cold.
+
+| Row | Limit | Typical | Worst (corner) | State |
+|---|---|---|---|---|
+| Transimpedance at 100 MHz | at least 56 dBOhm | 58.4 | 57.9 (ff_cold) | met on the schematic |
+| -3 dB bandwidth, 0.3 pF | at least 2.0 GHz | 2.72 | 2.48 (ss_hot) | met on the schematic |
+| Input noise, 10 MHz to 2.5 GHz | at most 20 pA/rtHz | 16.1 | 17.5 (ss_hot) | met |
+| Output offset, 30 samples | within +-10 mV (mean and 3 sigma) | -5.3 to +5.1 | | met |
+| Eye opening over 100 MHz gain times 50 uA | at least 0.6 | 0.993 | 0.989 (ss_cold) | met on the schematic |
+| PRBS7 bit errors (function) | 0 | 0 | 0 | met |
+| DC transimpedance from codes 1 and 6 | within +-1.5 dB | -1.16 | -1.24 (ss_hot) | met |
+| Supply current, normal mode | at most 14 mA (tt) | 8.95 | | met |
+| Loop phase margin | at least 60 deg | 80.8 | 79.9 (ff_cold) | met |
+| Bias start-up after the ramp | at most 5 us | 0 | 0 | met |
+| Peaking (stretch) | at most 1 dB | 0.21 | 0.58 (ss_cold) | met |
+| Bandwidth (stretch) | at least 2.5 GHz | 2.72 | 2.48 (ss_hot) | missed |
+| Model bandwidth, logic bench, reset test, flow | | | | not built, on `signoff/pending` |
+
+The project's own rows from the design review (`doc/design_review.rst`) are met too, except x
+of M1 (6.0 at tt, 5.0 at ss_hot, against 10), which is on `signoff/pending` with the findings
+that no row covers yet.
 
 ## Using it
 
