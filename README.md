@@ -28,8 +28,8 @@ reads the current it applied.
 
 ## Results
 
-The figures below are from `signoff run signoff/didtia.toml` on the commit that added this
-table (run of 2026-12-22 on a clean clone, 22.5 minutes on 8 cores). Every analog block is
+The figures below are from `signoff run signoff/didtia.toml` on commit b423365 (in .ci/run on a
+clean clone on 2026-12-22, 22.5 minutes on 8 cores). Every analog block is
 simulated from its schematic with estimated wire loads; nothing is extracted yet. The typical
 column is the corner tt (1.2 V, 27 C), and the worst is over tt, ss_cold, ss_hot and ff_cold.
 
