@@ -14,7 +14,8 @@ sets G from the supply, Cc (3.75 pF) couples A to G, and Cb (1 pF) couples X to 
 which an rppd of 41 kOhm biases from the replica finger in ``bias``. ``rgc_core`` holds the
 signal half, the dummy half and a 3.2 pF cmim from d_ref to vdd.
 
-x = VX (gm/ID)(1 + gmb/gm) is about 6 at tt and 5 at ss_hot, not the 10 of the plan. See
+x = VX (gm/ID)(1 + gmb/gm) is 6.0 at tt and 5.0 at ss_hot (op bench, schematic, in the
+signoff run of commit b423365), not the 10 of the plan. See
 F1 in ``failures.rst``.
 
 Post-amplifier

@@ -11,7 +11,7 @@ F1. Common-gate DC current gain (x below 10)
   pole near 1.5 GHz. A sweep of M1 from 80 to 150 um at tt moved x from 5.0 to 6.4 and the
   d_sig bandwidth of the RGC alone from 3.45 to 2.57 GHz, and 120 um was kept. The DC current
   gain then sits 1.2 dB under the gain at 100 MHz, and dc_zt measured -1.09 dB at tt in the
-  testmode bench (limit +-1.5 dB). Row op_x stays open.
+  testmode bench (``scripts/sim.tcl``, schematic, first cut) (limit +-1.5 dB). Row op_x stays open.
 
 F2. Bandwidth of the whole front end
   Three attempts were made, each on the whole front end at the four corners with
