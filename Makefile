@@ -66,3 +66,35 @@ test: all unit testmode signoff
 
 clean:
 	rm -rf build
+
+# LAYOUT
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PEX_NETLISTS := build/pex/netlist
+
+.PHONY: layout drc lvs pex layout-png
+
+layout: build/layout/rgc_core.gds
+
+build/layout/rgc_core.gds: layout/rgc_core.tcl layout/extblock.py
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rgc_core.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@grep -q "DRC errors in Magic: 0" build/layout/magic.log || { grep "DRC errors" build/layout/magic.log; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
+
+drc: all layout
+	signoff run signoff/rgc_core.toml --only drc
+
+lvs: all layout
+	signoff run signoff/rgc_core.toml --only lvs
+
+pex: all layout
+	signoff extract signoff/rgc_core.toml rgc_core
+	@mkdir -p $(PEX_NETLISTS)
+	cp $(filter-out build/netlist/rgc_core.spice,$(NETLISTS)) $(PEX_NETLISTS)/
+	sed -E 's/\<(xsig|xdum)_/\1./g' build/extracted/rgc_core.spice > $(PEX_NETLISTS)/rgc_core.spice
+	DIDTIA_NETLISTS=$(PEX_NETLISTS) DIDTIA_RUNS=build/pex/sim tclsh scripts/sim.tcl ac mos_tt 1.2 27 res_typ cap_typ
+
+layout-png: doc/rgc_core.png
+
+doc/rgc_core.png: build/layout/rgc_core.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py $< $@

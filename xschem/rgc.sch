@@ -53,19 +53,3 @@ C {sg13g2_pr/cap_cmim.sym} 1100 300 0 0 {name=CB model=cap_cmim w=26e-6 l=26e-6 
 C {lab_pin.sym} 1100 270 0 0 {name=l23 lab=x}
 C {lab_pin.sym} 1100 330 0 0 {name=l24 lab=b}
 T {1 pF, bottom plate on b} 1040 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 600 0 0 {name=CWX model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 300 570 0 0 {name=l25 lab=x}
-C {lab_pin.sym} 300 630 0 0 {name=l26 lab=vss}
-T {X wire} 240 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 500 600 0 0 {name=CWA model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 500 570 0 0 {name=l27 lab=a}
-C {lab_pin.sym} 500 630 0 0 {name=l28 lab=vss}
-T {A wire} 440 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 700 600 0 0 {name=CWG model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 700 570 0 0 {name=l29 lab=g}
-C {lab_pin.sym} 700 630 0 0 {name=l30 lab=vss}
-T {G wire} 640 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 600 0 0 {name=CWD model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 900 570 0 0 {name=l31 lab=d}
-C {lab_pin.sym} 900 630 0 0 {name=l32 lab=vss}
-T {d wire} 840 650 0 0 0.2 0.2 {}

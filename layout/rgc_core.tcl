@@ -1,0 +1,433 @@
+# Run in batch: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/rgc_core.tcl
+# Lengths are in um.
+
+# SIZES
+# MOS: W and fingers of one half, drawn as equal units. Resistors: W and L of one half,
+# as parallel units or series segments. MIMs: one plate each.
+set sizes {
+    M1  {W 120  L 0.13 fingers 24 units 4}
+    MB  {W 48   L 0.13 fingers 24 units 4}
+    RD  {W 4    L 3.75 units 2}
+    RS  {W 4    L 5    units 2}
+    RB  {W 1    L 2.2  units 1}
+    RB1 {W 0.5  L 37   segments 2}
+    RB2 {W 0.5  L 200  segments 10}
+    RBB {W 0.5  L 80   segments 4}
+    CC  {W 50   L 50}
+    CB  {W 26   L 26}
+    CF  {W 46   L 46}
+}
+
+# ORDER AND NETS
+# A is the signal half, B the dummy half.
+set mos_order {A B A B B A B A}
+set res_order {A B B A}
+set halves {A sig B ref}
+
+# Top plate first. The schematic puts Cc's top plate on g.
+set plates {
+    CC {g a}
+    CB {x b}
+    CF {d_ref vdd}
+}
+
+# Ports drawn on nets of another name
+set port_nets {inp x_sig vss vss vdd vdd d_sig d_sig d_ref d_ref vbmb vbmb}
+
+# Floorplan, bottom to top: bus rows (net and width) and device rows (height)
+set floorplan {
+    buses {a_sig 0.5 a_ref 0.5 b_sig 0.5 b_ref 0.5}
+    row {MB 3.4}
+    buses {vss 0.8}
+    row {RS 6.4}
+    buses {x_ref 0.8 x_sig 0.8}
+    row {M1 6.4}
+    buses {g_sig 0.5 g_ref 0.5 d_ref 0.8 d_sig 0.8}
+    row {RD 5.0}
+    buses {vdd 0.8}
+}
+
+# Resistor units sit between MOS units, on these slot boundaries.
+set res_slots {-2 -1 1 2}
+
+set out [file normalize [file join [file dirname [info script]] .. build layout]]
+file mkdir $out
+cd $out
+file delete {*}[glob -nocomplain *.mag *.gds]
+
+# HELPERS
+proc size {device key} {
+    return [dict get $::sizes $device $key]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
+    paint $layer
+}
+
+proc hwire {layer x1 x2 y width} {
+    rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
+}
+
+proc vwire {layer x y1 y2 width} {
+    rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
+}
+
+proc via {level x y} {
+    set lower metal$level
+    set upper metal[expr {$level + 1}]
+    if {$level < 5} {
+        rect $lower [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+        rect $upper [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+        rect via$level [expr {$x - 0.11}] [expr {$y - 0.11}] [expr {$x + 0.11}] [expr {$y + 0.11}]
+    } else {
+        rect metal5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+        rect metal6 [expr {$x - 0.85}] [expr {$y - 0.85}] [expr {$x + 0.85}] [expr {$y + 0.85}]
+        rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+    }
+}
+
+proc stack {x y from to} {
+    for {set level $from} {$level < $to} {incr level} {
+        via $level $x $y
+    }
+}
+
+proc place {cell x y} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    getcell $cell child 0 0
+}
+
+proc port_label {name layer x y} {
+    box values [expr {$x - 0.1}]um [expr {$y - 0.1}]um [expr {$x + 0.1}]um [expr {$y + 0.1}]um
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
+
+proc net {name part} {
+    return ${name}_[dict get $::halves $part]
+}
+
+# Metal4 columns are claimed once, so that no two vertical wires meet. A pair sits at
+# the same distance either side of the centre, the nearest free one at or beyond offset.
+proc free {x} {
+    foreach used $::columns {
+        if {abs($used - $x) < 0.9} {return 0}
+    }
+    return 1
+}
+
+proc claim {x} {
+    if {![free $x]} {error "metal4 column at $x is taken"}
+    lappend ::columns $x
+    return $x
+}
+
+proc claim_pair {offset} {
+    while {![free [expr {$::center - $offset}]] || ![free [expr {$::center + $offset}]]} {
+        set offset [expr {$offset + 0.1}]
+    }
+    claim [expr {$::center - $offset}]
+    claim [expr {$::center + $offset}]
+    return $offset
+}
+set columns {}
+
+# DEVICE CELLS
+proc nmos_cell {device finger_width fingers gate_side} {
+    set top [expr {$gate_side eq "top"}]
+    return [magic::gencell_makecell sg13g2::sg13_lv_nmos w $finger_width l [size $device L] nf $fingers \
+        guard 0 topc $top botc [expr {!$top}] conn_gates 1 full_metal 1 viagate 0 doports 0]
+}
+
+# rppd needs bar 0: bar contacts break CntB.h1.
+# Narrow strips get no via1 from the generator, whose Metal2 pads would be under M2.d.
+proc rppd_cell {width length count} {
+    return [magic::gencell_makecell sg13g2::rppd w $width l $length nx $count guard 0 bar 0 doports 0 \
+        vias [expr {$width >= 1.0}]]
+}
+
+proc mim_cell {device} {
+    return [magic::gencell_makecell sg13g2::cap_cmim w [size $device W] l [size $device L] doports 0]
+}
+
+# TOP CELL
+load rgc_core -silent
+box values 0 0 0 0
+
+# ROWS
+set y 0
+foreach {kind items} $floorplan {
+    foreach {name width} $items {
+        if {$kind eq "row"} {
+            set row_start($name) $y
+            set y [expr {$y + $width}]
+        } else {
+            set bus($name) [expr {$y + $width / 2.0}]
+            set bus_width($name) $width
+            set y [expr {$y + $width + 0.4}]
+        }
+    }
+}
+
+# COLUMN GRID
+set pitch 0.51
+set gap 0.84
+set unit_fingers [expr {[size M1 fingers] / [size M1 units]}]
+set unit_half [expr {$unit_fingers * $pitch / 2.0 + 0.15}]
+set slot [expr {2 * $unit_half + $gap}]
+set dummy_offset [expr {$unit_half + $gap + $pitch + 0.15}]
+set center 0.0
+proc slot_x {index count spacing} {
+    return [expr {$::center + ($index - ($count - 1) / 2.0) * $spacing}]
+}
+set array_left [expr {[slot_x 0 8 $slot] - $dummy_offset - $pitch - 1.0}]
+set array_right [expr {-$array_left}]
+set ring_left [expr {$array_left - 0.6}]
+set ring_right [expr {$array_right + 0.6}]
+
+# MOS ROWS
+# Odd columns are drains and even ones sources. The gate strap is tapped at columns 2 and 4,
+# whose sources leave on the far side, so gate and drain columns never cross.
+proc mos_row {device y gate_side drain gate source} {
+    set fingers [expr {[size $device fingers] / [size $device units]}]
+    set finger_width [expr {double([size $device W]) / [size $device fingers]}]
+    set cell [nmos_cell $device $finger_width $fingers $gate_side]
+    set sign [expr {$gate_side eq "top" ? 1 : -1}]
+    set strap [expr {$y + $sign * ($finger_width / 2.0 + 0.125)}]
+    set gate_y [expr {$y + $sign * ($finger_width / 2.0 + 0.4)}]
+    set count [llength $::mos_order]
+    set index 0
+    foreach part $::mos_order {
+        set x [slot_x $index $count $::slot]
+        place $cell $x $y
+        for {set column 0} {$column <= $fingers} {incr column} {
+            set cx [expr {$x + ($column - $fingers / 2.0) * $::pitch}]
+            set name [net [expr {$column % 2 ? $drain : $source}] $part]
+            if {$name eq "vss_[dict get $::halves $part]"} {set name vss}
+            vwire metal2 $cx $y $::bus($name) 0.2
+            via 2 $cx $::bus($name)
+        }
+        foreach column {2 4} {
+            set cx [expr {$x + ($column - $fingers / 2.0) * $::pitch}]
+            rect metal1 [expr {$cx - 0.17}] [expr {$strap - $sign * 0.08}] [expr {$cx + 0.17}] [expr {$gate_y + $sign * 0.17}]
+            via 1 $cx $gate_y
+            set name [net $gate $part]
+            vwire metal2 $cx $gate_y $::bus($name) 0.2
+            via 2 $cx $::bus($name)
+        }
+        incr index
+    }
+
+    # End dummies: metal1 over the whole device ties drain, gate and source to the ring.
+    set dummy [nmos_cell $device $finger_width 2 $gate_side]
+    set low [expr {$y - $finger_width / 2.0 - 0.1}]
+    set high [expr {$y + $finger_width / 2.0 + 0.21}]
+    if {$sign < 0} {
+        set low [expr {$y - $finger_width / 2.0 - 0.21}]
+        set high [expr {$y + $finger_width / 2.0 + 0.1}]
+    }
+    foreach side {-1 1} {
+        set x [expr {$::center + $side * ([slot_x [expr {$count - 1}] $count $::slot] - $::center + $::dummy_offset)}]
+        place $dummy $x $y
+        rect metal1 [expr {$x - $side * ($::pitch + 0.13)}] $low [expr {$side < 0 ? $::ring_left : $::ring_right}] $high
+    }
+}
+
+set finger_mb [expr {double([size MB W]) / [size MB fingers]}]
+mos_row MB [expr {$row_start(MB) + 0.3 + $finger_mb / 2.0 + 0.58}] bottom a b vss
+set finger_m1 [expr {double([size M1 W]) / [size M1 fingers]}]
+mos_row M1 [expr {$row_start(M1) + 0.3 + $finger_m1 / 2.0 + 0.095}] top d g x
+
+# RESISTOR ROWS
+# Parallel units on the slot boundaries, where their stubs pass between MOS columns
+proc res_row {device top bottom} {
+    set width [expr {double([size $device W]) / [size $device units]}]
+    set length [size $device L]
+    set cell [rppd_cell $width $length 1]
+    set y [expr {$::row_start($device) + $length / 2.0 + 0.63}]
+    set pad [expr {$length / 2.0 + 0.24}]
+    foreach part $::res_order boundary $::res_slots {
+        set x [expr {$::center + $boundary * $::slot}]
+        place $cell $x $y
+        foreach {side name} [list 1 $top -1 $bottom] {
+            if {$name ne "vss" && $name ne "vdd"} {set name [net $name $part]}
+            vwire metal2 $x [expr {$y + $side * $pad}] $::bus($name) 0.36
+            via 2 $x $::bus($name)
+        }
+    }
+    return $y
+}
+
+set y_rs [res_row RS x vss]
+res_row RD vdd d
+
+# BIAS RESISTORS
+# Each resistor is a serpentine of equal strips with its ends at the bottom; the two halves
+# of a pair sit side by side in the same orientation.
+set strip_pitch 0.98
+set block_bottom [expr {$bus(vdd) + 1.6}]
+set x [expr {$array_left + 1.0}]
+set ends {}
+foreach {device low high} {RB1 vdd g RB2 g vss RBB vbmb b} {
+    set segments [size $device segments]
+    set length [expr {double([size $device L]) / $segments}]
+    set cell [rppd_cell [size $device W] $length $segments]
+    foreach part {A B} {
+        set first [expr {$x + $strip_pitch / 2.0}]
+        set middle [expr {$x + $segments * $strip_pitch / 2.0}]
+        set y [expr {$block_bottom + $length / 2.0}]
+        place $cell $middle $y
+        for {set strip 0} {$strip < $segments - 1} {incr strip} {
+            set end [expr {$strip % 2 ? -1 : 1}]
+            set pad_y [expr {$y + $end * ($length / 2.0 + 0.24)}]
+            set left [expr {$first + $strip * $strip_pitch}]
+            hwire metal1 [expr {$left - 0.23}] [expr {$left + $strip_pitch + 0.23}] $pad_y 0.29
+        }
+        set pad_y [expr {$y - $length / 2.0 - 0.24}]
+        lappend ends $low $part $first $pad_y $high $part [expr {$first + ($segments - 1) * $strip_pitch}] $pad_y
+        set x [expr {$x + $segments * $strip_pitch + 0.6}]
+    }
+    set x [expr {$x + 0.6}]
+}
+set block_top [expr {$block_bottom + 20.5}]
+
+set vbmb_ends {}
+foreach {name part x pad_y} $ends {
+    switch -- $name {
+        vdd {
+            via 1 $x $pad_y
+            vwire metal2 $x $pad_y $bus(vdd) 0.36
+            via 2 $x $bus(vdd)
+        }
+        vbmb {
+            lappend vbmb_ends $x
+            via 1 $x $pad_y
+            vwire metal2 $x $pad_y [expr {$pad_y - 0.8}] 0.36
+        }
+        default {
+            if {$name ne "vss"} {set name [net $name $part]}
+            claim $x
+            stack $x $pad_y 1 4
+            vwire metal4 $x $pad_y $bus($name) 0.4
+            via 3 $x $bus($name)
+        }
+    }
+}
+set vbmb_y [expr {$pad_y - 0.8}]
+hwire metal2 [lindex $vbmb_ends 0] [lindex $vbmb_ends end] $vbmb_y 0.36
+
+# RB: one unit of each half at the ends of the RS row, mirrored about the centre.
+set rb_cell [rppd_cell [size RB W] [size RB L] 1]
+set rb_pad [expr {[size RB L] / 2.0 + 0.24}]
+set rs_reach [expr {[lindex $res_slots end] * $slot + [size RS W] / [size RS units] / 2.0}]
+set rb_offset [claim_pair [expr {$rs_reach + 2.5}]]
+foreach part {A B} side {-1 1} {
+    set x [expr {$center + $side * $rb_offset}]
+    place $rb_cell $x $y_rs
+    set top [expr {$y_rs + $rb_pad}]
+    set bottom [expr {$y_rs - $rb_pad}]
+    stack $x $top 2 4
+    vwire metal4 $x $top $bus(vdd) 0.4
+    via 3 $x $bus(vdd)
+    stack $x $bottom 2 4
+    vwire metal4 $x $bottom $bus([net a $part]) 0.4
+    via 3 $x $bus([net a $part])
+}
+
+# BUSES
+foreach name [array names bus] {
+    hwire metal3 $array_left $array_right $bus($name) $bus_width($name)
+}
+
+# SUBSTRATE RING
+set ring_bottom [expr {$bus(a_sig) - 1.6}]
+set ring_top [expr {$block_top + 1.2}]
+box values [expr {($ring_left + $ring_right) / 2.0}]um [expr {($ring_bottom + $ring_top) / 2.0}]um \
+    [expr {($ring_left + $ring_right) / 2.0}]um [expr {($ring_bottom + $ring_top) / 2.0}]um
+sg13g2::guard_ring [expr {$ring_right - $ring_left}] [expr {$ring_top - $ring_bottom}] \
+    [dict merge $sg13g2::ruleset {plus_diff_type psd plus_contact_type psc sub_type psub full_metal 1}]
+foreach x [list [expr {$array_left + 0.3}] [expr {$array_right - 0.3}]] {
+    stack $x $bus(vss) 2 3
+    rect metal1 $x [expr {$bus(vss) - 0.25}] [expr {$x < 0 ? $ring_left : $ring_right}] [expr {$bus(vss) + 0.25}]
+    via 1 $x $bus(vss)
+}
+
+# MIM CAPACITORS
+# Cb beside the array on each side, Cc below each half, CF above the bias resistors.
+proc mim {device part x y} {
+    set cell [mim_cell $device]
+    place $cell $x $y
+    lassign [dict get $::plates $device] top bottom
+    if {$part ne ""} {
+        set top [net $top $part]
+        set bottom [net $bottom $part]
+    }
+    return [list $top $bottom]
+}
+
+set stack_lane 2.2
+foreach part {A B} side {-1 1} {
+    set edge [expr {$side < 0 ? $ring_left : $ring_right}]
+    set half_width [expr {[size CB W] / 2.0}]
+    set x [expr {$edge + $side * (2 * $stack_lane + 1.0 + $half_width + 0.6)}]
+    set y [expr {$bus(b_sig) - 2.0 + $half_width}]
+    lassign [mim CB $part $x $y] top bottom
+    set top_x [expr {$edge + $side * $stack_lane}]
+    set bottom_x [expr {$edge + $side * (2 * $stack_lane)}]
+    hwire metal3 [expr {$side < 0 ? $array_left : $array_right}] $top_x $bus($top) $bus_width($top)
+    stack $top_x $bus($top) 3 6
+    hwire metal6 $top_x [expr {$x - $side * ($half_width - 1.0)}] $bus($top) 1.7
+    hwire metal3 [expr {$side < 0 ? $array_left : $array_right}] $bottom_x $bus($bottom) $bus_width($bottom)
+    stack $bottom_x $bus($bottom) 3 5
+    hwire metal5 $bottom_x [expr {$x - $side * $half_width}] $bus($bottom) 1.0
+    if {$part eq "A"} {set inp_x [expr {$top_x - $side * 1.2}]}
+}
+
+set cc_bottom [claim_pair 6.0]
+set cc_top [claim_pair 10.0]
+foreach part {A B} side {-1 1} {
+    set half_width [expr {[size CC W] / 2.0}]
+    set x [expr {$center + $side * ($half_width + 1.0)}]
+    set y [expr {$ring_bottom - 1.2 - $half_width - 0.6}]
+    lassign [mim CC $part $x $y] top bottom
+    set bottom_x [expr {$center + $side * $cc_bottom}]
+    stack $bottom_x $bus($bottom) 3 5
+    vwire metal5 $bottom_x $bus($bottom) [expr {$y + $half_width}] 1.0
+    set top_x [expr {$center + $side * $cc_top}]
+    stack $top_x $bus($top) 3 6
+    vwire metal6 $top_x $bus($top) [expr {$y + $half_width - 1.0}] 1.7
+}
+
+set half_width [expr {[size CF W] / 2.0}]
+set y [expr {$ring_top + 1.2 + 0.6 + $half_width}]
+lassign [mim CF "" $center $y] top bottom
+lassign [claim_pair 14.0] cf_offset
+set top_x [expr {$center + $cf_offset}]
+stack $top_x $bus($top) 3 6
+vwire metal6 $top_x $bus($top) [expr {$y - $half_width + 1.0}] 1.7
+set bottom_x [expr {$center - $cf_offset}]
+stack $bottom_x $bus($bottom) 3 5
+vwire metal5 $bottom_x $bus($bottom) [expr {$y - $half_width}] 1.0
+
+# PORTS
+port_label inp metal3 $inp_x $bus(x_sig)
+port_label vss metal3 [expr {$array_left + 0.5}] $bus(vss)
+port_label vdd metal3 [expr {$array_right - 0.5}] $bus(vdd)
+port_label d_sig metal3 [expr {$array_right - 0.5}] $bus(d_sig)
+port_label d_ref metal3 [expr {$array_right - 0.5}] $bus(d_ref)
+port_label vbmb metal2 [expr {([lindex $vbmb_ends 0] + [lindex $vbmb_ends end]) / 2.0}] $vbmb_y
+set index 0
+foreach name {vdd vss inp d_sig d_ref vbmb} {
+    port $name index [incr index]
+}
+
+# OUTPUT
+select top cell
+drc catchup
+puts "DRC errors in Magic: [drc listall count total]"
+writeall force
+gds write rgc_core
+quit -noprompt
