@@ -87,3 +87,26 @@ F9. Systematic offset of the loop
   matches the load's VSG, brought the offset to within 0.15 mV at every corner
   (``scripts/sim.tcl offset``, schematic). The fix needs vdd less the output common mode of at
   least 0.18 V at ss.
+
+F30. Layout script painted over its last run
+  The first runs of ``layout/rgc_core.tcl`` loaded ``build/layout/rgc_core.mag`` from the
+  previous run and painted on top of it, so a wire that had moved stayed where it was and
+  Magic reported a Metal2 spacing error that the script did not draw. The script now deletes
+  the old .mag and .gds files before it starts.
+
+F31. vss port label off the ring
+  The vss label sat on the substrate ring, whose Metal1 is only 0.16 um wide. Magic moved the
+  label's edge 0.01 um off the metal (KLayout Pin.e), and the extraction left the label on no
+  net, so LVS reported the whole vss net as untied_substrate. vss is now labelled on the vss
+  bus in Metal3.
+
+F32. Metal2 under minimum area in the generators' pads
+  With vias on, the rppd generator puts a 0.36 by 0.37 um Metal2 pad on each end of a 0.5 um
+  strip (0.133 um2 against M2.d's 0.144), and the MOS generator with a 20% via cover does the
+  same on two-finger dummies. Narrow strips and dummies are now drawn without vias, and the
+  script adds its own via at the ends it wires. The script's own via pads are 0.3 by 0.5 um
+  for the same rule.
+
+F33. Cb's top plate wire short of the plate
+  The TopMetal1 wire from the x stack stopped at the MIM's edge, 0.2 um short of the cap's
+  own TopMetal1 (TM1.b). It now runs 1 um into the plate.

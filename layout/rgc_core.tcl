@@ -136,10 +136,13 @@ proc claim_pair {offset} {
 set columns {}
 
 # DEVICE CELLS
-proc nmos_cell {device finger_width fingers gate_side} {
+# Via1 covers only the middle of each source and drain column, so drain and source Metal2
+# do not run side by side along the fingers (x to d coupling).
+proc nmos_cell {device finger_width fingers gate_side {via_cover 20}} {
     set top [expr {$gate_side eq "top"}]
     return [magic::gencell_makecell sg13g2::sg13_lv_nmos w $finger_width l [size $device L] nf $fingers \
-        guard 0 topc $top botc [expr {!$top}] conn_gates 1 full_metal 1 viagate 0 doports 0]
+        guard 0 topc $top botc [expr {!$top}] conn_gates 1 full_metal 1 viagate 0 \
+        viasrc $via_cover viadrn $via_cover doports 0]
 }
 
 # rppd needs bar 0: bar contacts break CntB.h1.
@@ -222,7 +225,7 @@ proc mos_row {device y gate_side drain gate source} {
     }
 
     # End dummies: metal1 over the whole device ties drain, gate and source to the ring.
-    set dummy [nmos_cell $device $finger_width 2 $gate_side]
+    set dummy [nmos_cell $device $finger_width 2 $gate_side 0]
     set low [expr {$y - $finger_width / 2.0 - 0.1}]
     set high [expr {$y + $finger_width / 2.0 + 0.21}]
     if {$sign < 0} {
