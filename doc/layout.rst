@@ -86,7 +86,7 @@ vbmb    Metal2   link between the two RBB ends
 Results
 -------
 
-The figures below are from commit 64c90fb plus the documents, at tt unless named.
+The figures below are from commit 7746cc4, at tt unless named.
 
 =====================================================  ==============  ==============================================
 Figure                                                 Value           Run
