@@ -1,4 +1,3 @@
-# Run in batch: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/rgc_core.tcl
 # Lengths are in um.
 
 # SIZES
@@ -30,9 +29,6 @@ set plates {
     CB {x b}
     CF {d_ref vdd}
 }
-
-# Ports drawn on nets of another name
-set port_nets {inp x_sig vss vss vdd vdd d_sig d_sig d_ref d_ref vbmb vbmb}
 
 # Floorplan, bottom to top: bus rows (net and width) and device rows (height)
 set floorplan {
