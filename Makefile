@@ -20,7 +20,7 @@ BENCH ?= ac
 
 .PHONY: all netlists logic sim eye testmode unit signoff test clean
 
-all: netlists logic
+all: netlists logic layout
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -91,7 +91,7 @@ pex: all layout
 	signoff extract signoff/rgc_core.toml rgc_core
 	@mkdir -p $(PEX_NETLISTS)
 	cp $(filter-out build/netlist/rgc_core.spice,$(NETLISTS)) $(PEX_NETLISTS)/
-	sed -E 's/\<(xsig|xdum)_/\1./g' build/extracted/rgc_core.spice > $(PEX_NETLISTS)/rgc_core.spice
+	cp build/extracted/rgc_core.spice $(PEX_NETLISTS)/rgc_core.spice
 	DIDTIA_NETLISTS=$(PEX_NETLISTS) DIDTIA_RUNS=build/pex/sim tclsh scripts/sim.tcl ac mos_tt 1.2 27 res_typ cap_typ
 
 layout-png: doc/rgc_core.png

@@ -8,7 +8,8 @@ Ipd pd 0 DC 0 AC 1
 Xdut vdd vss inp outp outn code0 code1 code2 dac_on hold itest didtia
 
 .control
-save outp outn xdut.d_sig xdut.xcore.xsig.a
+* The core is simulated extracted, where the signal half's node a is the flat net xsig_a.
+save outp outn xdut.d_sig xdut.xcore.xsig_a
 ac dec 40 1e6 20e9
 let zt = vdb(outp,outn)
 meas ac zt_100m_dbohm find zt at=100e6
@@ -22,7 +23,7 @@ print peaking_db
 
 * POLE ESTIMATES
 * The -3 dB frequency of each node's own response to Ipd, against its level at 100 MHz.
-let node_a = vdb(xdut.xcore.xsig.a)
+let node_a = vdb(xdut.xcore.xsig_a)
 let node_d = vdb(xdut.d_sig)
 let node_out = vdb(outp)
 meas ac a_100m find node_a at=100e6

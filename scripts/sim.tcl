@@ -46,6 +46,11 @@ write_text $folder/cells.spice $cells
 set lines [split [read_text $deck_file] "\n"]
 set body [join [lrange $lines 1 end] "\n"]
 regsub -all {\$ROOT\y} $body $root body
+# The decks name the core's inner nets as in its extracted netlist (xsig_a), and a schematic core
+# has them one level down (xsig.a).
+if {[regexp -line {^\.subckt rgc } $cells]} {
+    regsub -all {(xcore\.x(?:sig|dum))_} $body {\1.} body
+}
 set deck_dir [file dirname $deck_file]
 set header [list "* $bench at $corner $vdd V $temp C $res $cap" \
     ".lib $models/cornerMOSlv.lib $corner" \
