@@ -110,3 +110,18 @@ F32. Metal2 under minimum area in the generators' pads
 F33. Cb's top plate wire short of the plate
   The TopMetal1 wire from the x stack stopped at the MIM's edge, 0.2 um short of the cap's
   own TopMetal1 (TM1.b). It now runs 1 um into the plate.
+
+F40. Release kick under mismatch
+  In hold the OTA follows corr through the corr buffer and the output buffer, so at release
+  corr steps by the OTA's own offset plus the difference of the two buffers' offsets. With
+  30 mismatch samples of the hold bench at tt (``signoff sim signoff/didtia.toml hold
+  --samples 30``, schematic core), mean plus 3 sigma of the release kick was:
+
+  - 1 by 1 um buffer inputs and 1 by 2 um mirrors, 10 pF hold capacitors: 19.0 mV;
+  - 2 by 2 um and 2 by 4 um, 20 pF: 8.9 mV, with the hold drift at ffhl at 0.39 mV;
+  - 4 by 4 um and 4 by 8 um, 20 pF: 5.9 mV, with the hold drift at ffhl at 0.45 mV.
+
+  The kick falls as the square root of the buffer area while the drift rises with it, and the
+  OTA's own offset (1.2 mV sigma from its 20 um2 pair) stays in both modes, so 1 mV at
+  3 sigma cannot be reached by sizing. It needs the follower's offset stored at hold entry
+  (an auto-zero of the hold path). The 2 by 2 um buffers are kept, and the row stays open.
