@@ -87,3 +87,35 @@ F9. Systematic offset of the loop
   matches the load's VSG, brought the offset to within 0.15 mV at every corner
   (``scripts/sim.tcl offset``, schematic). The fix needs vdd less the output common mode of at
   least 0.18 V at ss.
+
+F20. Start-up bench that could not fail
+  The startup bench ramped the supply under uic, and the ramp started the beta multiplier by
+  itself, so it passed with the start-up leg removed. The bench now holds pgate on vdd and
+  ngate on vss through the ramp and releases them at its end. Even so, leakage alone starts the
+  core without the leg after 5.2 us at tt, 2.2 us at ss_hot and 10 us at ff_cold, and never
+  within 20 us at ss_cold (``signoff sim ... startup`` on a copy with
+  ``tests/faults/no_startup.patch``, schematic). The 5 us row therefore misses the fault at
+  ss_hot. We added row startup_leg (at most 1 us), which the leg meets with 0.12 to 0.20 us at
+  the four corners, and row startup_final for the final current.
+
+F21. Longer MB replica
+  A single 2 um replica finger gave va_headroom_v a sigma of 41 mV at ss_hot (op, 30 samples),
+  39 mV of it from the replica. A replica at 6 um by 0.39 um or 8 um by 0.52 um, with the
+  same W/L and feed, put vbmb so low that MB nearly turned off (A at 0.95 to 1.26 V over the
+  four corners, op, schematic), because the kit's threshold falls steeply with L above
+  0.13 um. The replica is now 16 of MB's own fingers in four stacks of four. Stacking lowers
+  the current at a given gate voltage by about 18%, nearly alike at the four corners (A moved
+  49 to 53 mV), so the feed is trimmed to 41 uA. The replica's share of the sigma fell to
+  10 mV, and the least of 30 samples at ss_hot rose from 0.072 to 0.119 V.
+
+F22. Longer reference devices of the post-amplifier
+  To cut the output common mode's mismatch, MB and MBR were first drawn at 32 um by 0.6 um and
+  MPD at 8 um by 0.36 um. The tail fell from 2.75 to 1.09 mA at tt (probe deck on the op
+  fixture), since the threshold again depends on L. A first composite of two stacks of two
+  units halved W/L, and the tail doubled. Four stacks of two units keep W/L and raise the tail
+  by 11% at tt, ss_hot and ff_cold and 17% at ss_cold, so the post-amplifier's feed is 44 uA
+  and the tail now sits within 1% of its old value at three corners and 5% above at ss_cold.
+  With the composites the common mode's sigma at ss_hot fell from 10.0 to 5.1 mV, and two
+  more bleed units on each side (44 in all) moved its mean to 0.795 V. What remains is mostly
+  the beta multiplier's own mismatch (Mnl and Mnr, about 4 mV of common mode and 9 mV at A),
+  which is left as it is.
