@@ -115,7 +115,7 @@ F22. Longer reference devices of the post-amplifier
   units halved W/L, and the tail doubled. Four stacks of two units keep W/L and raise the tail
   by 11% at tt, ss_hot and ff_cold and 17% at ss_cold, so the post-amplifier's feed is 44 uA
   and the tail now sits within 1% of its old value at three corners and 5% above at ss_cold.
-  With the composites the common mode's sigma at ss_hot fell from 10.0 to 5.1 mV, and two
+  With the composites the common mode's sigma at ss_hot fell from 10.0 to 5.1 mV, and seven
   more bleed units on each side (44 in all) moved its mean to 0.795 V. What remains is mostly
-  the beta multiplier's own mismatch (Mnl and Mnr, about 4 mV of common mode and 9 mV at A),
-  which is left as it is.
+  the beta multiplier's own mismatch (about 4 mV of common mode and 9 mV at A), which is left
+  as it is.
