@@ -12,11 +12,11 @@ Xdut vdd vss inp outp outn code0 code1 code2 dac_on hold itest didtia
 * terminals follow the real ones through VCVS and load nothing. The copies are nominal
 * (mm_ok=0), so under mismatch they leave out the real devices' own draw (about 1.6 mV of VT in MB).
 Em1_d m1_d 0 xdut.d_sig 0 1
-Em1_g m1_g 0 xdut.xcore.xsig.g 0 1
+Em1_g m1_g 0 xdut.xcore.xsig_g 0 1
 Em1_s m1_s 0 inp 0 1
 Xm1_copy m1_d m1_g m1_s vss sg13_lv_nmos w=120u l=0.13u ng=24 m=1 mm_ok=0
-Emb_d mb_d 0 xdut.xcore.xsig.a 0 1
-Emb_g mb_g 0 xdut.xcore.xsig.b 0 1
+Emb_d mb_d 0 xdut.xcore.xsig_a 0 1
+Emb_g mb_g 0 xdut.xcore.xsig_b 0 1
 Xmb_copy mb_d mb_g vss vss sg13_lv_nmos w=48u l=0.13u ng=24 m=1 mm_ok=0
 
 .control
@@ -24,8 +24,8 @@ op
 
 * SIGNAL HALF
 let vx_v = v(inp)
-let va_v = v(xdut.xcore.xsig.a)
-let vg_v = v(xdut.xcore.xsig.g)
+let va_v = v(xdut.xcore.xsig_a)
+let vg_v = v(xdut.xcore.xsig_g)
 let vg_headroom_v = v(vdd) - vg_v
 let va_headroom_v = va_v - @n.xmb_copy.nsg13_lv_nmos[vdss]
 let m1_ids = @n.xm1_copy.nsg13_lv_nmos[ids]
