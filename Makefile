@@ -68,6 +68,7 @@ clean:
 	rm -rf build
 
 # LAYOUT
+PYTHON_EXE ?= /opt/eda/bin/python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PEX_NETLISTS := build/pex/netlist
 

@@ -56,15 +56,19 @@ that no row covers yet.
 ## Using it
 
 The project needs, on PATH: ngspice 45, xschem, Yosys (with read_slang), Icarus Verilog,
-tclsh and make, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), and `signoff`,
+Magic, netgen, KLayout (and its Python module in `$PYTHON_EXE`), tclsh and make, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), and `signoff`,
 the sign-off command of this machine. Only a last line of `SIGNOFF PASS` from `signoff run`
 is signed off; `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the schematics (xschem) and synthesises the sequencer (Yosys) into build/ |
+| `make` | netlists the schematics (xschem), synthesises the sequencer (Yosys) and draws the core (Magic) into build/ |
 | `make sim` | runs the ac bench on the whole front end at typical; `CORNER`, `VDD`, `TEMP`, `RES`, `CAP` and `BENCH` override, as in `make sim CORNER=mos_ss VDD=1.08 TEMP=85` |
 | `make eye` | runs the PRBS7 bench and its eye measurement |
+| `make layout` | draws the core (`layout/rgc_core.tcl`, Magic) into build/layout/rgc_core.gds |
+| `make drc`, `make lvs` | the kit's DRC and the LVS of the drawn core, by `signoff run signoff/rgc_core.toml --only drc` or `--only lvs` |
+| `make pex` | extracts the drawn core (`signoff extract`) and runs the ac bench of the whole front end on it at typical |
+| `make layout-png` | redraws doc/rgc_core.png from the GDS with KLayout's Python module |
 | `make testmode` | runs the Icarus testbench of the sequencer |
 | `make test` | the test command: builds everything, runs the unit tests, the Icarus bench and `signoff run` on each configuration in signoff/ |
 
@@ -75,6 +79,7 @@ CI runs `.ci/run`, which installs what is missing and calls `make test`.
 | Folder | Contents |
 |---|---|
 | xschem/ | one schematic for each block, with the reason for each size beside the device |
+| layout/ | the Magic script that draws the core, and the GDS and picture helpers |
 | spice/ | the top level `didtia`, which only connects the blocks |
 | benches/ | ngspice decks, one for each row of the specification and each review check |
 | rtl/, tb/ | the sequencer and its Icarus testbench |
