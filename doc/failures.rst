@@ -157,3 +157,24 @@ F22. Longer reference devices of the post-amplifier
   more bleed units on each side (44 in all) moved its mean to 0.795 V. What remains is mostly
   the beta multiplier's own mismatch (about 4 mV of common mode and 9 mV at A), which is left
   as it is.
+
+F50. Saturation of the post-amplifier's tail at ss_hot
+  MT had 8.4 mV of vds - vdsat at ss_hot in the dark, 4.1 mV in the worst of 30 mismatch
+  samples (op) and 0.4 mV with 100 uA of DC light (a copy of the op deck). Its vdsat was the
+  first suspect, but in the kit's model it hardly depends on width there. A lone MT at 2.47 mA
+  and ss_hot gave 153 mV at 960 um, 141 mV at twice and 135 mV at four times the width, and
+  MB and the other sinks on ibias would have had to grow with it. The room was taken from the
+  pair's VGS instead.
+
+  - First try: the tail cut to 96 units and the pair widened to 80 um in 16 fingers at the
+    same gm, with 35 bleed units and the cascodes at 0.15 um. The tail got 47 mV, but the
+    larger Cgs of the pair on d_sig took the bandwidth at ss_hot from 2.347 to 2.281 GHz and
+    raised the gain there by 0.38 dB (ac).
+  - Kept: the pair stays near 60 um but in four fingers of 15 um, whose VGS at the same
+    current is about 20 mV lower than with 5 um fingers, with 106 tail units and 40 bleed
+    units. The cascodes have 8 um fingers at 0.14 um, so the pair's drain rises with its source.
+
+  The tail now has 44.7 mV at ss_hot and 40.1 mV in the worst of 30 samples, and the least
+  margin of the four devices is 22.0 mV, on the pair (op). With 100 uA of light it is 17.2 mV,
+  and 12.9 mV in the worst sample. The gain moved by -0.09 dB at ff_cold and the bandwidth by
+  -0.5% at ss_hot (ac), and the supply current at tt fell from 8.92 to 8.70 mA (supply).

@@ -142,16 +142,16 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MB32 l=0.3u w=8u ng=1 m=1 model
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=MB41 l=0.3u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MB42 l=0.3u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1220 -330 0 0 {name=RL1 w=4e-6 l=4.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1060 -330 0 0 {name=MPP l=0.18u w=88u ng=44 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -150 0 0 {name=M1C l=0.13u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M1 l=0.13u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1060 -330 0 0 {name=MPP l=0.18u w=80u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -150 0 0 {name=M1C l=0.14u w=48u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M1 l=0.13u w=61u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 1300 -190 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1480 -330 0 0 {name=RL2 w=4e-6 l=4.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1620 -330 0 1 {name=MPN l=0.18u w=88u ng=44 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -150 0 1 {name=M2C l=0.13u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 1 {name=M2 l=0.13u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1620 -330 0 1 {name=MPN l=0.18u w=80u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -150 0 1 {name=M2C l=0.14u w=48u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 1 {name=M2 l=0.13u w=61u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 1400 -190 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1350 150 0 0 {name=MT l=0.3u w=960u ng=120 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1350 150 0 0 {name=MT l=0.3u w=848u ng=106 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 1600 120 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -100 0 0 {name=M3 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -100 0 1 {name=M4 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -256,16 +256,17 @@ T {BIAS} -80 300 0 0 0.4 0.4 {}
 T {diode for 44 uA, W/L of 2 units of MT, 4 stacks of 2} -80 330 0 0 0.2 0.2 {}
 T {PAIR AND LOADS} 1080 -620 0 0 0.4 0.4 {}
 T {about 320 Ohm} 1240 -340 0 0 0.2 0.2 {}
-T {bleeds 1.0 mA past RL1, CM 0.79 V at ss_hot} 900 -400 0 0 0.2 0.2 {}
-T {cascode, lifts output resistance} 1140 -100 0 0 0.2 0.2 {}
-T {gm 14 mS, small load on d_sig} 1140 50 0 0 0.2 0.2 {}
+T {40 units bleed 0.95 mA, CM 0.795 V at ss_hot} 900 -400 0 0 0.2 0.2 {}
+T {cascode, low VGS for the pair} 1140 -100 0 0 0.2 0.2 {}
+T {gm 13 mS, wide fingers, low VT} 1140 50 0 0 0.2 0.2 {}
 T {outp routing} 1310 -170 0 0 0.2 0.2 {}
 T {matches RL1} 1380 -340 0 0 0.2 0.2 {}
 T {matches MPP} 1660 -300 0 0 0.2 0.2 {}
 T {matches M1C} 1560 -130 0 0 0.2 0.2 {}
 T {matches M1} 1560 20 0 0 0.2 0.2 {}
 T {outn routing} 1330 -110 0 0 0.2 0.2 {}
-T {tail, 120 units of 8 um, about 2.8 mA} 1290 200 0 0 0.2 0.2 {}
+T {tail, 106 units of 8 um, about 2.5 mA} 1290 200 0 0 0.2 0.2 {}
+T {VDSAT of MT hardly falls with width, so the room comes from the pair} 1290 230 0 0 0.2 0.2 {}
 T {tail routing} 1610 140 0 0 0.2 0.2 {}
 T {STEERING} 1880 -320 0 0 0.4 0.4 {}
 T {corr up pulls outp down} 1840 -250 0 0 0.2 0.2 {}
