@@ -104,8 +104,10 @@ covers it; a row of the project's own configuration (``signoff/didtia.toml``) st
      - In hold the OTA follows corr through small buffers (1 um2 inputs), whose offset has a
        sigma of about 5.5 mV. When hold opens, corr can step by that offset, against 1 mV.
      - Degrades the exit from test mode
-     - None yet. The release_kick row runs without mismatch.
-     - Listed on ``signoff/pending`` (release_kick_mismatch).
+     - Buffers of 4 um2 (2 by 2 um) halve the kick, to 8.9 mV at 3 sigma on the schematic.
+       The OTA's own offset stays in both modes, so 1 mV needs an auto-zero of the hold path,
+       which is not built (F40).
+     - ``hold`` bench, row release_kick_mismatch (30 samples at tt); ``signoff/pending``.
 
 The post-amplifier's cascodes, bleed sources and cross-coupled pair, the held cref with the
 hold buffers, the replica DAC and the beta multiplier's unequal channels changed the plan, and
@@ -141,21 +143,24 @@ clean start of the beta multiplier at every case.
        0.720 V at ffhl and 0.730 V at ss_hot against 0.75 V. MB, the bleed reference MBR and
        its PMOS diode MPD carry most of it.
      - Breaks the output common-mode budget on real parts
-     - None yet. Larger MB, MBR and MPD at the same W/L, or a common-mode loop on the bleed.
-     - Row op_output_cm has no mismatch; ``signoff/pending`` (output_cm_mismatch).
+     - MB, MBR and MPD are composites of four times the area at the same W/L, and the bleed
+       is 40 units a side, which halves the sigma (F22, F50).
+     - Row op_output_cm_mismatch (30 samples at ss_hot, 3 sigma).
    * - L4
      - With mismatch corr sits tens of mV from cref (sigma 29 mV), so their leakages no
        longer cancel, and the output drift over 2 ms of hold at ffhl has a 3 sigma of
        0.77 mV against 0.5 mV.
      - Degrades dc_zt as a tester measures it (about 0.12 dB)
-     - None yet. A 20 pF hold capacitor would halve it.
-     - Row hold_drift has no mismatch; ``signoff/pending`` (hold_drift_mismatch).
+     - CH and CR are 20 pF.
+     - ``hold`` bench, row hold_drift_mismatch (30 samples at ss_hot, and at ffhl in
+       ``signoff/crossings.toml``).
    * - L5
      - The post-amplifier's tail has 8 mV of vds - vdsat at ss_hot in the dark and 0 at
        100 uA of light; one of 30 mismatch samples goes to -1 mV.
      - Loss of common-mode rejection only
-     - None yet. A lower vdsat of MT.
-     - Row op_saturation (no mismatch).
+     - The pair's VGS is lower (four wide fingers), so the tail node rises. A wider MT barely
+       lowers its vdsat in the kit's model (F50).
+     - Row op_saturation at every corner; 30 samples at ss_hot by hand (least 15.8 mV).
    * - L6
      - After RELEASE and a new HOLD, dac_on re-enables the DAC's gated bias, whose output
        settles over microseconds: read 0.45 us after code 6, the output still moved 1.25 mV
@@ -164,3 +169,76 @@ clean start of the beta multiplier at every case.
      - Degrades dc_zt as a tester measures it, right after a new HOLD
      - None yet in the sequencer. The bench takes its drift from 13 us on.
      - ``signoff/pending`` (ready_after_hold).
+
+Review of the front end as built
+--------------------------------
+
+A reader who had no part in the design ran short decks of the landed front end at the four
+corners and at the crossings, and found the cases R3-1 to R3-7. Their fixes and rows are below.
+Figures name their run. The signoff runs simulate the drawn core extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R3-1
+     - An AC source on the bench supply reached outp - outn with +3.3 dB near 2 GHz, because
+       the reference filter held d_ref on vdd while d_sig rolled off with RD and its own
+       capacitance.
+     - Degrades the eye under supply noise
+     - The reference filter is split: 0.4 pF from d_ref to vss and 2.9 pF to a node ripple,
+       fed from vdd by RR (10 Ohm, drawn at RD's length) with 4.4 pF to vss, so d_ref follows
+       vdd with d_sig's pole (F10).
+     - ``psr`` bench at every corner and at the crossings, row psr (at most -12 dB).
+   * - R3-2
+     - corr followed vdd by 0.95 at 1 MHz and cref by 0.48, so the steering pair saw 0.61 of
+       the ripple (-9 dB at the output).
+     - Degrades the output under supply noise
+     - Both hold capacitors return to vdd, and cref's divider has ten times its resistance,
+       so corr and cref take the ripple alike above the loop's crossover (F11).
+     - ``psr`` bench (its gain at 1 MHz is printed beside the row).
+   * - R3-3
+     - The startup bench passed with the start-up leg removed, because the ramp under uic
+       started the beta multiplier by itself.
+     - The start-up row proved nothing
+     - The bench holds the core in its zero-current state through the ramp and releases it.
+       Leakage alone still starts it within 5 us at ss_hot, so a row of the project's own
+       asks the leg to start it within 1 us (F20).
+     - Rows startup, startup_leg and startup_final at every corner; the planted fault
+       ``tests/faults/no_startup.patch`` (entries no_startup and no_startup_leg).
+   * - R3-4
+     - va_headroom_v had a least of 0.072 V in 30 mismatch samples at ss_hot, from the one
+       replica finger that biases MB.
+     - The project's row failed on real parts
+     - The replica is 16 of MB's own fingers in four stacks of four, with its feed trimmed
+       to 41 uA (F21).
+     - Row op_va_headroom_mismatch (30 samples at ss_hot, every sample).
+   * - R3-5
+     - From dark, a 1 mA pulse of 20 ns left -18.7 mV at 27 ns and -7.6 mV at 300 ns.
+     - Degrades the first bits after overload
+     - Faster couplings (divider at a third, RBB at 0.7) shorten the ring of the coupling
+       shelf. The loop's share (corr steps by 15 to 20 mV on the full overload of the sense
+       filters) is not mended, since a limiter or a slower pair cost the loop's margin or the
+       eye's start offset (F12). The row stays open.
+     - ``overload`` bench at every corner, row overload (at most 5 mV from 100 ns to 1 us
+       after the pulse); ``signoff/pending``.
+   * - R3-6
+     - dc_zt had 0.26 dB of margin at ss_hot and no mismatch run.
+     - Could break dc_zt on real parts
+     - None needed. The ``dczt`` bench (hold forced, codes 1 and 6 held 2 us each, the
+       DAC current from the replica port) agrees with the testmode bench within 0.004 dB at
+       tt and keeps its margin under mismatch.
+     - Row dc_zt_mismatch (30 samples at ss_hot, 3 sigma).
+   * - R3-7
+     - The bandwidth was lowest at ff, 1.08 V, 85 C with wcs passives, which no CI corner
+       covers.
+     - Degrades the bw margin and the stretch row
+     - The crossings are corners of ``signoff/crossings.toml``, which CI runs with the
+       front end's short benches and the drawn core. bw holds 2.0 GHz there. The stretch
+       row (2.5 GHz) is missed at ffhl and ss_hot and gates nothing.
+     - ``signoff/crossings.toml`` (corners ffhl and sshc).
