@@ -9,47 +9,58 @@ C {iopin.sym} 0 -360 0 0 {name=p2 lab=vss}
 C {iopin.sym} 0 -320 0 0 {name=p3 lab=x}
 C {opin.sym} 0 -280 0 0 {name=p4 lab=d}
 C {ipin.sym} 0 -240 0 0 {name=p5 lab=vbmb}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M1 l=0.13u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 -30 0 1 {name=l1 lab=d}
-C {lab_pin.sym} 280 0 0 0 {name=l2 lab=g}
-C {lab_pin.sym} 320 30 0 1 {name=l3 lab=x}
-C {lab_pin.sym} 320 0 0 1 {name=l4 lab=vss}
-T {x near 6 at Cgd limit of d pole} 240 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MB l=0.13u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 1 {name=l5 lab=a}
-C {lab_pin.sym} 580 0 0 0 {name=l6 lab=b}
-C {lab_pin.sym} 620 30 0 1 {name=l7 lab=vss}
-C {lab_pin.sym} 620 0 0 1 {name=l8 lab=vss}
-T {24 replica fingers, 1.2 mA} 540 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=RD w=4e-6 l=3.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 900 -30 0 0 {name=l9 lab=vdd}
-C {lab_pin.sym} 900 30 0 0 {name=l10 lab=d}
-T {260 Ohm, d at 0.86 V} 840 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1100 0 0 0 {name=RS w=4e-6 l=5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1100 -30 0 0 {name=l11 lab=x}
-C {lab_pin.sym} 1100 30 0 0 {name=l12 lab=vss}
-T {340 Ohm, sets 1.3 mA} 1040 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1300 0 0 0 {name=RB w=1e-6 l=2.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1300 -30 0 0 {name=l13 lab=vdd}
-C {lab_pin.sym} 1300 30 0 0 {name=l14 lab=a}
-T {0.6 kOhm, doubles auxiliary bandwidth} 1240 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 300 0 0 {name=RB1 w=0.5e-6 l=37e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 270 0 0 {name=l15 lab=vdd}
-C {lab_pin.sym} 300 330 0 0 {name=l16 lab=g}
-T {19 kOhm, G at 1.01 V} 240 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 500 300 0 0 {name=RB2 w=0.5e-6 l=200e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 500 270 0 0 {name=l17 lab=g}
-C {lab_pin.sym} 500 330 0 0 {name=l18 lab=vss}
-T {103 kOhm, above 10 RB} 440 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 300 0 0 {name=RBB w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 700 270 0 0 {name=l19 lab=vbmb}
-C {lab_pin.sym} 700 330 0 0 {name=l20 lab=b}
-T {41 kOhm, 4 MHz with Cb} 640 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 300 0 0 {name=CC model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 900 270 0 0 {name=l21 lab=g}
-C {lab_pin.sym} 900 330 0 0 {name=l22 lab=a}
-T {3.7 pF, 2.6 MHz with divider} 840 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 300 0 0 {name=CB model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1100 270 0 0 {name=l23 lab=x}
-C {lab_pin.sym} 1100 330 0 0 {name=l24 lab=b}
-T {1 pF, bottom plate on b} 1040 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 0 0 0 {name=M1 l=0.13u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {x near 6 at Cgd limit of d pole} 800 10 0 0 0.2 0.2 {}
+C {lab_pin.sym} 780 0 0 1 {name=l1 lab=vss}
+C {sg13g2_pr/rppd.sym} 780 -110 0 0 {name=RD w=4e-6 l=3.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {260 Ohm, d at 0.86 V} 800 -130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 780 -140 0 0 {name=l2 lab=vdd}
+N 780 -80 780 -55 {}
+N 780 -55 780 -30 {}
+N 780 -55 900 -55 {}
+N 900 -55 1000 -55 {}
+C {lab_pin.sym} 1000 -55 0 1 {name=l4 lab=d}
+N 780 30 780 200 {}
+C {sg13g2_pr/rppd.sym} 900 230 0 0 {name=RS w=4e-6 l=5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {340 Ohm, sets 1.3 mA} 920 240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 900 260 0 0 {name=l5 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 400 230 0 0 {name=CB model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+T {1 pF, bottom plate on b} 420 240 0 0 0.2 0.2 {}
+N 900 200 780 200 {}
+N 780 200 700 200 {}
+N 700 200 400 200 {}
+N 400 200 200 200 {}
+C {lab_pin.sym} 200 200 0 0 {name=l7 lab=x}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 320 0 0 {name=MB l=0.13u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {24 replica fingers, 1.2 mA} 540 330 0 0 0.2 0.2 {}
+C {lab_pin.sym} 520 350 0 0 {name=l8 lab=vss}
+C {lab_pin.sym} 520 320 0 1 {name=l9 lab=vss}
+C {sg13g2_pr/rppd.sym} 370 320 3 0 {name=RBB w=0.5e-6 l=56e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {29 kOhm, 5.5 MHz with Cb} 230 350 0 0 0.2 0.2 {}
+N 400 260 400 320 {}
+N 400 320 480 320 {}
+N 340 320 200 320 {}
+C {lab_pin.sym} 200 320 0 0 {name=l10 lab=vbmb}
+C {sg13g2_pr/rppd.sym} 520 -90 0 0 {name=RB w=1e-6 l=2.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {0.6 kOhm, doubles auxiliary bandwidth} 360 -150 0 0 0.2 0.2 {}
+C {lab_pin.sym} 520 -120 0 0 {name=l11 lab=vdd}
+N 520 -60 520 0 {}
+N 520 0 520 30 {}
+N 520 30 520 290 {}
+C {sg13g2_pr/cap_cmim.sym} 560 0 3 0 {name=CC model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
+T {3.7 pF, 8 MHz with the divider, bottom plate on g} 500 -50 0 0 0.2 0.2 {}
+N 520 0 530 0 {}
+C {sg13g2_pr/rppd.sym} 620 -60 0 0 {name=RB1 w=0.5e-6 l=12.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {6.3 kOhm, ten RB, G at 1.01 V} 560 -130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 -90 0 0 {name=l13 lab=vdd}
+C {sg13g2_pr/rppd.sym} 620 60 0 0 {name=RB2 w=0.5e-6 l=66e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {34 kOhm, shelf settles in 0.3 us} 560 110 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 90 0 0 {name=l14 lab=vss}
+N 590 0 620 0 {}
+N 620 0 680 0 {}
+N 680 0 740 0 {}
+N 620 -30 620 0 {}
+N 620 0 620 30 {}
+C {lab_wire.sym} 520 150 0 0 {name=l16 sig_type=std_logic lab=a}
+C {lab_wire.sym} 400 290 0 0 {name=l17 sig_type=std_logic lab=b}
+C {lab_wire.sym} 710 0 0 0 {name=l18 sig_type=std_logic lab=g}

@@ -11,20 +11,39 @@ C {opin.sym} 0 -280 0 0 {name=p4 lab=d_sig}
 C {opin.sym} 0 -240 0 0 {name=p5 lab=d_ref}
 C {ipin.sym} 0 -200 0 0 {name=p6 lab=vbmb}
 C {rgc.sym} 300 0 0 0 {name=XSIG}
+T {signal half on the photodiode} 240 110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 300 -80 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 300 80 0 0 {name=l2 lab=vss}
-C {lab_pin.sym} 220 -20 0 0 {name=l3 lab=inp}
-C {lab_pin.sym} 380 0 0 1 {name=l4 lab=d_sig}
-C {lab_pin.sym} 220 20 0 0 {name=l5 lab=vbmb}
-T {signal half on the photodiode} 240 110 0 0 0.2 0.2 {}
+N 220 -20 140 -20 {}
+C {lab_pin.sym} 140 -20 0 0 {name=l3 lab=inp}
+N 220 20 140 20 {}
+C {lab_pin.sym} 140 20 0 0 {name=l4 lab=vbmb}
+N 380 0 480 0 {}
+C {lab_pin.sym} 480 0 0 1 {name=l5 lab=d_sig}
 C {rgc.sym} 700 0 0 0 {name=XDUM}
+T {matched dummy, own X node} 640 110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 700 -80 0 0 {name=l6 lab=vdd}
 C {lab_pin.sym} 700 80 0 0 {name=l7 lab=vss}
-C {lab_pin.sym} 620 -20 0 0 {name=l8 lab=xref}
-C {lab_pin.sym} 780 0 0 1 {name=l9 lab=d_ref}
-C {lab_pin.sym} 620 20 0 0 {name=l10 lab=vbmb}
-T {matched dummy, own X node} 640 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=CF model=cap_cmim w=46e-6 l=46e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1000 -30 0 0 {name=l11 lab=d_ref}
-C {lab_pin.sym} 1000 30 0 0 {name=l12 lab=vdd}
-T {3.2 pF, 200 MHz with RD} 940 50 0 0 0.2 0.2 {}
+N 620 -20 560 -20 {}
+C {lab_wire.sym} 560 -20 0 0 {name=l8 sig_type=std_logic lab=xref}
+N 620 20 560 20 {}
+C {lab_pin.sym} 560 20 0 0 {name=l9 lab=vbmb}
+C {sg13g2_pr/cap_cmim.sym} 880 30 0 0 {name=CG model=cap_cmim w=16.5e-6 l=16.5e-6 m=1 spiceprefix=X}
+T {0.4 pF, d_ref takes 0.9 of ripple as d_sig does} 760 170 0 0 0.2 0.2 {}
+C {lab_pin.sym} 880 60 0 0 {name=l10 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 980 30 0 0 {name=CF model=cap_cmim w=43.6e-6 l=43.6e-6 m=1 spiceprefix=X}
+T {2.9 pF, 200 MHz with RD} 1000 20 0 0 0.2 0.2 {}
+N 780 0 880 0 {}
+N 880 0 980 0 {}
+N 980 0 1060 0 {}
+C {lab_pin.sym} 1060 0 0 1 {name=l11 lab=d_ref}
+C {sg13g2_pr/cap_cmim.sym} 1060 120 0 0 {name=CR model=cap_cmim w=54e-6 l=54e-6 m=1 spiceprefix=X}
+T {4.4 pF, RR CR near RD Cd of d_sig} 1080 130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1060 150 0 0 {name=l12 lab=vss}
+C {sg13g2_pr/rppd.sym} 1160 60 0 0 {name=RR w=104e-6 l=3.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {10 Ohm, RD over 26, so it tracks RD} 1180 50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1160 30 0 0 {name=l13 lab=vdd}
+N 980 60 980 90 {}
+N 980 90 1060 90 {}
+N 1060 90 1160 90 {}
+C {lab_wire.sym} 1020 90 0 0 {name=l14 sig_type=std_logic lab=ripple}
