@@ -2,19 +2,22 @@
 
 # SIZES
 # MOS: W and fingers of one half, drawn as equal units. Resistors: W and L of one half,
-# as parallel units or series segments. MIMs: one plate each.
+# as parallel units or series segments. RR and the MIMs are single devices of the core.
 set sizes {
     M1  {W 120  L 0.13 fingers 24 units 4}
     MB  {W 48   L 0.13 fingers 24 units 4}
     RD  {W 4    L 3.75 units 2}
     RS  {W 4    L 5    units 2}
     RB  {W 1    L 2.2  units 1}
-    RB1 {W 0.5  L 37   segments 2}
-    RB2 {W 0.5  L 200  segments 10}
-    RBB {W 0.5  L 80   segments 4}
+    RB1 {W 0.5  L 12.2 segments 2}
+    RB2 {W 0.5  L 66   segments 2}
+    RBB {W 0.5  L 56   segments 2}
+    RR  {W 104  L 3.75 units 4}
     CC  {W 50   L 50}
     CB  {W 26   L 26}
-    CF  {W 46   L 46}
+    CG  {W 16.5 L 16.5}
+    CF  {W 43.6 L 43.6}
+    CR  {W 54   L 54}
 }
 
 # ORDER AND NETS
@@ -23,11 +26,13 @@ set mos_order {A B A B B A B A}
 set res_order {A B B A}
 set halves {A sig B ref}
 
-# Top plate first. The schematic puts Cc's top plate on g.
+# Top plate first, as LVS reads the first terminal.
 set plates {
-    CC {g a}
+    CC {a g}
     CB {x b}
-    CF {d_ref vdd}
+    CG {d_ref vss}
+    CF {d_ref ripple}
+    CR {ripple vss}
 }
 
 # Floorplan, bottom to top: bus rows (net and width) and device rows (height)
@@ -81,6 +86,15 @@ proc via {level x y} {
         rect metal6 [expr {$x - 0.85}] [expr {$y - 0.85}] [expr {$x + 0.85}] [expr {$y + 0.85}]
         rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
     }
+}
+
+# Magic cuts a via drawn over an area into an array.
+proc via_area {level x1 y1 x2 y2} {
+    set inset [expr {$level < 5 ? 0.1 : 0.35}]
+    rect metal$level $x1 $y1 $x2 $y2
+    rect metal[expr {$level + 1}] $x1 $y1 $x2 $y2
+    rect via$level [expr {min($x1, $x2) + $inset}] [expr {min($y1, $y2) + $inset}] \
+        [expr {max($x1, $x2) - $inset}] [expr {max($y1, $y2) - $inset}]
 }
 
 proc stack {x y from to} {
@@ -270,10 +284,12 @@ set strip_pitch 0.98
 set block_bottom [expr {$bus(vdd) + 1.6}]
 set x [expr {$array_left + 1.0}]
 set ends {}
+set longest 0
 foreach {device low high} {RB1 vdd g RB2 g vss RBB vbmb b} {
     set segments [size $device segments]
     set length [expr {double([size $device L]) / $segments}]
     set cell [rppd_cell [size $device W] $length $segments]
+    set longest [expr {max($longest, $length)}]
     foreach part {A B} {
         set first [expr {$x + $strip_pitch / 2.0}]
         set middle [expr {$x + $segments * $strip_pitch / 2.0}]
@@ -291,7 +307,7 @@ foreach {device low high} {RB1 vdd g RB2 g vss RBB vbmb b} {
     }
     set x [expr {$x + 0.6}]
 }
-set block_top [expr {$block_bottom + 20.5}]
+set block_top [expr {$block_bottom + $longest + 0.5}]
 
 set vbmb_ends {}
 foreach {name part x pad_y} $ends {
@@ -304,7 +320,7 @@ foreach {name part x pad_y} $ends {
         vbmb {
             lappend vbmb_ends $x
             via 1 $x $pad_y
-            vwire metal2 $x $pad_y [expr {$pad_y - 0.8}] 0.36
+            vwire metal2 $x $pad_y [expr {$pad_y - 0.65}] 0.36
         }
         default {
             if {$name ne "vss"} {set name [net $name $part]}
@@ -315,7 +331,8 @@ foreach {name part x pad_y} $ends {
         }
     }
 }
-set vbmb_y [expr {$pad_y - 0.8}]
+# The vbmb link passes over RD's vdd vias, with M2.b to spare on both sides.
+set vbmb_y [expr {$pad_y - 0.65}]
 hwire metal2 [lindex $vbmb_ends 0] [lindex $vbmb_ends end] $vbmb_y 0.36
 
 # RB: one unit of each half at the ends of the RS row, mirrored about the centre.
@@ -355,7 +372,7 @@ foreach x [list [expr {$array_left + 0.3}] [expr {$array_right - 0.3}]] {
 }
 
 # MIM CAPACITORS
-# Cb beside the array on each side, Cc below each half, CF above the bias resistors.
+# Cb beside the array on each side, Cc below each half.
 proc mim {device part x y} {
     set cell [mim_cell $device]
     place $cell $x $y
@@ -385,31 +402,116 @@ foreach part {A B} side {-1 1} {
     if {$part eq "A"} {set inp_x [expr {$top_x - $side * 1.2}]}
 }
 
-set cc_bottom [claim_pair 6.0]
-set cc_top [claim_pair 10.0]
+# g crosses the array on TopMetal1 and drops to a Metal5 tab of the bottom plate above the
+# MIM, where its TopMetal1 keeps TM1.b from the top plate.
+set cc_g [claim_pair 6.0]
+set cc_a [claim_pair 10.0]
 foreach part {A B} side {-1 1} {
     set half_width [expr {[size CC W] / 2.0}]
     set x [expr {$center + $side * ($half_width + 1.0)}]
     set y [expr {$ring_bottom - 1.2 - $half_width - 0.6}]
     lassign [mim CC $part $x $y] top bottom
-    set bottom_x [expr {$center + $side * $cc_bottom}]
-    stack $bottom_x $bus($bottom) 3 5
-    vwire metal5 $bottom_x $bus($bottom) [expr {$y + $half_width}] 1.0
-    set top_x [expr {$center + $side * $cc_top}]
+    set top_x [expr {$center + $side * $cc_a}]
     stack $top_x $bus($top) 3 6
     vwire metal6 $top_x $bus($top) [expr {$y + $half_width - 1.0}] 1.7
+    set bottom_x [expr {$center + $side * $cc_g}]
+    set bottom_y [expr {$ring_bottom + 0.5}]
+    stack $bottom_x $bus($bottom) 3 6
+    vwire metal6 $bottom_x $bus($bottom) $bottom_y 1.7
+    via 5 $bottom_x $bottom_y
+    vwire metal5 $bottom_x [expr {$y + $half_width}] $bottom_y 1.0
 }
 
-set half_width [expr {[size CF W] / 2.0}]
-set y [expr {$ring_top + 1.2 + 0.6 + $half_width}]
-lassign [mim CF "" $center $y] top bottom
-lassign [claim_pair 14.0] cf_offset
-set top_x [expr {$center + $cf_offset}]
+# REFERENCE FILTER
+# CR on the left and CF on the right span the cell above the vdd bus, over the bias resistors
+# and RR. CG sits on CF. Magic keeps Via4 0.81 um clear of a MIM (MIM.i), so Metal4 reaches
+# a bottom plate only through a Metal5 tab outside the MIM.
+set side_edge [expr {$ring_right + 2 * $stack_lane + 2.2 + [size CB W]}]
+set filter_bottom [expr {$bus(vdd) + 1.2}]
+
+set cr_left [expr {-$side_edge}]
+set cr_right [expr {$cr_left + [size CR W] + 1.2}]
+set cr_top [expr {$filter_bottom + [size CR L] + 1.2}]
+mim CR "" [expr {($cr_left + $cr_right) / 2.0}] [expr {($filter_bottom + $cr_top) / 2.0}]
+
+set cf_right $side_edge
+set cf_left [expr {$cf_right - [size CF W] - 1.2}]
+set cf_top [expr {$filter_bottom + [size CF L] + 1.2}]
+lassign [mim CF "" [expr {($cf_left + $cf_right) / 2.0}] [expr {($filter_bottom + $cf_top) / 2.0}]] top bottom
+
+set cg_bottom [expr {$cf_top + 1.6}]
+set cg_right [expr {$cf_left + [size CG W] + 1.2}]
+set cg_top [expr {$cg_bottom + [size CG L] + 1.2}]
+mim CG "" [expr {($cf_left + $cg_right) / 2.0}] [expr {($cg_bottom + $cg_top) / 2.0}]
+
+# d_ref from its bus to the top plates of CF and CG
+set top_x [expr {$ring_right + $stack_lane}]
+hwire metal3 $array_right $top_x $bus($top) $bus_width($top)
 stack $top_x $bus($top) 3 6
-vwire metal6 $top_x $bus($top) [expr {$y - $half_width + 1.0}] 1.7
-set bottom_x [expr {$center - $cf_offset}]
-stack $bottom_x $bus($bottom) 3 5
-vwire metal5 $bottom_x $bus($bottom) [expr {$y - $half_width}] 1.0
+vwire metal6 $top_x $bus($top) [expr {$filter_bottom + 2.0}] 1.7
+rect metal6 [expr {$cf_left + 2.0}] [expr {$cf_top - 1.2}] [expr {$cg_right - 2.0}] [expr {$cg_bottom + 1.2}]
+
+# vss: CG's bottom plate to CR's, and CR's down to the vss bus through two columns beside the
+# ring, clear of the Cb stacks
+rect metal5 [expr {$cr_right - 1.0}] [expr {$cg_bottom + 0.5}] [expr {$cf_left + 1.0}] [expr {min($cr_top, $cg_top) - 0.5}]
+hwire metal3 $array_left [expr {$ring_left - 3.8}] $bus(vss) $bus_width(vss)
+foreach {x width} [list [expr {$ring_left - 1.0}] 1.4 [expr {$ring_left - 3.3}] 1.0] {
+    set left [expr {$x - $width / 2.0}]
+    set right [expr {$x + $width / 2.0}]
+    via_area 3 $left [expr {$bus(vss) - 0.4}] $right [expr {$bus(vss) + 0.4}]
+    rect metal4 $left $bus(vss) $right [expr {$filter_bottom - 0.4}]
+    via_area 4 $left [expr {$filter_bottom - 1.6}] $right [expr {$filter_bottom - 0.4}]
+    rect metal5 $left [expr {$filter_bottom - 1.6}] $right [expr {$filter_bottom + 0.3}]
+}
+
+# RR
+# Four wide units stacked right of the ring, the lowest one's head on the vdd bus. Neighbouring
+# units share a strap, vdd on the outer and middle ones and ripple on the other two. A Metal4
+# bar joins the vdd straps at the right end, and another joins the ripple straps at the left.
+set units [size RR units]
+set rr_width [expr {double([size RR W]) / $units}]
+set rr_half [expr {$rr_width / 2.0}]
+set rr_head [expr {[size RR L] / 2.0 + 0.215}]
+set rr_pitch [expr {[size RR L] + 1.55}]  ;# EXTBlock 0.31 apart
+set rr_x [expr {$ring_right + 3.4 + $rr_half}]
+set rr_y [expr {$bus(vdd) + $rr_head}]
+set rr_cell [rppd_cell $rr_width [size RR L] 1]
+for {set unit 0} {$unit < $units} {incr unit} {
+    place $rr_cell $rr_x [expr {$rr_y + $unit * $rr_pitch}]
+}
+
+set bar_left [expr {$rr_x - $rr_half - 2.0}]
+set bar_right [expr {$rr_x + $rr_half + 0.5}]
+set strap_top [expr {$rr_y + ($units - 1) * $rr_pitch + $rr_head + 0.6}]
+set ripple_straps {}
+hwire metal3 $array_right [expr {$bar_right + 1.5}] $bus(vdd) 1.6
+rect metal4 $bar_right [expr {$bus(vdd) - 0.8}] [expr {$bar_right + 1.5}] $strap_top
+for {set strap 0} {$strap <= $units} {incr strap} {
+    set low [expr {$strap == 0 ? $rr_y - $rr_head - 0.3 : $rr_y + ($strap - 1) * $rr_pitch + $rr_head - 0.2}]
+    set high [expr {$strap == $units ? $strap_top : $rr_y + $strap * $rr_pitch - $rr_head + 0.2}]
+    rect metal2 [expr {$rr_x - $rr_half}] $low [expr {$rr_x + $rr_half}] $high
+    via_area 2 [expr {$rr_x - $rr_half + 0.2}] $low [expr {$rr_x + $rr_half - 0.2}] $high
+    if {$strap % 2} {
+        via_area 3 [expr {$rr_x - $rr_half + 0.5}] $low [expr {$rr_x + $rr_half - 0.5}] $high
+        rect metal4 $bar_left $low [expr {$rr_x + $rr_half - 0.5}] $high
+        lappend ripple_straps $low $high
+    } else {
+        rect metal3 [expr {$rr_x - $rr_half}] $low [expr {$bar_right + 1.5}] $high
+        via_area 3 $bar_right $low [expr {$bar_right + 1.5}] $high
+    }
+}
+
+# ripple: the RR bar runs on Metal4 under CF to a Metal5 tab of CF's bottom plate between the
+# MIMs, and a TopMetal1 bridge takes the tab to CR's top plate.
+set ripple_low [lindex $ripple_straps 0]
+set ripple_high [lindex $ripple_straps end]
+set tab_left [expr {$cr_right + 0.6}]
+set tab_split [expr {$ripple_high + 1.0}]
+rect metal4 $tab_left $ripple_low [expr {$bar_left + 1.5}] $ripple_high
+rect metal5 $tab_left $ripple_low $cf_left [expr {$cf_top - 4.0}]
+via_area 4 [expr {$tab_left + 0.2}] $ripple_low [expr {$cf_left - 0.3}] $ripple_high
+via_area 5 [expr {$cr_right + 1.0}] $tab_split [expr {$cf_left - 1.6}] [expr {$cf_top - 4.0}]
+rect metal6 [expr {$cr_right - 2.0}] $tab_split [expr {$cf_left - 1.6}] [expr {$cf_top - 4.0}]
 
 # PORTS
 port_label inp metal3 $inp_x $bus(x_sig)
