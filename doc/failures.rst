@@ -178,3 +178,28 @@ F50. Saturation of the post-amplifier's tail at ss_hot
   margin of the four devices is 22.0 mV, on the pair (op). With 100 uA of light it is 17.2 mV,
   and 12.9 mV in the worst sample. The gain moved by -0.09 dB at ff_cold and the bandwidth by
   -0.5% at ss_hot (ac), and the supply current at tt fell from 8.92 to 8.70 mA (supply).
+
+F34. Via4 under a MIM
+  The first draft of the reference filter reached the bottom plates from below, with Via4
+  arrays from RR's ripple straps into CF's plate, from the g column into Cc's plate and from
+  the vss columns into CR's plate. The kit's KLayout deck accepts that, but Magic keeps Via4
+  0.81 um from any MIM (MIM.i), and ``make layout`` stopped on its DRC count. Metal4 now ends
+  on Metal5 tabs outside the MIMs: the ripple plane on a tab of CF between CR and CF, the vss
+  columns on a tab below CR, and g comes down on TopMetal1 to a tab above Cc.
+
+F35. EXTBlock of stacked RR units too close
+  EXTBlock follows each rppd's pSD, which reaches 0.18 um past the poly heads. At a pitch of
+  L + 1.45 um the four RR units left 0.23 um between their EXTBlocks, and the deck reported
+  EXTB.b (0.31 um) three times. The pitch is now L + 1.55 um.
+
+F36. vbmb link over RD's vdd via
+  With the shorter bias resistors the RBB pair moved over RD's unit at -4.2 um, and the vbmb
+  link, 0.8 um below the resistor pads, came 0.13 um from that unit's via pad on the vdd bus
+  (M2.b). The link now runs 0.65 um below the pads, with 0.28 um to the via pad and 0.22 um
+  to the pads' own Metal2.
+
+F37. GDS without EXTBlock after a debugging run
+  A copy of the layout script, run by hand to list Magic's DRC reasons, wrote
+  ``build/layout/rgc_core.gds`` without ``layout/extblock.py``, and the next signoff run found
+  no rppd in the layout. Only ``make layout`` gives a GDS that LVS can read, so a debugging
+  copy must write elsewhere or be followed by ``make layout``.

@@ -30,11 +30,26 @@ and each unit reaches its own bus with a Metal2 column and a via. Bottom to top:
 * buses g_sig, g_ref, d_ref, d_sig
 * RD row (d to vdd)
 * vdd bus
-* bias resistors RB1, RB2 and RBB, strips 20 um long or less
+* bias resistors RB1, RB2 and RBB, each a serpentine of two strips (6.1, 33 and 28 um)
 
 Vertical links from the bias resistors and from RB run on Metal4. A ptap ring tied to vss
-surrounds the array and the bias resistors. The MIMs sit outside the ring: Cb of each half
-beside it on that half's side, the two Cc below and CF above.
+surrounds the array and the bias resistors.
+
+RR is placed right of the ring, next to RD. Its four 26 um units are stacked upwards from the
+vdd bus, which is widened to 1.6 um outside the ring and carries the lowest unit's head.
+Neighbouring units share a strap with via arrays down to the contacts, vdd on the outer and
+middle straps and ripple on the other two. A Metal4 bar at the right end joins the vdd
+straps, and a Metal4 plane at the left end joins the ripple straps.
+
+The MIMs sit outside the ring, except where CR and CF cover it:
+
+* Cb of each half beside the ring, on that half's side
+* the two Cc below the ring
+* CR on the left and CF on the right, from just above the vdd bus, so that CR's vss plate
+  covers the bias resistors and CF's ripple plate covers RR
+* CG on top of CF
+
+The cell is 105 um by 152 um.
 
 Matching
 --------
@@ -43,9 +58,9 @@ Matching
   with a two-finger dummy at each end whose terminals are all tied to the ring.
 * RD and RS are each two units of 2 um per half, in the order ABBA on the slot boundaries of
   the MOS rows, so their stubs pass between MOS columns.
-* RB1 (2 x 18.5 um), RB2 (10 x 20 um) and RBB (4 x 20 um) are serpentines of equal strips.
-  The two halves of each pair sit side by side in the same orientation. RB is one unit per
-  half, mirrored about the centre.
+* RB1, RB2 and RBB are serpentines of two equal strips. The two halves of each pair sit side
+  by side in the same orientation. RB is one unit per half, mirrored about the centre.
+* RR has RD's length and contact heads, so it tracks RD over process.
 * Via1 covers only the middle fifth of each MOS source and drain column, so that drain and
   source Metal2 do not run side by side along the fingers.
 
@@ -53,19 +68,29 @@ Plates
 ------
 
 Each MIM's top plate (TopMetal1) and bottom plate (Metal5) are wired as in the schematic,
-because LVS holds the top plate to the first terminal.
+because LVS holds the top plate to the first terminal. The plate nets are one table in the
+script.
 
-=====  =========  ============
-MIM    Top plate  Bottom plate
-=====  =========  ============
-Cc     g          a
-Cb     x          b
-CF     d_ref      vdd
-=====  =========  ============
+=====  =========  ============  ==========================================================
+MIM    Top plate  Bottom plate  Wiring
+=====  =========  ============  ==========================================================
+Cc     a          g             a on TopMetal1 from its bus, g on TopMetal1 across the
+                                array to a Metal5 tab between the MIM and the ring
+Cb     x          b             from the lane stacks beside the ring
+CG     d_ref      vss           TopMetal1 from CF's top plate, Metal5 to CR's bottom plate
+CF     d_ref      ripple        TopMetal1 from a d_ref stack right of the ring
+CR     ripple     vss           TopMetal1 bridge to a tab of CF's bottom plate, two Metal4
+                                columns from the vss bus left of the ring
+=====  =========  ============  ==========================================================
 
-Note that the architecture asks for Cc's bottom plate on G, where its parasitic to the
-substrate forms a small divider with Cc, and not on A, whose pole sets the band. That needs
-the schematic to name Cc as ``XCC a g``. The plate nets are one line in the script.
+Cc's bottom plate is on g as the architecture asks, where its parasitic to the substrate
+forms a small divider with Cc, and not on a, whose pole sets the band.
+
+The ripple node is kept short and wide. The ripple plane on Metal4 runs under CF to a Metal5
+tab of CF's bottom plate in the gap between CR and CF. Via4 arrays land there, and a
+TopVia1 array and a TopMetal1 bridge take the tab to CR's top plate. Note that Magic keeps
+Via4 at least 0.81 um from a MIM (MIM.i), so a bottom plate is never reached by a via under
+the MIM. Every Metal4 link to a bottom plate ends on a Metal5 tab outside it.
 
 Ports
 -----
@@ -86,35 +111,42 @@ vbmb    Metal2   link between the two RBB ends
 Results
 -------
 
-The figures below are from commit 7746cc4, at tt unless named.
+The figures below are from commit 63e8bb7, at tt unless named.
 
 =====================================================  ==============  ==============================================
 Figure                                                 Value           Run
 =====================================================  ==============  ==============================================
-DRC (kit KLayout deck)                                 clean           ``signoff run signoff/rgc_core.toml``
-LVS                                                    match           same run
-Area                                                   16 666 um2      same run (rgc_core.area_um2)
-Extracted wiring capacitance                           431 fF          same run (rgc_core.wiring_fF)
-Core alone, zt at 100 MHz (worst of four corners)      47.0 dBOhm      same run, ff_cold, row core_zt_100m (min 45)
-Core alone, zt at 100 MHz and -3 dB frequency          47.8 dBOhm,     ``signoff sim signoff/rgc_core.toml core_ac``
+DRC (kit KLayout deck)                                 clean           ``signoff run signoff/rgc_core.toml -j 2``
+LVS                                                    match           same run (24 devices, 6 ports)
+Area                                                   15 993 um2      same run (rgc_core.area_um2)
+Extracted wiring capacitance                           500 fF          same run (rgc_core.wiring_fF)
+Core alone, zt at 100 MHz (worst of four corners)      46.99 dBOhm     same run, ff_cold, row core_zt_100m (min 45)
+Core alone, zt at 100 MHz and -3 dB frequency          47.81 dBOhm,    ``signoff sim signoff/rgc_core.toml core_ac``
                                                        2.44 GHz        ``--corner tt`` (extracted)
-Whole front end, zt at 100 MHz, extracted core         58.38 dBOhm     ``make pex``
-Whole front end, -3 dB frequency, extracted core       2.58 GHz        ``make pex``
-Whole front end, -3 dB frequency, schematic core       2.77 GHz        ``make sim`` (no estimated wire loads)
+Whole front end, zt at 100 MHz, extracted core         58.13 dBOhm     ``make pex``
+Whole front end, -3 dB frequency, extracted core       2.53 GHz        ``make pex``
+Whole front end, zt at 100 MHz, schematic core         58.19 dBOhm     ``make sim``
+Whole front end, -3 dB frequency, schematic core       2.72 GHz        ``make sim``
 =====================================================  ==============  ==============================================
 
-Most of the wiring capacitance is the MIM bottom plates to the substrate (a, b and vdd) and
-the coupling inside the M1 units (inp to d_sig, 23 fF, between the source and drain Metal1
-columns of the fingers). On the same ``make pex`` run, the pole at a is 3.17 GHz and the
-one at d_sig 2.62 GHz.
+On the same ``make pex`` run, the pole at a is 3.15 GHz and the one at d_sig 2.58 GHz
+(3.64 and 3.00 GHz with the schematic core). The largest wiring capacitances are:
 
-The whole-front-end bench of ``make pex`` reads the extracted core from
-``build/pex/netlist``, where the flat names of the inner nets (xsig_a) are written back as
-xsig.a so that the bench's probes of xdut.xcore.xsig.a still resolve.
+* ripple to vss, 43 fF (CF's bottom plate and the ripple plane under it)
+* g to vss, 31 fF in each half (Cc's bottom plate)
+* inp to d_sig, 23 fF, between the source and drain Metal1 columns of the M1 fingers
+* a to vss, 18 fF in the signal half
+
+The body of each RR unit is extracted as a floating net with 9 fF to vss, tied off by the
+extraction through 1e15 Ohm.
+
+``make pex`` reads the extracted core from ``build/pex/netlist``, whose inner nets keep
+their flat extracted names (xsig_a). The benches name them that way (xdut.xcore.xsig_a),
+and ``scripts/sim.tcl`` writes them back as xsig.a when it runs a schematic core.
 
 Each step takes seconds on this machine: ``make layout`` 0.9 s, ``make drc`` 6 s,
-``make lvs`` 1.4 s, ``make pex`` 2.6 s, and ``signoff run signoff/rgc_core.toml -j 2``
-(with the planted fault) 12 s.
+``make lvs`` 1.2 s, ``make pex`` 2.6 s, and ``signoff run signoff/rgc_core.toml -j 2``
+(with the planted fault) 14 s.
 
 Planted fault
 -------------
@@ -128,7 +160,8 @@ lvs`` fails, and the clean layout passes.
 Not done yet
 ------------
 
-* The MIMs sit beside the array, which makes the cell 105 um by 158 um. CF could go over the
-  bias resistors, and the Cc pair closer to the array.
-* Cc's plates follow the schematic, not the architecture (see Plates).
+* CG stands 9 um above CR, and the ring's upper right corner holds nothing under CF. CG
+  beside the array would save about 900 um2 but needs RR to move.
+* The RR straps carry the ripple current up to 26 um along Metal2 to Metal4. Only
+  capacitance is extracted, so their resistance is not in any figure.
 * The long bias resistors are matched pairs side by side, not interdigitated.
