@@ -106,7 +106,7 @@ covers it; a row of the project's own configuration (``signoff/didtia.toml``) st
      - Degrades the exit from test mode
      - Buffers of 4 um2 (2 by 2 um) halve the kick, to 8.9 mV at 3 sigma on the schematic.
        The OTA's own offset stays in both modes, so 1 mV needs an auto-zero of the hold path,
-       which is not built (F40).
+       which is not built (F17).
      - ``hold`` bench, row release_kick_mismatch (30 samples at tt); ``signoff/pending``.
 
 The post-amplifier's cascodes, bleed sources and cross-coupled pair, the held cref with the
@@ -144,7 +144,7 @@ clean start of the beta multiplier at every case.
        its PMOS diode MPD carry most of it.
      - Breaks the output common-mode budget on real parts
      - MB, MBR and MPD are composites of four times the area at the same W/L, and the bleed
-       is 40 units a side, which halves the sigma (F22, F50).
+       is 40 units a side, which halves the sigma (F15, F16).
      - Row op_output_cm_mismatch (30 samples at ss_hot, 3 sigma).
    * - L4
      - With mismatch corr sits tens of mV from cref (sigma 29 mV), so their leakages no
@@ -159,7 +159,7 @@ clean start of the beta multiplier at every case.
        100 uA of light; one of 30 mismatch samples goes to -1 mV.
      - Loss of common-mode rejection only
      - The pair's VGS is lower (four wide fingers), so the tail node rises. A wider MT barely
-       lowers its vdsat in the kit's model (F50).
+       lowers its vdsat in the kit's model (F16).
      - Row op_saturation at every corner; 30 samples at ss_hot by hand (least 15.8 mV).
    * - L6
      - After RELEASE and a new HOLD, dac_on re-enables the DAC's gated bias, whose output
@@ -208,7 +208,7 @@ Figures name their run. The signoff runs simulate the drawn core extracted.
      - The start-up row proved nothing
      - The bench holds the core in its zero-current state through the ramp and releases it.
        Leakage alone still starts it within 5 us at ss_hot, so a row of the project's own
-       asks the leg to start it within 1 us (F20).
+       asks the leg to start it within 1 us (F13).
      - Rows startup, startup_leg and startup_final at every corner; the planted fault
        ``tests/faults/no_startup.patch`` (entries no_startup and no_startup_leg).
    * - R3-4
@@ -216,7 +216,7 @@ Figures name their run. The signoff runs simulate the drawn core extracted.
        replica finger that biases MB.
      - The project's row failed on real parts
      - The replica is 16 of MB's own fingers in four stacks of four, with its feed trimmed
-       to 41 uA (F21).
+       to 41 uA (F14).
      - Row op_va_headroom_mismatch (30 samples at ss_hot, every sample).
    * - R3-5
      - From dark, a 1 mA pulse of 20 ns left -18.7 mV at 27 ns and -7.6 mV at 300 ns.
@@ -242,3 +242,8 @@ Figures name their run. The signoff runs simulate the drawn core extracted.
        front end's short benches and the drawn core. bw holds 2.0 GHz there. The stretch
        row (2.5 GHz) is missed at ffhl and ss_hot and gates nothing.
      - ``signoff/crossings.toml`` (corners ffhl and sshc).
+
+Each new row was checked once against the slip it must catch, on a copy of the netlists with
+``scripts/sim.tcl`` (schematic). With CF returned to vdd as before R3-1, the psr bench gave
++1.1 dB at tt against -18.4 dB. With 1 pF hold capacitors, the hold bench gave 1.32 mV of
+drift at ffhl against 0.0002 mV. The start-up rows are checked by the planted fault.

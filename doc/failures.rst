@@ -88,45 +88,76 @@ F9. Systematic offset of the loop
   (``scripts/sim.tcl offset``, schematic). The fix needs vdd less the output common mode of at
   least 0.18 V at ss.
 
-F30. Layout script painted over its last run
-  The first runs of ``layout/rgc_core.tcl`` loaded ``build/layout/rgc_core.mag`` from the
-  previous run and painted on top of it, so a wire that had moved stayed where it was and
-  Magic reported a Metal2 spacing error that the script did not draw. The script now deletes
-  the old .mag and .gds files before it starts.
+F10. Supply ripple near 2 GHz
+  The psr bench (tt, schematic, before the fix) gave +3.4 dB at 2.2 GHz. From 20 MHz up, d_sig
+  takes 0.90 of the supply ripple, because G and X follow vdd by about 0.11 and 0.13, and above
+  1 GHz it rolls off with RD and its own capacitance (RD Cd near 45 ps). CF held d_ref on vdd
+  above 200 MHz, so d_sig - d_ref reached 0.43 of the ripple near 3 GHz, where the
+  post-amplifier still has a gain of 3 to 4.
 
-F31. vss port label off the ring
-  The vss label sat on the substrate ring, whose Metal1 is only 0.16 um wide. Magic moved the
-  label's edge 0.01 um off the metal (KLayout Pin.e), and the extraction left the label on no
-  net, so LVS reported the whole vss net as untied_substrate. vss is now labelled on the vss
-  bus in Metal3.
+  - First try: CF returned to a node fed from vdd through 11 Ohm with 4.5 pF to vss, so that
+    the node rolls off as d_sig does. About -10 dB remained from 0.3 to 1.2 GHz, because d_ref
+    then took all of the ripple where d_sig takes 0.9.
+  - Fix: 0.1 of the filter (CG, 0.4 pF) returns to vss and 2.9 pF (CF) to the node ripple, fed
+    by RR (10 Ohm, RD's length at 26 times its width, so it tracks RD) with CR (4.4 pF). The
+    psr bench gives -16.9 dB at tt, -17.5 at ss_hot, -16.7 at ss_cold and -14.7 at ff_cold
+    (``signoff sim ... psr``, schematic), and -16.7 and -16.2 dB at the crossings
+    (``scripts/sim.tcl psr``, mos_ff 1.08 V 85 C wcs and mos_ss 1.32 V -20 C bcs). Above
+    3 GHz the RGC's own loop makes d_sig fall faster than one pole, and ff_cold is left 5 dB
+    short of the -20 dB aim. A cmim of 0.15 to 0.3 pF on the dummy's X, where the photodiode
+    loads the signal half, did not help.
+  - The PRBS7 eye at tt with a 5 mV peak sine on the bench supply (a copy of the eye bench
+    outside the project, ``scripts/eye.tcl`` on its output) gave an eye ratio of 0.646 at
+    2.22 GHz before the fix, and 0.976 at 2.22 GHz and 0.956 at 3.97 GHz (the new worst
+    frequency) after it, against 0.989 without ripple. No bit errors in any of them.
 
-F32. Metal2 under minimum area in the generators' pads
-  With vias on, the rppd generator puts a 0.36 by 0.37 um Metal2 pad on each end of a 0.5 um
-  strip (0.133 um2 against M2.d's 0.144), and the MOS generator with a 20% via cover does the
-  same on two-finger dummies. Narrow strips and dummies are now drawn without vias, and the
-  script adds its own via at the ends it wires. The script's own via pads are 0.3 by 0.5 um
-  for the same rule.
+F11. Supply ripple through cref near 1 MHz
+  At 1 MHz corr followed vdd by 0.95 (the OTA's PMOS output stage under its Miller capacitor)
+  and cref by 0.47 (the divider at 0.70 vdd on its hold twin), which gave -9.0 dB at the
+  output (psr bench, tt). Returning CR alone to vdd made it worse (about -4.6 dB above 10 MHz),
+  since corr, held by CH on vss, takes no ripple there. Both hold capacitors now return to
+  vdd, and the divider has ten times its resistance (221 and 516 kOhm, a 100 kHz corner with
+  CR, 1.6 uA), so cref takes the ripple as corr does above the loop's crossover. The psr bench
+  gives -31.0 dB at 1 MHz at tt (-29.7 at ff_cold). The largest residue, -24 dB near
+  150 kHz, lies below the bench's band, inside the loop's own bandwidth.
 
-F33. Cb's top plate wire short of the plate
-  The TopMetal1 wire from the x stack stopped at the MIM's edge, 0.2 um short of the cap's
-  own TopMetal1 (TM1.b). It now runs 1 um into the plate.
+F12. Overload recovery (row overload left open)
+  The overload bench (tt, schematic, before any change) left 17.3 mV 100 ns after the pulse.
+  The printed nodes showed two stores of about equal sign:
 
-F40. Release kick under mismatch
-  In hold the OTA follows corr through the corr buffer and the output buffer, so at release
-  corr steps by the OTA's own offset plus the difference of the two buffers' offsets. With
-  30 mismatch samples of the hold bench at tt (``signoff sim signoff/didtia.toml hold
-  --samples 30``, schematic core), mean plus 3 sigma of the release kick was:
+  - The RGC couplings. With the loop held the error is still 11.6 mV, and a 50 uA pulse
+    leaves one twentieth of it, so it is the linear step response of the coupling shelf: the
+    DC current gain sits 1.2 dB under the boosted gain (x near 6, F1), and the couplings at
+    2.6 and 4 MHz ring for several hundred nanoseconds.
+  - The offset loop. The sense filters reach 149 mV of differential, and corr steps by 15 mV
+    over 300 ns, which is 5.7 mV at the output at the check time.
 
-  - 1 by 1 um buffer inputs and 1 by 2 um mirrors, 10 pF hold capacitors: 19.0 mV;
-  - 2 by 2 um and 2 by 4 um, 20 pF: 8.9 mV, with the hold drift at ffhl at 0.39 mV;
-  - 4 by 4 um and 4 by 8 um, 20 pF: 5.9 mV, with the hold drift at ffhl at 0.45 mV.
+  Three attempts were made (overload bench, schematic):
 
-  The kick falls as the square root of the buffer area while the drift rises with it, and the
-  OTA's own offset (1.2 mV sigma from its 20 um2 pair) stays in both modes, so 1 mV at
-  3 sigma cannot be reached by sizing. It needs the follower's offset stored at hold entry
-  (an auto-zero of the hold path). The 2 by 2 um buffers are kept, and the row stays open.
+  - Loop slowed on large errors: a weak-inversion OTA pair (20/2 um, a third of the tail, the
+    same gm and crossover) gave 15.5 mV at tt. The pair lost its headroom at 1.08 V, and the
+    systematic offset rose to 1.25 mV at ss_cold (1.55 mV at 50 uA), against the eye's 1 mV
+    start-offset row. Not kept.
+  - Couplings. Slower couplings (four and ten times) cut the tail, but the testmode bench reads
+    dc_zt 0.85 to 1.05 us after a code step, and the response was still 0.36 and 0.28 dB from
+    its final value there. Much faster couplings (a tenth) clear the tail, but the divider
+    then loads A and a 20 ns pulse loses 13% of its peak. The divider at a third (6.3 and
+    34 kOhm, RB1 still ten times RB) and RBB at 0.7 (29 kOhm) move the couplings to 8 and
+    5.5 MHz, cost 0.07 pA/rtHz of noise at ss_hot and leave 9.8 mV at tt, 9.1 at ss_hot,
+    11.3 at ss_cold and 12.7 at ff_cold. Kept.
+  - A limiter ahead of the integration: a resistively loaded NMOS preamplifier (gain near 7)
+    in front of a scaled OTA pair cut corr's step from 12 to 5 mV, but the coupling ring
+    (+5 mV at 150 to 200 ns) stayed, giving 5.4 to 6.0 mV over the corners with 69.6 deg of
+    loop margin at ff_cold. The weak-inversion pair at a sixth of the tail (a 105 kHz
+    crossover) gave 4.4 to 6.9 mV with the margin moved to 83 to 87 deg. Both were run with
+    the divider at a third and RBB at a half. Neither met ff_cold, both moved the loop margin.
+    Not kept.
 
-F20. Start-up bench that could not fail
+  The row stays open at 12.7 mV (ff_cold). The remaining error is corr's step (20 mV at
+  ff_cold, from the full 0.52 V overload on the sense filters) and the ring of the couplings.
+  Both come down only with a higher x (F1) or a limiter that keeps the loop's margin.
+
+F13. Start-up bench that could not fail
   The startup bench ramped the supply under uic, and the ramp started the beta multiplier by
   itself, so it passed with the start-up leg removed. The bench now holds pgate on vdd and
   ngate on vss through the ramp and releases them at its end. Even so, leakage alone starts the
@@ -136,7 +167,7 @@ F20. Start-up bench that could not fail
   ss_hot. We added row startup_leg (at most 1 us), which the leg meets with 0.12 to 0.20 us at
   the four corners, and row startup_final for the final current.
 
-F21. Longer MB replica
+F14. Longer MB replica
   A single 2 um replica finger gave va_headroom_v a sigma of 41 mV at ss_hot (op, 30 samples),
   39 mV of it from the replica. A replica at 6 um by 0.39 um or 8 um by 0.52 um, with the
   same W/L and feed, put vbmb so low that MB nearly turned off (A at 0.95 to 1.26 V over the
@@ -146,7 +177,7 @@ F21. Longer MB replica
   49 to 53 mV), so the feed is trimmed to 41 uA. The replica's share of the sigma fell to
   10 mV, and the least of 30 samples at ss_hot rose from 0.072 to 0.119 V.
 
-F22. Longer reference devices of the post-amplifier
+F15. Longer reference devices of the post-amplifier
   To cut the output common mode's mismatch, MB and MBR were first drawn at 32 um by 0.6 um and
   MPD at 8 um by 0.36 um. The tail fell from 2.75 to 1.09 mA at tt (probe deck on the op
   fixture), since the threshold again depends on L. A first composite of two stacks of two
@@ -158,7 +189,7 @@ F22. Longer reference devices of the post-amplifier
   the beta multiplier's own mismatch (about 4 mV of common mode and 9 mV at A), which is left
   as it is.
 
-F50. Saturation of the post-amplifier's tail at ss_hot
+F16. Saturation of the post-amplifier's tail at ss_hot
   MT had 8.4 mV of vds - vdsat at ss_hot in the dark, 4.1 mV in the worst of 30 mismatch
   samples (op) and 0.4 mV with 100 uA of DC light (a copy of the op deck). Its vdsat was the
   first suspect, but in the kit's model it hardly depends on width there. A lone MT at 2.47 mA
@@ -179,7 +210,47 @@ F50. Saturation of the post-amplifier's tail at ss_hot
   and 12.9 mV in the worst sample. The gain moved by -0.09 dB at ff_cold and the bandwidth by
   -0.5% at ss_hot (ac), and the supply current at tt fell from 8.92 to 8.70 mA (supply).
 
-F34. Via4 under a MIM
+F17. Release kick under mismatch
+  In hold the OTA follows corr through the corr buffer and the output buffer, so at release
+  corr steps by the OTA's own offset plus the difference of the two buffers' offsets. With
+  30 mismatch samples of the hold bench at tt (``signoff sim signoff/didtia.toml hold
+  --samples 30``, schematic core), mean plus 3 sigma of the release kick was:
+
+  - 1 by 1 um buffer inputs and 1 by 2 um mirrors, 10 pF hold capacitors: 19.0 mV;
+  - 2 by 2 um and 2 by 4 um, 20 pF: 8.9 mV, with the hold drift at ffhl at 0.39 mV;
+  - 4 by 4 um and 4 by 8 um, 20 pF: 5.9 mV, with the hold drift at ffhl at 0.45 mV.
+
+  The kick falls as the square root of the buffer area while the drift rises with it, and the
+  OTA's own offset (1.2 mV sigma from its 20 um2 pair) stays in both modes, so 1 mV at
+  3 sigma cannot be reached by sizing. It needs the follower's offset stored at hold entry
+  (an auto-zero of the hold path). The 2 by 2 um buffers are kept, and the row stays open.
+  With both hold capacitors on vdd (F11), the same run on the extracted core gives 10.6 mV at
+  tt, and the drift at ffhl is 0.29 mV (``signoff sim signoff/crossings.toml hold``).
+
+F18. Layout script painted over its last run
+  The first runs of ``layout/rgc_core.tcl`` loaded ``build/layout/rgc_core.mag`` from the
+  previous run and painted on top of it, so a wire that had moved stayed where it was and
+  Magic reported a Metal2 spacing error that the script did not draw. The script now deletes
+  the old .mag and .gds files before it starts.
+
+F19. vss port label off the ring
+  The vss label sat on the substrate ring, whose Metal1 is only 0.16 um wide. Magic moved the
+  label's edge 0.01 um off the metal (KLayout Pin.e), and the extraction left the label on no
+  net, so LVS reported the whole vss net as untied_substrate. vss is now labelled on the vss
+  bus in Metal3.
+
+F20. Metal2 under minimum area in the generators' pads
+  With vias on, the rppd generator puts a 0.36 by 0.37 um Metal2 pad on each end of a 0.5 um
+  strip (0.133 um2 against M2.d's 0.144), and the MOS generator with a 20% via cover does the
+  same on two-finger dummies. Narrow strips and dummies are now drawn without vias, and the
+  script adds its own via at the ends it wires. The script's own via pads are 0.3 by 0.5 um
+  for the same rule.
+
+F21. Cb's top plate wire short of the plate
+  The TopMetal1 wire from the x stack stopped at the MIM's edge, 0.2 um short of the cap's
+  own TopMetal1 (TM1.b). It now runs 1 um into the plate.
+
+F22. Via4 under a MIM
   The first draft of the reference filter reached the bottom plates from below, with Via4
   arrays from RR's ripple straps into CF's plate, from the g column into Cc's plate and from
   the vss columns into CR's plate. The kit's KLayout deck accepts that, but Magic keeps Via4
@@ -187,18 +258,18 @@ F34. Via4 under a MIM
   on Metal5 tabs outside the MIMs: the ripple plane on a tab of CF between CR and CF, the vss
   columns on a tab below CR, and g comes down on TopMetal1 to a tab above Cc.
 
-F35. EXTBlock of stacked RR units too close
+F23. EXTBlock of stacked RR units too close
   EXTBlock follows each rppd's pSD, which reaches 0.18 um past the poly heads. At a pitch of
   L + 1.45 um the four RR units left 0.23 um between their EXTBlocks, and the deck reported
   EXTB.b (0.31 um) three times. The pitch is now L + 1.55 um.
 
-F36. vbmb link over RD's vdd via
+F24. vbmb link over RD's vdd via
   With the shorter bias resistors the RBB pair moved over RD's unit at -4.2 um, and the vbmb
   link, 0.8 um below the resistor pads, came 0.13 um from that unit's via pad on the vdd bus
   (M2.b). The link now runs 0.65 um below the pads, with 0.28 um to the via pad and 0.22 um
   to the pads' own Metal2.
 
-F37. GDS without EXTBlock after a debugging run
+F25. GDS without EXTBlock after a debugging run
   A copy of the layout script, run by hand to list Magic's DRC reasons, wrote
   ``build/layout/rgc_core.gds`` without ``layout/extblock.py``, and the next signoff run found
   no rppd in the layout. Only ``make layout`` gives a GDS that LVS can read, so a debugging

@@ -4,237 +4,306 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} 0 -400 0 0 {name=p1 lab=vdd}
-C {iopin.sym} 0 -360 0 0 {name=p2 lab=vss}
-C {ipin.sym} 0 -320 0 0 {name=p3 lab=outp}
-C {ipin.sym} 0 -280 0 0 {name=p4 lab=outn}
-C {opin.sym} 0 -240 0 0 {name=p5 lab=corr}
-C {opin.sym} 0 -200 0 0 {name=p6 lab=cref}
-C {ipin.sym} 0 -160 0 0 {name=p7 lab=hold}
-C {ipin.sym} 0 -120 0 0 {name=p8 lab=ibias}
-C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=RFP w=0.5e-6 l=100e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 -30 0 0 {name=l1 lab=outp}
-C {lab_pin.sym} 300 30 0 0 {name=l2 lab=senp}
-T {51 kOhm sense, 3 MHz with CFP} 240 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 560 0 0 0 {name=RFN w=0.5e-6 l=100e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 560 -30 0 0 {name=l3 lab=outn}
-C {lab_pin.sym} 560 30 0 0 {name=l4 lab=senn}
-T {matches RFP} 500 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 820 0 0 0 {name=CFP model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 820 -30 0 0 {name=l5 lab=senp}
-C {lab_pin.sym} 820 30 0 0 {name=l6 lab=vss}
-T {1 pF sense filter} 760 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1080 0 0 0 {name=CFN model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1080 -30 0 0 {name=l7 lab=senn}
-C {lab_pin.sym} 1080 30 0 0 {name=l8 lab=vss}
-T {matches CFP} 1020 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1340 0 0 0 {name=MIN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1360 -30 0 1 {name=l9 lab=holdb}
-C {lab_pin.sym} 1320 0 0 0 {name=l10 lab=hold}
-C {lab_pin.sym} 1360 30 0 1 {name=l11 lab=vss}
-C {lab_pin.sym} 1360 0 0 1 {name=l12 lab=vss}
-T {hold inverter} 1280 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MIP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 -30 0 1 {name=l13 lab=vdd}
-C {lab_pin.sym} 1580 0 0 0 {name=l14 lab=hold}
-C {lab_pin.sym} 1620 30 0 1 {name=l15 lab=holdb}
-C {lab_pin.sym} 1620 0 0 1 {name=l16 lab=vdd}
-T {hold inverter} 1540 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1860 0 0 0 {name=MSPN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1880 -30 0 1 {name=l17 lab=senp}
-C {lab_pin.sym} 1840 0 0 0 {name=l18 lab=holdb}
-C {lab_pin.sym} 1880 30 0 1 {name=l19 lab=inp}
-C {lab_pin.sym} 1880 0 0 1 {name=l20 lab=vss}
-T {inp from sense, run} 1800 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2120 0 0 0 {name=MSPP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2140 -30 0 1 {name=l21 lab=inp}
-C {lab_pin.sym} 2100 0 0 0 {name=l22 lab=hold}
-C {lab_pin.sym} 2140 30 0 1 {name=l23 lab=senp}
-C {lab_pin.sym} 2140 0 0 1 {name=l24 lab=vdd}
-T {inp from sense, run} 2060 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=MCPN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 170 0 1 {name=l25 lab=bufc}
-C {lab_pin.sym} 280 200 0 0 {name=l26 lab=hold}
-C {lab_pin.sym} 320 230 0 1 {name=l27 lab=inp}
-C {lab_pin.sym} 320 200 0 1 {name=l28 lab=vss}
-T {inp from corr buffer, hold} 240 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 200 0 0 {name=MCPP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 170 0 1 {name=l29 lab=inp}
-C {lab_pin.sym} 540 200 0 0 {name=l30 lab=holdb}
-C {lab_pin.sym} 580 230 0 1 {name=l31 lab=bufc}
-C {lab_pin.sym} 580 200 0 1 {name=l32 lab=vdd}
-T {inp from corr buffer, hold} 500 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 200 0 0 {name=MSNN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 840 170 0 1 {name=l33 lab=senn}
-C {lab_pin.sym} 800 200 0 0 {name=l34 lab=holdb}
-C {lab_pin.sym} 840 230 0 1 {name=l35 lab=inn}
-C {lab_pin.sym} 840 200 0 1 {name=l36 lab=vss}
-T {inn from sense, run} 760 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 200 0 0 {name=MSNP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1100 170 0 1 {name=l37 lab=inn}
-C {lab_pin.sym} 1060 200 0 0 {name=l38 lab=hold}
-C {lab_pin.sym} 1100 230 0 1 {name=l39 lab=senn}
-C {lab_pin.sym} 1100 200 0 1 {name=l40 lab=vdd}
-T {inn from sense, run} 1020 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1340 200 0 0 {name=MFBN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1360 170 0 1 {name=l41 lab=bufo}
-C {lab_pin.sym} 1320 200 0 0 {name=l42 lab=hold}
-C {lab_pin.sym} 1360 230 0 1 {name=l43 lab=inn}
-C {lab_pin.sym} 1360 200 0 1 {name=l44 lab=vss}
-T {inn from output buffer, hold} 1280 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 200 0 0 {name=MFBP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 170 0 1 {name=l45 lab=inn}
-C {lab_pin.sym} 1580 200 0 0 {name=l46 lab=holdb}
-C {lab_pin.sym} 1620 230 0 1 {name=l47 lab=bufo}
-C {lab_pin.sym} 1620 200 0 1 {name=l48 lab=vdd}
-T {inn from output buffer, hold} 1540 245 0 0 0.2 0.2 {}
-C {ota.sym} 1900 200 0 0 {name=XOTA}
-C {lab_pin.sym} 1900 120 0 0 {name=l49 lab=vdd}
-C {lab_pin.sym} 1900 280 0 0 {name=l50 lab=vss}
-C {lab_pin.sym} 1840 160 0 0 {name=l51 lab=inp}
-C {lab_pin.sym} 1840 200 0 0 {name=l52 lab=inn}
-C {lab_pin.sym} 1960 200 0 1 {name=l53 lab=out}
-C {lab_pin.sym} 1840 240 0 0 {name=l54 lab=ibias}
-T {offset integrator, 10 uA bias} 1840 285 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2120 200 0 0 {name=MTC l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2140 170 0 1 {name=l55 lab=btc}
-C {lab_pin.sym} 2100 200 0 0 {name=l56 lab=ibias}
-C {lab_pin.sym} 2140 230 0 1 {name=l57 lab=vss}
-C {lab_pin.sym} 2140 200 0 1 {name=l58 lab=vss}
-T {corr buffer, 1 uA tail} 2060 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=MAC l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 370 0 1 {name=l59 lab=bdc}
-C {lab_pin.sym} 280 400 0 0 {name=l60 lab=corr}
-C {lab_pin.sym} 320 430 0 1 {name=l61 lab=btc}
-C {lab_pin.sym} 320 400 0 1 {name=l62 lab=vss}
-T {small gate, low leakage} 240 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 400 0 0 {name=MFC l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 370 0 1 {name=l63 lab=bufc}
-C {lab_pin.sym} 540 400 0 0 {name=l64 lab=bufc}
-C {lab_pin.sym} 580 430 0 1 {name=l65 lab=btc}
-C {lab_pin.sym} 580 400 0 1 {name=l66 lab=vss}
-T {unity feedback side} 500 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 820 400 0 0 {name=MLC l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 840 370 0 1 {name=l67 lab=vdd}
-C {lab_pin.sym} 800 400 0 0 {name=l68 lab=bdc}
-C {lab_pin.sym} 840 430 0 1 {name=l69 lab=bdc}
-C {lab_pin.sym} 840 400 0 1 {name=l70 lab=vdd}
-T {mirror diode} 760 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 400 0 0 {name=MOC l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1100 370 0 1 {name=l71 lab=vdd}
-C {lab_pin.sym} 1060 400 0 0 {name=l72 lab=bdc}
-C {lab_pin.sym} 1100 430 0 1 {name=l73 lab=bufc}
-C {lab_pin.sym} 1100 400 0 1 {name=l74 lab=vdd}
-T {mirror output} 1020 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1340 400 0 0 {name=MTD l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1360 370 0 1 {name=l75 lab=btd}
-C {lab_pin.sym} 1320 400 0 0 {name=l76 lab=ibias}
-C {lab_pin.sym} 1360 430 0 1 {name=l77 lab=vss}
-C {lab_pin.sym} 1360 400 0 1 {name=l78 lab=vss}
-T {out buffer, cancels the corr buffer offset, 1 uA tail} 1280 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=MAD l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 370 0 1 {name=l79 lab=bdd}
-C {lab_pin.sym} 1580 400 0 0 {name=l80 lab=out}
-C {lab_pin.sym} 1620 430 0 1 {name=l81 lab=btd}
-C {lab_pin.sym} 1620 400 0 1 {name=l82 lab=vss}
-T {small gate, low leakage} 1540 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1860 400 0 0 {name=MFD l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1880 370 0 1 {name=l83 lab=bufo}
-C {lab_pin.sym} 1840 400 0 0 {name=l84 lab=bufo}
-C {lab_pin.sym} 1880 430 0 1 {name=l85 lab=btd}
-C {lab_pin.sym} 1880 400 0 1 {name=l86 lab=vss}
-T {unity feedback side} 1800 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2120 400 0 0 {name=MLD l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2140 370 0 1 {name=l87 lab=vdd}
-C {lab_pin.sym} 2100 400 0 0 {name=l88 lab=bdd}
-C {lab_pin.sym} 2140 430 0 1 {name=l89 lab=bdd}
-C {lab_pin.sym} 2140 400 0 1 {name=l90 lab=vdd}
-T {mirror diode} 2060 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 600 0 0 {name=MOD l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 570 0 1 {name=l91 lab=vdd}
-C {lab_pin.sym} 280 600 0 0 {name=l92 lab=bdd}
-C {lab_pin.sym} 320 630 0 1 {name=l93 lab=bufo}
-C {lab_pin.sym} 320 600 0 1 {name=l94 lab=vdd}
-T {mirror output} 240 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 600 0 0 {name=MTR l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 570 0 1 {name=l95 lab=btr}
-C {lab_pin.sym} 540 600 0 0 {name=l96 lab=ibias}
-C {lab_pin.sym} 580 630 0 1 {name=l97 lab=vss}
-C {lab_pin.sym} 580 600 0 1 {name=l98 lab=vss}
-T {cref buffer, leakage twin of the corr buffer, 1 uA tail} 500 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 600 0 0 {name=MAR l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 840 570 0 1 {name=l99 lab=bdr}
-C {lab_pin.sym} 800 600 0 0 {name=l100 lab=cref}
-C {lab_pin.sym} 840 630 0 1 {name=l101 lab=btr}
-C {lab_pin.sym} 840 600 0 1 {name=l102 lab=vss}
-T {small gate, low leakage} 760 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 600 0 0 {name=MFR l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1100 570 0 1 {name=l103 lab=bufr}
-C {lab_pin.sym} 1060 600 0 0 {name=l104 lab=bufr}
-C {lab_pin.sym} 1100 630 0 1 {name=l105 lab=btr}
-C {lab_pin.sym} 1100 600 0 1 {name=l106 lab=vss}
-T {unity feedback side} 1020 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1340 600 0 0 {name=MLR l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1360 570 0 1 {name=l107 lab=vdd}
-C {lab_pin.sym} 1320 600 0 0 {name=l108 lab=bdr}
-C {lab_pin.sym} 1360 630 0 1 {name=l109 lab=bdr}
-C {lab_pin.sym} 1360 600 0 1 {name=l110 lab=vdd}
-T {mirror diode} 1280 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 600 0 0 {name=MOR l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 570 0 1 {name=l111 lab=vdd}
-C {lab_pin.sym} 1580 600 0 0 {name=l112 lab=bdr}
-C {lab_pin.sym} 1620 630 0 1 {name=l113 lab=bufr}
-C {lab_pin.sym} 1620 600 0 1 {name=l114 lab=vdd}
-T {mirror output} 1540 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1860 600 0 0 {name=MHN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1880 570 0 1 {name=l115 lab=out}
-C {lab_pin.sym} 1840 600 0 0 {name=l116 lab=holdb}
-C {lab_pin.sym} 1880 630 0 1 {name=l117 lab=corr}
-C {lab_pin.sym} 1880 600 0 1 {name=l118 lab=vss}
-T {narrow, its overlap leakage cancels that of MHP} 1800 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2120 600 0 0 {name=MHP l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2140 570 0 1 {name=l119 lab=corr}
-C {lab_pin.sym} 2100 600 0 0 {name=l120 lab=hold}
-C {lab_pin.sym} 2140 630 0 1 {name=l121 lab=out}
-C {lab_pin.sym} 2140 600 0 1 {name=l122 lab=out}
-T {5 um, well on out, so no junction leakage in hold} 2060 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 800 0 0 {name=CH model=cap_cmim w=82e-6 l=82e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 300 770 0 0 {name=l123 lab=corr}
-C {lab_pin.sym} 300 830 0 0 {name=l124 lab=vss}
-T {10 pF hold capacitor} 240 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 800 0 0 {name=MRN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 770 0 1 {name=l125 lab=vref}
-C {lab_pin.sym} 540 800 0 0 {name=l126 lab=holdb}
-C {lab_pin.sym} 580 830 0 1 {name=l127 lab=cref}
-C {lab_pin.sym} 580 800 0 1 {name=l128 lab=vss}
-T {twin of MHN} 500 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 820 800 0 0 {name=MRP l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 840 770 0 1 {name=l129 lab=cref}
-C {lab_pin.sym} 800 800 0 0 {name=l130 lab=hold}
-C {lab_pin.sym} 840 830 0 1 {name=l131 lab=vref}
-C {lab_pin.sym} 840 800 0 1 {name=l132 lab=vref}
-T {twin of MHP} 760 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1080 800 0 0 {name=CR model=cap_cmim w=82e-6 l=82e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1080 770 0 0 {name=l133 lab=cref}
-C {lab_pin.sym} 1080 830 0 0 {name=l134 lab=vss}
-T {twin of CH, so droop is common mode} 1020 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1340 800 0 0 {name=RR1 w=0.5e-6 l=43.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1340 770 0 0 {name=l135 lab=vdd}
-C {lab_pin.sym} 1340 830 0 0 {name=l136 lab=vref}
-T {cref at 0.70 vdd, centres the correction range} 1280 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 800 0 0 {name=RR2 w=0.5e-6 l=101.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1600 770 0 0 {name=l137 lab=vref}
-C {lab_pin.sym} 1600 830 0 0 {name=l138 lab=vss}
-T {divider draws 16 uA} 1540 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1860 800 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1860 770 0 0 {name=l139 lab=out}
-C {lab_pin.sym} 1860 830 0 0 {name=l140 lab=vss}
-T {OTA output routing} 1800 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2120 800 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2120 770 0 0 {name=l141 lab=corr}
-C {lab_pin.sym} 2120 830 0 0 {name=l142 lab=vss}
-T {corr routing} 2060 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 1000 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 300 970 0 0 {name=l143 lab=cref}
-C {lab_pin.sym} 300 1030 0 0 {name=l144 lab=vss}
-T {cref routing} 240 1045 0 0 0.2 0.2 {}
+C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -400 -360 0 0 {name=p2 lab=vss}
+C {ipin.sym} -400 -320 0 0 {name=p3 lab=outp}
+C {ipin.sym} -400 -280 0 0 {name=p4 lab=outn}
+C {opin.sym} -400 -240 0 0 {name=p5 lab=corr}
+C {opin.sym} -400 -200 0 0 {name=p6 lab=cref}
+C {ipin.sym} -400 -160 0 0 {name=p7 lab=hold}
+C {ipin.sym} -400 -120 0 0 {name=p8 lab=ibias}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -420 0 0 {name=MIP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -330 0 0 {name=MIN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {hold inverter} 240 -470 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 -450 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} 220 -420 0 1 {name=l2 lab=vdd}
+C {lab_pin.sym} 220 -300 0 0 {name=l3 lab=vss}
+C {lab_pin.sym} 220 -330 0 1 {name=l4 lab=vss}
+N 220 -390 220 -375 {}
+N 220 -375 220 -360 {}
+N 220 -375 320 -375 {}
+C {lab_pin.sym} 320 -375 0 1 {name=l5 lab=holdb}
+N 180 -420 160 -420 {}
+N 160 -420 160 -375 {}
+N 160 -375 160 -330 {}
+N 160 -330 180 -330 {}
+N 160 -375 120 -375 {}
+C {lab_pin.sym} 120 -375 0 0 {name=l6 lab=hold}
+C {sg13g2_pr/rppd.sym} 200 -200 3 0 {name=RFP w=0.5e-6 l=100e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {51 kOhm sense, 3 MHz with CFP} 110 -250 0 0 0.2 0.2 {}
+N 100 -200 170 -200 {}
+C {lab_pin.sym} 100 -200 0 0 {name=l7 lab=outp}
+C {sg13g2_pr/cap_cmim.sym} 320 -170 0 0 {name=CFP model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+T {1 pF sense filter} 260 -120 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 -140 0 0 {name=l8 lab=vss}
+C {sg13g2_pr/rppd.sym} 200 100 3 0 {name=RFN w=0.5e-6 l=100e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {matches RFP} 150 60 0 0 0.2 0.2 {}
+N 100 100 170 100 {}
+C {lab_pin.sym} 100 100 0 0 {name=l9 lab=outn}
+C {sg13g2_pr/cap_cmim.sym} 320 130 0 0 {name=CFN model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+T {matches CFP} 260 180 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 160 0 0 {name=l10 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 -140 0 0 {name=MSPN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -140 2 1 {name=MSPP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 -140 0 0 {name=l11 lab=holdb}
+C {lab_pin.sym} 540 -140 0 0 {name=l12 lab=hold}
+C {lab_pin.sym} 480 -140 0 1 {name=l13 lab=vss}
+C {lab_pin.sym} 580 -140 0 1 {name=l14 lab=vdd}
+N 480 -170 480 -200 {}
+N 580 -170 580 -200 {}
+N 480 -110 480 -80 {}
+N 580 -110 580 -80 {}
+T {inp from sense, run} 400 -95 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 -140 0 0 {name=MCPN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 -140 2 1 {name=MCPP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 -140 0 0 {name=l15 lab=hold}
+C {lab_pin.sym} 760 -140 0 0 {name=l16 lab=holdb}
+C {lab_pin.sym} 700 -140 0 1 {name=l17 lab=vss}
+C {lab_pin.sym} 800 -140 0 1 {name=l18 lab=vdd}
+N 700 -170 700 -200 {}
+N 800 -170 800 -200 {}
+N 700 -110 700 -80 {}
+N 800 -110 800 -80 {}
+T {inp from corr buffer, hold} 620 -95 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 160 0 0 {name=MSNN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 160 2 1 {name=MSNP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 160 0 0 {name=l19 lab=holdb}
+C {lab_pin.sym} 540 160 0 0 {name=l20 lab=hold}
+C {lab_pin.sym} 480 160 0 1 {name=l21 lab=vss}
+C {lab_pin.sym} 580 160 0 1 {name=l22 lab=vdd}
+N 480 130 480 100 {}
+N 580 130 580 100 {}
+N 480 190 480 220 {}
+N 580 190 580 220 {}
+T {inn from sense, run} 400 205 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 160 0 0 {name=MFBN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 160 2 1 {name=MFBP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 160 0 0 {name=l23 lab=hold}
+C {lab_pin.sym} 760 160 0 0 {name=l24 lab=holdb}
+C {lab_pin.sym} 700 160 0 1 {name=l25 lab=vss}
+C {lab_pin.sym} 800 160 0 1 {name=l26 lab=vdd}
+N 700 130 700 100 {}
+N 800 130 800 100 {}
+N 700 190 700 220 {}
+N 800 190 800 220 {}
+T {inn from output buffer, hold} 620 205 0 0 0.2 0.2 {}
+N 230 -200 320 -200 {}
+N 320 -200 480 -200 {}
+N 480 -200 580 -200 {}
+C {lab_wire.sym} 260 -200 0 0 {name=l27 sig_type=std_logic lab=senp}
+N 230 100 320 100 {}
+N 320 100 480 100 {}
+N 480 100 580 100 {}
+C {lab_wire.sym} 260 100 0 0 {name=l28 sig_type=std_logic lab=senn}
+N 700 -200 800 -200 {}
+N 800 -200 860 -200 {}
+C {lab_pin.sym} 860 -200 0 1 {name=l29 lab=bufc}
+N 700 100 800 100 {}
+N 800 100 860 100 {}
+C {lab_pin.sym} 860 100 0 1 {name=l30 lab=bufo}
+C {ota.sym} 1000 70 0 0 {name=XOTA}
+T {offset integrator, 10 uA bias} 950 170 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1000 -10 0 0 {name=l31 lab=vdd}
+C {lab_pin.sym} 1000 150 0 0 {name=l32 lab=vss}
+C {lab_pin.sym} 940 110 0 0 {name=l33 lab=ibias}
+N 480 -80 580 -80 {}
+N 580 -80 700 -80 {}
+N 700 -80 800 -80 {}
+N 800 -80 880 -80 {}
+N 880 -80 880 30 {}
+N 880 30 940 30 {}
+C {lab_wire.sym} 840 -80 0 0 {name=l34 sig_type=std_logic lab=inp}
+N 480 220 580 220 {}
+N 580 220 700 220 {}
+N 700 220 800 220 {}
+N 800 220 900 220 {}
+N 900 220 900 70 {}
+N 900 70 940 70 {}
+C {lab_wire.sym} 840 220 0 0 {name=l35 sig_type=std_logic lab=inn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 130 0 0 {name=MHN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 130 2 1 {name=MHP l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1140 130 0 0 {name=l36 lab=holdb}
+C {lab_pin.sym} 1240 130 0 0 {name=l37 lab=hold}
+C {lab_pin.sym} 1180 130 0 1 {name=l38 lab=vss}
+N 1280 130 1280 100 {}
+N 1180 100 1180 70 {}
+N 1280 100 1280 70 {}
+N 1180 160 1180 190 {}
+N 1280 160 1280 190 {}
+T {narrow, its overlap leakage cancels that of MHP} 1040 270 0 0 0.2 0.2 {}
+T {5 um, well on out, so no junction leakage in hold} 1300 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1120 100 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
+T {OTA output routing} 1030 20 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1120 130 0 0 {name=l39 lab=vss}
+N 1060 70 1120 70 {}
+N 1120 70 1180 70 {}
+N 1180 70 1280 70 {}
+N 1280 70 1640 70 {}
+N 1640 70 1640 470 {}
+C {lab_wire.sym} 1090 70 0 0 {name=l40 sig_type=std_logic lab=out}
+C {sg13g2_pr/cap_cmim.sym} 1380 220 0 0 {name=CH model=cap_cmim w=116e-6 l=116e-6 m=1 spiceprefix=X}
+T {20 pF hold capacitor, halves the droop of mismatched leakage, returned to vdd as CR is} 1340 300 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1380 250 0 0 {name=l41 lab=vdd}
+C {sg13g2_pr/cap_cpara.sym} 1460 220 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
+T {corr routing} 1480 230 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1460 250 0 0 {name=l42 lab=vss}
+N 1180 190 1280 190 {}
+N 1280 190 1380 190 {}
+N 1380 190 1460 190 {}
+N 1460 190 1560 190 {}
+C {lab_pin.sym} 1560 190 0 1 {name=l43 lab=corr}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 380 0 0 {name=MLC l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 380 0 0 {name=MOC l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 470 0 0 {name=MAC l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 470 0 0 {name=MFC l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 560 0 0 {name=MTC l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 350 0 0 {name=l44 lab=vdd}
+C {lab_pin.sym} 1220 380 0 1 {name=l45 lab=vdd}
+C {lab_pin.sym} 1420 350 0 0 {name=l46 lab=vdd}
+C {lab_pin.sym} 1420 380 0 1 {name=l47 lab=vdd}
+C {lab_pin.sym} 1220 470 0 1 {name=l48 lab=vss}
+C {lab_pin.sym} 1420 470 0 1 {name=l49 lab=vss}
+C {lab_pin.sym} 1340 560 0 1 {name=l50 lab=vss}
+C {lab_pin.sym} 1340 590 0 0 {name=l51 lab=vss}
+C {lab_pin.sym} 1300 560 0 0 {name=l52 lab=ibias}
+N 1220 410 1220 425 {}
+N 1220 425 1220 440 {}
+N 1180 380 1180 425 {}
+N 1180 425 1220 425 {}
+N 1220 425 1300 425 {}
+N 1300 425 1300 380 {}
+N 1300 380 1380 380 {}
+C {lab_wire.sym} 1260 425 0 0 {name=l53 sig_type=std_logic lab=bdc}
+N 1420 410 1420 425 {}
+N 1420 425 1420 440 {}
+N 1380 470 1380 425 {}
+N 1380 425 1420 425 {}
+N 1420 425 1500 425 {}
+N 1220 500 1220 530 {}
+N 1220 530 1340 530 {}
+N 1340 530 1420 530 {}
+N 1420 530 1420 500 {}
+C {lab_wire.sym} 1270 530 0 0 {name=l54 sig_type=std_logic lab=btc}
+N 1140 470 1180 470 {}
+T {corr buffer, 1 uA tail} 1220 610 0 0 0.2 0.2 {}
+T {4 um2, offset against leakage} 1080 505 0 0 0.2 0.2 {}
+T {unity feedback side} 1440 480 0 0 0.2 0.2 {}
+T {mirror diode} 1120 330 0 0 0.2 0.2 {}
+T {mirror output} 1440 360 0 0 0.2 0.2 {}
+N 1180 190 1140 190 {}
+N 1140 190 1140 470 {}
+C {lab_pin.sym} 1500 425 0 1 {name=l55 lab=bufc}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 380 0 0 {name=MLD l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 380 0 0 {name=MOD l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 470 0 0 {name=MAD l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 470 0 0 {name=MFD l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 560 0 0 {name=MTD l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 350 0 0 {name=l56 lab=vdd}
+C {lab_pin.sym} 1720 380 0 1 {name=l57 lab=vdd}
+C {lab_pin.sym} 1920 350 0 0 {name=l58 lab=vdd}
+C {lab_pin.sym} 1920 380 0 1 {name=l59 lab=vdd}
+C {lab_pin.sym} 1720 470 0 1 {name=l60 lab=vss}
+C {lab_pin.sym} 1920 470 0 1 {name=l61 lab=vss}
+C {lab_pin.sym} 1840 560 0 1 {name=l62 lab=vss}
+C {lab_pin.sym} 1840 590 0 0 {name=l63 lab=vss}
+C {lab_pin.sym} 1800 560 0 0 {name=l64 lab=ibias}
+N 1720 410 1720 425 {}
+N 1720 425 1720 440 {}
+N 1680 380 1680 425 {}
+N 1680 425 1720 425 {}
+N 1720 425 1800 425 {}
+N 1800 425 1800 380 {}
+N 1800 380 1880 380 {}
+C {lab_wire.sym} 1760 425 0 0 {name=l65 sig_type=std_logic lab=bdd}
+N 1920 410 1920 425 {}
+N 1920 425 1920 440 {}
+N 1880 470 1880 425 {}
+N 1880 425 1920 425 {}
+N 1920 425 2000 425 {}
+N 1720 500 1720 530 {}
+N 1720 530 1840 530 {}
+N 1840 530 1920 530 {}
+N 1920 530 1920 500 {}
+C {lab_wire.sym} 1770 530 0 0 {name=l66 sig_type=std_logic lab=btd}
+N 1640 470 1680 470 {}
+T {output buffer, cancels the corr buffer offset, 1 uA tail} 1720 610 0 0 0.2 0.2 {}
+T {4 um2, offset against leakage} 1580 505 0 0 0.2 0.2 {}
+T {unity feedback side} 1940 480 0 0 0.2 0.2 {}
+T {mirror diode} 1620 330 0 0 0.2 0.2 {}
+T {mirror output} 1940 360 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2000 425 0 1 {name=l67 lab=bufo}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 380 0 0 {name=MLR l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 380 0 0 {name=MOR l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 470 0 0 {name=MAR l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 470 0 0 {name=MFR l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2320 560 0 0 {name=MTR l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 350 0 0 {name=l68 lab=vdd}
+C {lab_pin.sym} 2220 380 0 1 {name=l69 lab=vdd}
+C {lab_pin.sym} 2420 350 0 0 {name=l70 lab=vdd}
+C {lab_pin.sym} 2420 380 0 1 {name=l71 lab=vdd}
+C {lab_pin.sym} 2220 470 0 1 {name=l72 lab=vss}
+C {lab_pin.sym} 2420 470 0 1 {name=l73 lab=vss}
+C {lab_pin.sym} 2340 560 0 1 {name=l74 lab=vss}
+C {lab_pin.sym} 2340 590 0 0 {name=l75 lab=vss}
+C {lab_pin.sym} 2300 560 0 0 {name=l76 lab=ibias}
+N 2220 410 2220 425 {}
+N 2220 425 2220 440 {}
+N 2180 380 2180 425 {}
+N 2180 425 2220 425 {}
+N 2220 425 2300 425 {}
+N 2300 425 2300 380 {}
+N 2300 380 2380 380 {}
+C {lab_wire.sym} 2260 425 0 0 {name=l77 sig_type=std_logic lab=bdr}
+N 2420 410 2420 425 {}
+N 2420 425 2420 440 {}
+N 2380 470 2380 425 {}
+N 2380 425 2420 425 {}
+N 2420 425 2500 425 {}
+N 2220 500 2220 530 {}
+N 2220 530 2340 530 {}
+N 2340 530 2420 530 {}
+N 2420 530 2420 500 {}
+C {lab_wire.sym} 2270 530 0 0 {name=l78 sig_type=std_logic lab=btr}
+N 2140 470 2180 470 {}
+T {cref buffer, leakage twin of the corr buffer, 1 uA tail} 2220 610 0 0 0.2 0.2 {}
+T {4 um2, offset against leakage} 2080 505 0 0 0.2 0.2 {}
+T {unity feedback side} 2440 480 0 0 0.2 0.2 {}
+T {mirror diode} 2120 330 0 0 0.2 0.2 {}
+T {mirror output} 2440 360 0 0 0.2 0.2 {}
+N 2140 470 2100 470 {}
+C {lab_pin.sym} 2100 470 0 0 {name=l79 lab=cref}
+C {lab_wire.sym} 2500 425 0 0 {name=l80 sig_type=std_logic lab=bufr}
+C {sg13g2_pr/rppd.sym} 200 400 0 0 {name=RR1 w=0.5e-6 l=435e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {cref at 0.70 vdd, 100 kHz with CR} 220 380 0 0 0.2 0.2 {}
+C {lab_pin.sym} 200 370 0 0 {name=l81 lab=vdd}
+C {sg13g2_pr/rppd.sym} 200 520 0 0 {name=RR2 w=0.5e-6 l=1015e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {divider draws 1.6 uA} 220 540 0 0 0.2 0.2 {}
+C {lab_pin.sym} 200 550 0 0 {name=l82 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 520 0 0 {name=MRN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 520 2 1 {name=MRP l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 520 0 0 {name=l83 lab=holdb}
+C {lab_pin.sym} 540 520 0 0 {name=l84 lab=hold}
+C {lab_pin.sym} 480 520 0 1 {name=l85 lab=vss}
+N 580 520 580 490 {}
+N 480 490 480 460 {}
+N 580 490 580 460 {}
+N 480 550 480 580 {}
+N 580 550 580 580 {}
+T {twin of MHN} 400 565 0 0 0.2 0.2 {}
+T {twin of MHP} 520 580 0 0 0.2 0.2 {}
+N 200 430 200 460 {}
+N 200 460 200 490 {}
+N 200 460 480 460 {}
+N 480 460 580 460 {}
+C {lab_wire.sym} 340 460 0 0 {name=l86 sig_type=std_logic lab=vref}
+C {sg13g2_pr/cap_cmim.sym} 680 610 0 0 {name=CR model=cap_cmim w=116e-6 l=116e-6 m=1 spiceprefix=X}
+T {twin of CH, so droop and ripple are common mode} 620 690 0 0 0.2 0.2 {}
+C {lab_pin.sym} 680 640 0 0 {name=l87 lab=vdd}
+C {sg13g2_pr/cap_cpara.sym} 780 610 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
+T {cref routing} 800 620 0 0 0.2 0.2 {}
+C {lab_pin.sym} 780 640 0 0 {name=l88 lab=vss}
+N 480 580 580 580 {}
+N 580 580 680 580 {}
+N 680 580 780 580 {}
+N 780 580 900 580 {}
+C {lab_pin.sym} 900 580 0 1 {name=l89 lab=cref}
