@@ -1,18 +1,25 @@
 Design
 ======
 
-This note describes the circuit as it is drawn in ``xschem/``, and where it departs from
-the plan that was reviewed. Figures are from the schematic and name the run that made them.
+This note describes the circuit as it is drawn in ``xschem/`` and ``layout/``, and where it
+departs from the plan that was reviewed. Figures are from the schematic and name the run that made them.
 
 Input stage
 -----------
 
 Each RGC half (``rgc``) has the common-gate device M1 (120 um, 0.13 um, about 1.3 mA at tt),
 the auxiliary device MB (24 replica fingers of 2 um, about 1.2 mA) with RB of about 0.6 kOhm,
-RD of about 260 Ohm and RS of about 340 Ohm. The rppd divider RB1 and RB2 (19 and 103 kOhm)
-sets G from the supply, Cc (3.75 pF) couples A to G, and Cb (1 pF) couples X to MB's gate,
-which an rppd of 41 kOhm biases from the replica finger in ``bias``. ``rgc_core`` holds the
-signal half, the dummy half and a 3.2 pF cmim from d_ref to vdd.
+RD of about 260 Ohm and RS of about 340 Ohm. The rppd divider RB1 and RB2 (6.3 and 34 kOhm)
+sets G from the supply, Cc (3.75 pF, bottom plate on G) couples A to G, and Cb (1 pF) couples
+X to MB's gate, which an rppd of 29 kOhm biases from a replica of 16 of MB's fingers in
+``bias``. The couplings sit near 8 and 5.5 MHz, so the shelf settles within about 0.3 us.
+
+``rgc_core`` holds the signal half, the dummy half and the reference filter. The filter is
+split so that d_ref follows the supply as d_sig does: 0.4 pF from d_ref to vss and 2.9 pF to
+the node ripple, which RR (about 10 Ohm, drawn at RD's length) feeds from vdd with 4.4 pF to
+vss. RR and that capacitor give ripple the pole of RD and d_sig's own capacitance, and ripple
+carries no DC current. The core is drawn in common centroid (``layout.rst``), and every
+signoff bench simulates it extracted.
 
 x = VX (gm/ID)(1 + gmb/gm) is 6.0 at tt and 5.0 at ss_hot (op bench, schematic, in the
 signoff run of commit b423365), not the 10 of the plan. See
@@ -23,9 +30,10 @@ Post-amplifier
 
 The plan's resistively loaded pair did not leave the band (F2), so ``postamp`` now has:
 
-- an NMOS pair of 60 um at about 1.45 mA a side, under NMOS cascodes whose gates sit on vdd;
-- PMOS current sources that bleed about 1 mA a side past the rppd loads RL (about 320 Ohm),
-  so that RL can be larger at the same output common mode;
+- an NMOS pair of 61 um in four wide fingers at about 1.27 mA a side, under NMOS cascodes
+  whose gates sit on vdd (the wide fingers' low VGS leaves the tail room at ss_hot);
+- PMOS current sources that bleed about 0.95 mA a side past the rppd loads RL (about
+  320 Ohm), so that RL can be larger at the same output common mode;
 - a cross-coupled NMOS pair with separate sinks and an 85 fF cmim between its sources, which
   puts a negative capacitance on the outputs at high frequency and none at DC;
 - the degenerated steering pair on the same loads, whose gates are corr and cref.
@@ -34,10 +42,12 @@ Offset loop
 -----------
 
 ``offset_loop`` senses outp and outn through 51 kOhm and 1 pF, and a two-stage Miller OTA
-drives corr through the hold switch onto a 10 pF cmim. cref comes from an rppd divider at
-0.70 vdd through a twin switch onto a twin 10 pF cmim, so that gate leakage in hold moves corr
-and cref alike. In hold the OTA follows small buffers of corr and of its own output, so no
-large gate sits on corr, and the open switch sees only the buffers' offset.
+drives corr through the hold switch onto a 20 pF cmim. cref comes from an rppd divider at
+0.70 vdd (1.6 uA) through a twin switch onto a twin 20 pF cmim, so that gate leakage in hold
+moves corr and cref alike. Both hold capacitors return to vdd, so corr and cref take supply
+ripple alike above the loop's crossover. In hold the OTA follows 4 um2 buffers of corr and of
+its own output, so no large gate sits on corr, and the open switch sees only the buffers'
+offset. That offset and the OTA's own one are what corr steps by at release (F17).
 
 Test DAC and bias
 -----------------
@@ -47,7 +57,9 @@ to inp or dumped to vdd, and a matched replica of the same units whose output is
 port itest. The tester holds itest at the operating X voltage and measures the current there
 at codes 1 and 6. ``bias`` is a beta multiplier with an rppd, whose left device has a shorter
 channel than the right one to flatten its current over temperature, with a start-up leg that
-turns off once the core runs, and PMOS mirrors to every block.
+turns off once the core runs, and PMOS mirrors to every block. MB's gate bias comes from a
+replica of 16 of MB's own fingers in four stacks of four, fed 41 uA, so its mismatch is a
+quarter of one finger's.
 
 Sequencer
 ---------
