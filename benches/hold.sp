@@ -22,7 +22,7 @@ Rcode0 low code0 200
 
 .option method=gear
 .control
-save outp outn xdut.corr hold
+save outp outn xdut.corr xdut.cref hold
 tran 1n 2.0136m 0 2u
 let vdiff = v(outp) - v(outn)
 
@@ -32,9 +32,12 @@ meas tran vdiff_hold_end find vdiff at=2.0129m
 let hold_drift_mv = 1000 * abs(vdiff_hold_end - vdiff_hold_start)
 print hold_drift_mv
 
-meas tran corr_before find v(xdut.corr) at=2.01315m
-meas tran corr_high max v(xdut.corr) from=2.013166m to=2.013466m
-meas tran corr_low min v(xdut.corr) from=2.013166m to=2.013466m
+* Both hold capacitors return to vdd, so corr and cref move with the supply together, and the
+* steering pair sees only their difference.
+let corr_diff = v(xdut.corr) - v(xdut.cref)
+meas tran corr_before find corr_diff at=2.01315m
+meas tran corr_high max corr_diff from=2.013166m to=2.013466m
+meas tran corr_low min corr_diff from=2.013166m to=2.013466m
 let kick_up = abs(corr_high - corr_before)
 let kick_down = abs(corr_low - corr_before)
 let release_kick_mv = 1000 * (kick_up + kick_down + abs(kick_up - kick_down)) / 2

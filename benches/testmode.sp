@@ -33,7 +33,7 @@ Vpace pace 0 PULSE(0 1 0 0.1n 0.1n 0.15n 0.5n 6000)
 Rpace pace 0 1k
 .option method=gear klu
 .control
-save outp outn inp xdut.corr i(vitest) code0 code1 code2 dac_on hold
+save outp outn inp xdut.corr xdut.cref i(vitest) code0 code1 code2 dac_on hold
 op
 let vx = v(inp)
 alter vitest dc = $&vx
@@ -69,9 +69,12 @@ meas tran hold_before find v(hold) at=2.1u
 meas tran hold_after find v(hold) at=2.3u
 let release_hold_v = hold_before - hold_after
 print release_hold_v
-meas tran corr_before find v(xdut.corr) at=2.16u
-meas tran corr_high max v(xdut.corr) from=2.166u to=2.466u
-meas tran corr_low min v(xdut.corr) from=2.166u to=2.466u
+* Both hold capacitors return to vdd, so corr and cref move with the supply together, and the
+* steering pair sees only their difference.
+let corr_diff = v(xdut.corr) - v(xdut.cref)
+meas tran corr_before find corr_diff at=2.16u
+meas tran corr_high max corr_diff from=2.166u to=2.466u
+meas tran corr_low min corr_diff from=2.166u to=2.466u
 let kick_up = abs(corr_high - corr_before)
 let kick_down = abs(corr_low - corr_before)
 let release_kick_mv = 1000 * (kick_up + kick_down + abs(kick_up - kick_down)) / 2

@@ -247,3 +247,9 @@ Each new row was checked once against the slip it must catch, on a copy of the n
 ``scripts/sim.tcl`` (schematic). With CF returned to vdd as before R3-1, the psr bench gave
 +1.1 dB at tt against -18.4 dB. With 1 pF hold capacitors, the hold bench gave 1.32 mV of
 drift at ffhl against 0.0002 mV. The start-up rows are checked by the planted fault.
+
+The fix of R3-2 returns both hold capacitors to vdd, so corr and cref follow the supply
+together, and the supply bounce of the sequencer's clock then moved corr against ground in
+the testmode bench (release_kick 1.10 mV at ff_cold in the first full run after the fix).
+The steering pair sees only corr - cref, so the testmode and hold benches now read the kick
+on that difference.
