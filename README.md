@@ -28,30 +28,36 @@ reads the current it applied.
 
 ## Results
 
-The figures below are from `signoff run signoff/didtia.toml` on commit b423365 (in .ci/run on a
-clean clone on 2026-12-22, 22.5 minutes on 8 cores). Every analog block is
-simulated from its schematic with estimated wire loads; nothing is extracted yet. The typical
-column is the corner tt (1.2 V, 27 C), and the worst is over tt, ss_cold, ss_hot and ff_cold.
+The figures below are from `signoff run` on commit 5794c7d, in .ci/run on a clean clone on
+2026-12-22 (22.7 minutes on 8 cores, ending SIGNOFF OPEN for didtia and crossings and SIGNOFF
+PASS for rgc_core). The core (`rgc_core`) is drawn and simulated extracted, with capacitance
+only, in every bench; the other blocks are simulated from their schematics. The worst column is
+over tt, ss_cold, ss_hot and ff_cold; the crossings (ffhl: ff, 1.08 V, 85 C, wcs; sshc: ss,
+1.32 V, -20 C, bcs) are in `signoff/crossings.toml`.
 
-| Row | Limit | Typical | Worst (corner) | State |
-|---|---|---|---|---|
-| Transimpedance at 100 MHz | at least 56 dBOhm | 58.4 | 57.9 (ff_cold) | met on the schematic |
-| -3 dB bandwidth, 0.3 pF | at least 2.0 GHz | 2.72 | 2.48 (ss_hot) | met on the schematic |
-| Input noise, 10 MHz to 2.5 GHz | at most 20 pA/rtHz | 16.1 | 17.5 (ss_hot) | met |
-| Output offset, 30 samples | within +-10 mV (mean and 3 sigma) | -5.3 to +5.1 | | met |
-| Eye opening over 100 MHz gain times 50 uA | at least 0.6 | 0.993 | 0.989 (ss_cold) | met on the schematic |
-| PRBS7 bit errors (function) | 0 | 0 | 0 | met |
-| DC transimpedance from codes 1 and 6 | within +-1.5 dB | -1.16 | -1.24 (ss_hot) | met |
-| Supply current, normal mode | at most 14 mA (tt) | 8.95 | | met |
-| Loop phase margin | at least 60 deg | 80.8 | 79.9 (ff_cold) | met |
-| Bias start-up after the ramp | at most 5 us | 0 | 0 | met |
-| Peaking (stretch) | at most 1 dB | 0.21 | 0.58 (ss_cold) | met |
-| Bandwidth (stretch) | at least 2.5 GHz | 2.72 | 2.48 (ss_hot) | missed |
-| Model bandwidth, logic bench, reset test, flow | | | | not built, on `signoff/pending` |
+| Row | Limit | Worst (corner) | Crossings worst | Source | State |
+|---|---|---|---|---|---|
+| Transimpedance at 100 MHz | at least 56 dBOhm | 57.7 (ff_cold) | 57.7 (sshc) | extracted core | met |
+| -3 dB bandwidth, 0.3 pF | at least 2.0 GHz | 2.33 (ss_hot) | 2.26 (ffhl) | extracted core | met |
+| Input noise, 10 MHz to 2.5 GHz | at most 20 pA/rtHz | 18.2 (ss_hot) | 18.0 (ffhl) | extracted core | met |
+| Output offset, 30 samples | within +-10 mV (mean and 3 sigma) | 5.1 (tt) | | schematic, extracted core | met |
+| Eye opening over 100 MHz gain times 50 uA | at least 0.6 | 0.986 (ss_hot) | | extracted core | met |
+| PRBS7 bit errors (function) | 0 | 0 | | extracted core | met |
+| DC transimpedance from codes 1 and 6 | within +-1.5 dB | -1.22 (ss_hot); -1.33 with 30 samples | -1.15 (ffhl) | extracted core | met |
+| Supply current, normal mode | at most 14 mA (tt) | 8.71 | | extracted core | met |
+| Loop phase margin | at least 60 deg | 76.2 (ff_cold) | 76.0 (sshc) | extracted core | met |
+| Bias start-up after the ramp | at most 5 us | 0.21 (ss_hot) | 0.21 (ffhl) | schematic | met |
+| Peaking (stretch) | at most 1 dB | 0.36 (ss_cold) | 0.07 | extracted core | met |
+| Bandwidth (stretch) | at least 2.5 GHz | 2.33 (ss_hot) | 2.26 (ffhl) | extracted core | missed |
+| Supply to output, 1 MHz to 5 GHz (own row) | at most -12 dB | -13.3 (ff_cold) | -14.1 (sshc) | extracted core | met |
+| Overload recovery (own row) | at most 5 mV | 12.5 (ff_cold) | 12.7 (sshc) | extracted core | missed, on `signoff/pending` |
+| Release kick with mismatch (own row) | at most 1 mV | 10.6 (tt) | | extracted core | missed, on `signoff/pending` |
+| Model bandwidth, logic bench, reset test, flow | | | | | not built, on `signoff/pending` |
 
-The project's own rows from the design review (`doc/design_review.rst`) are met too, except x
-of M1 (6.0 at tt, 5.0 at ss_hot, against 10), which is on `signoff/pending` with the findings
-that no row covers yet.
+The other rows of the project's own (headroom, mismatch of A and of the output common mode,
+hold drift, start-up leg) are met, except x of M1 (5.0 at ss_hot against 10). The drawn core
+has zero DRC errors and matches its schematic, and the planted start-up and layout faults are
+caught (`doc/layout.rst`, `doc/design_review.rst`).
 
 ## Using it
 
