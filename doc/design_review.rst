@@ -248,7 +248,7 @@ Each new row was checked once against the slip it must catch, on a copy of the n
 +1.1 dB at tt against -18.4 dB. With 1 pF hold capacitors, the hold bench gave 1.32 mV of
 drift at ffhl against 0.0002 mV. The start-up rows are checked by the planted fault.
 
-The dc_zt_mismatch row was checked the same way against a replica DAC drawn at half its
+The dc_zt_mismatch row was checked on a copy of the project against a replica DAC drawn at half its
 length (Mrsink0 to Mrsink6 at 2 um), which reads 12.5 uA a code at itest for the 8 uA that
 inp gets. ``signoff sim signoff/didtia.toml dczt --corner tt`` on that copy gave a dc_zt
 error of -4.95 to -4.70 dB over its 30 samples (-5.01 dB at 3 sigma), where the design gives
