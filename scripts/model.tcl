@@ -1,0 +1,565 @@
+# Usage: tclsh scripts/model.tcl bench
+#        tclsh scripts/model.tcl fit CARD
+# Runs under signoff's command bench, or with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set alike.
+# bench fits the model, compiles it, and compares its bandwidth with the whole front end on transistors.
+source [file join [file dirname [file normalize [info script]]] files.tcl]
+
+namespace eval model {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable source_file [file join $root model didtia.va]
+    variable card_name didtia_model
+    variable reference_hz 100e6   ;# gain and input resistance above the couplings
+    variable low_hz 1e5           ;# first point must lie below the couplings
+    variable input_band {0.2e9 6e9}
+    variable output_band {0.3e9 10e9}
+    variable cap_hz 2.5e9         ;# where the small loads at inp and the outputs are read
+    variable noise_band {10e6 2.5e9}
+}
+
+proc model::fail {message} {
+    files::fail model $message
+}
+
+# COMPLEX NUMBERS
+# A complex number is the list {re im}.
+proc model::cadd {a b} {list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]}
+proc model::csub {a b} {list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]}
+proc model::cscale {a k} {list [expr {[lindex $a 0] * $k}] [expr {[lindex $a 1] * $k}]}
+proc model::cmul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
+}
+proc model::cdiv {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set norm [expr {$br * $br + $bi * $bi}]
+    if {$norm == 0} {fail "division by a zero complex value"}
+    list [expr {($ar * $br + $ai * $bi) / $norm}] [expr {($ai * $br - $ar * $bi) / $norm}]
+}
+proc model::cabs {a} {expr {hypot([lindex $a 0], [lindex $a 1])}}
+proc model::cphase {a} {expr {atan2([lindex $a 1], [lindex $a 0]) * 180 / acos(-1)}}
+proc model::re {a} {lindex $a 0}
+proc model::im {a} {lindex $a 1}
+proc model::jw {f} {list 0.0 [expr {2 * acos(-1) * $f}]}
+
+# TABLES
+# wrdata writes, for each vector, its scale and then the value (real) or its two parts (complex).
+# Returns rows of {scale value ...}, with a complex value as {re im}.
+proc model::read_table {path vectors {complex 1}} {
+    set width [expr {$complex ? 3 : 2}]
+    set rows {}
+    foreach line [files::read_lines model $path] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0} continue
+        if {[llength $words] != $vectors * $width} {fail "$path: expected [expr {$vectors * $width}] columns in '$line'"}
+        foreach word $words {
+            if {![string is double -strict $word] || [string match -nocase *nan* $word] || [string match -nocase *inf* $word]} {
+                fail "$path: unreadable number '$word'"
+            }
+        }
+        set scale [lindex $words 0]
+        set row [list $scale]
+        for {set index 0} {$index < $vectors} {incr index} {
+            set group [lrange $words [expr {$index * $width}] [expr {$index * $width + $width - 1}]]
+            if {[lindex $group 0] != $scale} {fail "$path: scales differ in '$line'"}
+            lappend row [expr {$complex ? [lrange $group 1 2] : [lindex $group 1]}]
+        }
+        if {[llength $rows] && $scale <= [lindex $rows end 0]} {fail "$path: scale does not increase at '$line'"}
+        lappend rows $row
+    }
+    if {[llength $rows] < 10} {fail "$path holds [llength $rows] rows"}
+    return $rows
+}
+
+# Value of column at scale f, linear between rows in log f (complex or real).
+proc model::at {rows column f} {
+    set first [lindex $rows 0 0]
+    set last [lindex $rows end 0]
+    if {$f < $first || $f > $last} {fail "$f is outside the table ($first to $last)"}
+    set low 0
+    set high [expr {[llength $rows] - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $rows $middle 0] <= $f} {set low $middle} else {set high $middle}
+    }
+    set f0 [lindex $rows $low 0]
+    set f1 [lindex $rows $high 0]
+    set share [expr {$f1 == $f0 ? 0.0 : log($f / $f0) / log($f1 / $f0)}]
+    set v0 [lindex $rows $low $column]
+    set v1 [lindex $rows $high $column]
+    if {[llength $v0] == 2} {
+        return [cadd $v0 [cscale [csub $v1 $v0] $share]]
+    }
+    return [expr {$v0 + ($v1 - $v0) * $share}]
+}
+
+# Scale at which the values cross level, linear in the scale's log, going the given way
+# (up or down); the first crossing from the start, or the last one with last = 1.
+proc model::crossing {scales values level way {last 0}} {
+    set found {}
+    for {set index 1} {$index < [llength $scales]} {incr index} {
+        set v0 [lindex $values $index-1]
+        set v1 [lindex $values $index]
+        set hit [expr {$way eq "up" ? ($v0 < $level && $v1 >= $level) : ($v0 > $level && $v1 <= $level)}]
+        if {!$hit} continue
+        set f0 [lindex $scales $index-1]
+        set f1 [lindex $scales $index]
+        set found [expr {exp(log($f0) + log($f1 / $f0) * ($level - $v0) / ($v1 - $v0))}]
+        if {!$last} break
+    }
+    return $found
+}
+
+# INPUT STAGE
+# From the core's input impedance (1 A into inp), its transimpedance to d_sig, and the impedance at
+# d_sig (1 A into d_sig). Their ratio is the short-circuit current gain of the signal half.
+proc model::fit_core {input drain} {
+    variable reference_hz
+    variable low_hz
+    variable input_band
+    if {[llength $input] != [llength $drain]} {fail "core tables differ in length"}
+    set frequencies {}
+    set gains {}
+    set admittances {}
+    foreach row $input other $drain {
+        if {[lindex $row 0] != [lindex $other 0]} {fail "core tables differ in frequency"}
+        lappend frequencies [lindex $row 0]
+        lappend admittances [cdiv {1 0} [lindex $row 1]]
+        lappend gains [cabs [cdiv [lindex $row 2] [lindex $other 1]]]
+    }
+    if {[lindex $frequencies 0] > $low_hz} {fail "core table starts at [lindex $frequencies 0] Hz, above the couplings"}
+
+    # shelf ends
+    set g_dc [re [lindex $admittances 0]]
+    set gain_dc [lindex $gains 0]
+    if {$g_dc <= 0 || $gain_dc <= 0 || $gain_dc >= 1} {fail "core at DC: conductance $g_dc S, current gain $gain_dc"}
+    set gm1 [expr {$gain_dc * $g_dc}]
+    set g_rs [expr {(1 - $gain_dc) * $g_dc}]
+    set y_hf [cdiv {1 0} [at $input 1 $reference_hz]]
+    set g_hf [re $y_hf]
+    set boost [expr {($g_hf - $g_rs) / $gm1 - 1}]
+    if {$boost <= 0} {fail "core gives no boost above the couplings (input conductance $g_hf S against $g_dc S)"}
+    set gain_hf [cabs [cdiv [at $input 2 $reference_hz] [at $drain 1 $reference_hz]]]
+
+    # coupling corner
+    # The current gain is half way (in dB) up its shelf at f_mid; fc puts the model's gain there.
+    set middle [expr {sqrt($gain_dc * $gain_hf)}]
+    set scales {}
+    set values {}
+    foreach f $frequencies gain $gains {
+        if {$f > $reference_hz} break
+        lappend scales $f
+        lappend values $gain
+    }
+    set f_mid [crossing $scales $values $middle up 1]
+    if {$f_mid eq ""} {fail "the core's current gain does not cross its shelf's middle ($middle) below $reference_hz Hz"}
+    set low [expr {log($f_mid / 100)}]
+    set high [expr {log($f_mid * 100)}]
+    for {set step 0} {$step < 60} {incr step} {
+        set fc [expr {exp(($low + $high) / 2)}]
+        if {[shelf_gain $gm1 $g_rs $boost $fc $f_mid] > $middle} {set low [expr {log($fc)}]} else {set high [expr {log($fc)}]}
+    }
+
+    # auxiliary pole and input capacitance
+    # For each trial pole, the capacitance is a least-squares fit on the admittance in the band.
+    set best {}
+    for {set step 0} {$step <= 300} {incr step} {
+        set f_aux [expr {1e8 * pow(10, 3.0 * $step / 300)}]
+        lassign [fit_input $frequencies $admittances $gm1 $g_rs $boost $f_aux] error capacitance
+        if {$best eq "" || $error < [lindex $best 0]} {set best [list $error $capacitance $f_aux]}
+    }
+    lassign $best error cin faux
+    if {$cin < 0} {fail "input capacitance fits to $cin F"}
+
+    # drain
+    set y_d [cdiv {1 0} [at $drain 1 $reference_hz]]
+    set rd [expr {1 / [re $y_d]}]
+    set y_d [cdiv {1 0} [at $drain 1 1e9]]
+    set cd [expr {[im $y_d] / (2 * acos(-1) * 1e9)}]
+    if {$rd <= 0 || $cd <= 0} {fail "drain fits to $rd Ohm and $cd F"}
+
+    return [dict create x [expr {$gm1 / $g_rs}] rs [expr {1 / $g_rs}] rin [expr {1 / $g_hf}] \
+        cin $cin fc $fc faux $faux rd $rd cd $cd gain_dc $gain_dc gain_hf $gain_hf input_error $error]
+}
+
+# current gain of the shelf alone at f
+proc model::shelf_gain {gm1 g_rs boost fc f} {
+    set s [jw $f]
+    set high_pass [cdiv [cscale $s [expr {1.0 / (2 * acos(-1) * $fc)}]] [cadd {1 0} [cscale $s [expr {1.0 / (2 * acos(-1) * $fc)}]]]]
+    set m1 [cscale [cadd {1 0} [cscale $high_pass $boost]] $gm1]
+    return [cabs [cdiv $m1 [cadd $m1 [list $g_rs 0]]]]
+}
+
+# {relative rms error, capacitance} of Y = 1/rs + gm1 (1 + boost / (1 + s/w_aux)) + s cin in the band
+proc model::fit_input {frequencies admittances gm1 g_rs boost f_aux} {
+    variable input_band
+    lassign $input_band from to
+    set residuals {}
+    set bases {}
+    foreach f $frequencies y $admittances {
+        if {$f < $from || $f > $to} continue
+        set s [jw $f]
+        set aux [cdiv [list $boost 0] [cadd {1 0} [cscale $s [expr {1.0 / (2 * acos(-1) * $f_aux)}]]]]
+        set known [cadd [list $g_rs 0] [cscale [cadd {1 0} $aux] $gm1]]
+        set weight [expr {1.0 / [cabs $y]}]
+        lappend residuals [cscale [csub $y $known] $weight]
+        lappend bases [cscale $s $weight]
+    }
+    if {[llength $bases] < 5} {fail "the core table has [llength $bases] points from $from to $to Hz"}
+    set upper 0.0
+    set lower 0.0
+    foreach r $residuals b $bases {
+        set upper [expr {$upper + [re $b] * [re $r] + [im $b] * [im $r]}]
+        set lower [expr {$lower + [re $b] ** 2 + [im $b] ** 2}]
+    }
+    set capacitance [expr {$upper / $lower}]
+    set sum 0.0
+    foreach r $residuals b $bases {
+        set sum [expr {$sum + [cabs [csub $r [cscale $b $capacitance]]] ** 2}]
+    }
+    return [list [expr {sqrt($sum / [llength $bases])}] $capacitance]
+}
+
+# POST-AMPLIFIER
+# gain: output difference over drain difference, and the dsig source's current and voltage;
+# output: output difference for half an ampere into each side; steer: output difference over corr.
+proc model::fit_post {gain output steer} {
+    variable output_band
+    set first [lindex $gain 0]
+    set a0 [cdiv [lindex $first 1] [lindex $first 2]]
+    if {[re $a0] >= 0} {fail "post-amplifier gain [re $a0] does not invert"}
+    set y_in [cscale [cdiv [at $gain 3 1e9] [at $gain 4 1e9]] -1]
+    set c_in [expr {[im $y_in] / (2 * acos(-1) * 1e9)}]
+
+    # output admittance of one side
+    set g0 [re [cdiv {1 0} [lindex $output 0 1]]]
+    if {$g0 <= 0} {fail "post-amplifier output conductance $g0 S"}
+    set best {}
+    for {set step 0} {$step <= 300} {incr step} {
+        set f_pair [expr {3e8 * pow(10, 2.0 * $step / 300)}]
+        set fitted [fit_output $output $g0 $f_pair]
+        if {$best eq "" || [lindex $fitted 0] < [lindex $best 0]} {set best [concat $fitted $f_pair]}
+    }
+    lassign $best error cout gx fx
+    if {$cout <= 0} {fail "output capacitance fits to $cout F"}
+
+    set s0 [lindex $steer 0]
+    set steer_gain [cdiv [lindex $s0 1] [lindex $s0 2]]
+    if {[re $steer_gain] >= 0} {fail "steering gain [re $steer_gain] has the wrong sign"}
+
+    return [dict create apost [cabs $a0] rout [expr {1 / $g0}] cout $cout gx $gx fx $fx \
+        steer [cabs $steer_gain] post_input_cap $c_in output_error $error]
+}
+
+# {relative rms error, cout, gx} of Y = g0 + s cout - gx (s/wx) / (1 + s/wx) in the band
+proc model::fit_output {output g0 f_pair} {
+    variable output_band
+    lassign $output_band from to
+    set rows {}
+    foreach row $output {
+        set f [lindex $row 0]
+        if {$f < $from || $f > $to} continue
+        set y [cdiv {1 0} [lindex $row 1]]
+        set s [jw $f]
+        set ratio [cscale $s [expr {1.0 / (2 * acos(-1) * $f_pair)}]]
+        set pair [cdiv $ratio [cadd {1 0} $ratio]]
+        set weight [expr {1.0 / [cabs $y]}]
+        lappend rows [list [cscale [csub $y [list $g0 0]] $weight] [cscale $s $weight] [cscale $pair [expr {-$weight}]]]
+    }
+    if {[llength $rows] < 5} {fail "the output table has [llength $rows] points from $from to $to Hz"}
+    set a11 0.0; set a12 0.0; set a22 0.0; set b1 0.0; set b2 0.0
+    foreach row $rows {
+        lassign $row r u w
+        set a11 [expr {$a11 + [re $u] ** 2 + [im $u] ** 2}]
+        set a12 [expr {$a12 + [re $u] * [re $w] + [im $u] * [im $w]}]
+        set a22 [expr {$a22 + [re $w] ** 2 + [im $w] ** 2}]
+        set b1 [expr {$b1 + [re $u] * [re $r] + [im $u] * [im $r]}]
+        set b2 [expr {$b2 + [re $w] * [re $r] + [im $w] * [im $r]}]
+    }
+    set determinant [expr {$a11 * $a22 - $a12 * $a12}]
+    if {$determinant == 0} {fail "output fit is singular at $f_pair Hz"}
+    set cout [expr {($b1 * $a22 - $b2 * $a12) / $determinant}]
+    set gx [expr {($a11 * $b2 - $a12 * $b1) / $determinant}]
+    set sum 0.0
+    foreach row $rows {
+        lassign $row r u w
+        set sum [expr {$sum + [cabs [csub $r [cadd [cscale $u $cout] [cscale $w $gx]]]] ** 2}]
+    }
+    return [list [expr {sqrt($sum / [llength $rows])}] $cout $gx]
+}
+
+# OFFSET LOOP
+# gain: corr - cref, the output difference, and the outp source's current and voltage.
+proc model::fit_loop {gain} {
+    variable cap_hz
+    set frequencies {}
+    set phases {}
+    set magnitudes {}
+    set previous {}
+    set turn 0.0
+    foreach row $gain {
+        set h [cdiv [lindex $row 1] [lindex $row 2]]
+        set phase [expr {[cphase $h] + $turn}]
+        if {$previous ne "" && $phase - $previous > 180} {set turn [expr {$turn - 360}]; set phase [expr {$phase - 360}]}
+        if {$previous ne "" && $phase - $previous < -180} {set turn [expr {$turn + 360}]; set phase [expr {$phase + 360}]}
+        set previous $phase
+        lappend frequencies [lindex $row 0]
+        lappend phases $phase
+        lappend magnitudes [cabs $h]
+    }
+    if {abs([lindex $phases 0]) > 10} {fail "loop gain starts at [lindex $phases 0] degrees, not as an integrator with gain"}
+
+    # integrator where the phase is nearest -90 degrees
+    set nearest {}
+    foreach f $frequencies phase $phases magnitude $magnitudes {
+        set distance [expr {abs($phase + 90)}]
+        if {$nearest eq "" || $distance < [lindex $nearest 0]} {set nearest [list $distance [expr {$magnitude * $f}]]}
+    }
+    if {[lindex $nearest 0] > 10} {fail "loop gain never comes within 10 degrees of an integrator"}
+    set fota [lindex $nearest 1]
+
+    # lumped pole of the sense filters and the OTA: 45 degrees beyond the integrator
+    set fsense [crossing $frequencies $phases -135 down]
+    if {$fsense eq ""} {fail "loop gain never lags by 135 degrees"}
+
+    set y_in [cscale [cdiv [at $gain 3 $cap_hz] [at $gain 4 $cap_hz]] -1]
+    set c_sense [expr {[im $y_in] / (2 * acos(-1) * $cap_hz)}]
+    return [dict create aota [lindex $magnitudes 0] fota $fota fsense $fsense sense_cap $c_sense]
+}
+
+# TEST DAC
+# settle: current into the DAC and dac_on against time; output: the out source's current and voltage.
+proc model::fit_dac {current_1 current_6 replica_1 replica_6 settle output} {
+    variable cap_hz
+    set iunit [expr {($current_6 - $current_1) / 5.0}]
+    set replica [expr {($replica_6 - $replica_1) / 5.0}]
+    if {$iunit <= 0 || $replica <= 0} {fail "DAC current per code $iunit A, replica $replica A"}
+
+    set times {}
+    set currents {}
+    set levels {}
+    foreach row $settle {
+        lappend times [lindex $row 0]
+        lappend currents [lindex $row 1]
+        lappend levels [lindex $row 2]
+    }
+    set high [tcl::mathfunc::max {*}$levels]
+    set edge [crossing $times $levels [expr {$high / 2}] up]
+    if {$edge eq ""} {fail "dac_on never rises in the settling run"}
+    set final [lindex $currents end]
+    set late [lindex $currents [expr {int(0.9 * [llength $currents])}]]
+    if {$final <= 0 || abs($late - $final) > 0.01 * $final} {fail "DAC current has not settled by the end of the run ($late A, then $final A)"}
+    set rise {}
+    foreach time $times current $currents {
+        if {$time < $edge} continue
+        lappend rise [list $time $current]
+    }
+    set t63 [crossing [lmap item $rise {lindex $item 0}] [lmap item $rise {lindex $item 1}] [expr {(1 - exp(-1)) * $final}] up]
+    if {$t63 eq ""} {fail "DAC current never reaches 63% of its final value"}
+
+    set y_out [cscale [cdiv [at $output 1 $cap_hz] [at $output 2 $cap_hz]] -1]
+    return [dict create iunit $iunit replica_unit $replica tdac [expr {$t63 - $edge}] \
+        dac_cap [expr {[im $y_out] / (2 * acos(-1) * $cap_hz)}]]
+}
+
+# NOISE
+# The core's input-referred density plus the post-amplifier's, referred through the core's
+# transimpedance, averaged in power over the band as the noise row is.
+proc model::fit_noise {core post transimpedance} {
+    variable noise_band
+    lassign $noise_band from to
+    set sum 0.0
+    set previous {}
+    foreach row $core {
+        set f [lindex $row 0]
+        if {$f < $from * 0.999 || $f > $to * 1.001} continue
+        set referred [expr {[at $post 1 $f] / [cabs [at $transimpedance 1 $f]]}]
+        set power [expr {[lindex $row 1] ** 2 + $referred ** 2}]
+        if {$previous ne ""} {
+            lassign $previous f0 p0
+            set sum [expr {$sum + ($f - $f0) * ($power + $p0) / 2}]
+        }
+        set previous [list $f $power]
+    }
+    if {$previous eq ""} {fail "no noise points from $from to $to Hz"}
+    return [expr {sqrt($sum / ($to - $from))}]
+}
+
+# SIMULATION
+proc model::environment {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {fail "$name is not set (run under signoff's command bench)"}
+    return $::env($name)
+}
+
+# .spiceinit of the run: signoff's, else the kit's, with one thread and the model if given
+proc model::spiceinit {folder osdi} {
+    if {[info exists ::env(SPICE_USERINIT_DIR)] && [file readable $::env(SPICE_USERINIT_DIR)/.spiceinit]} {
+        set lines [files::read_lines model $::env(SPICE_USERINIT_DIR)/.spiceinit]
+    } else {
+        set lines [files::read_lines model [environment PDK_ROOT]/ihp-sg13g2/libs.tech/ngspice/.spiceinit]
+        set lines [linsert $lines 0 "set num_threads=1" "set ng_nomodcheck"]
+    }
+    if {$osdi ne ""} {lappend lines "osdi [file normalize $osdi]"}
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# Writes DECK (under benches/) with the corner's header, the cells unless cells is 0, and .param
+# lines; runs it in its own folder and returns {folder figures}.
+proc model::simulate {deck params {extra {}} {osdi {}} {cells 1}} {
+    variable root
+    set folder [file join [environment SIGNOFF_DIR] [file rootname $deck]]
+    file delete -force $folder
+    file mkdir $folder
+    set lines [files::read_lines model [file join $root benches $deck]]
+    set text [list [lindex $lines 0] ".include [environment SIGNOFF_HEADER]"]
+    if {$cells} {lappend text ".include [environment SIGNOFF_NETLIST]"}
+    foreach line [lrange $lines 1 end] {
+        if {[regexp {^\.include\s+([^/\s]\S*)\s*$} $line -> path]} {
+            set line ".include [file join $root benches $path]"
+        }
+        lappend text $line
+    }
+    dict for {name value} $params {lappend text ".param $name=$value"}
+    lappend text {*}$extra .end
+    set channel [open [file join $folder deck.sp] w]
+    puts $channel [join $text \n]
+    close $channel
+    spiceinit $folder $osdi
+
+    set status [catch {exec sh -c "cd '$folder' && SPICE_USERINIT_DIR='$folder' ngspice -b deck.sp > run.log 2>&1"} message]
+    set log [join [files::read_lines model [file join $folder run.log]] \n]
+    if {$status} {fail "ngspice failed on $deck: $message (see $folder/run.log)"}
+    foreach pattern {{^(Error|ERROR)} {[Tt]imestep too small} {simulation\(s\) aborted} {Transient op}
+                     {not available or has zero length} {no such vector} {Could not find include}} {
+        if {[regexp -line $pattern $log match]} {fail "$deck: '$match' in $folder/run.log"}
+    }
+    set figures {}
+    foreach {- name value} [regexp -all -inline -line {^\s*(\w+)\s*=\s*(\S+)} $log] {
+        if {![string is double -strict $value]} {fail "$deck: $name = $value"}
+        dict set figures $name $value
+    }
+    return [list $folder $figures]
+}
+
+proc model::figure {figures name deck} {
+    if {![dict exists $figures $name]} {fail "$deck printed no $name"}
+    return [dict get $figures $name]
+}
+
+# FIT
+proc model::fit {card} {
+    lassign [simulate model_core.sp {}] folder figures
+    foreach name {vx_v vd_sig_v vd_ref_v idd_core_ma idd_bias_ma} {set $name [figure $figures $name core]}
+    set core [fit_core [read_table $folder/core_input.txt 2] [read_table $folder/core_drain.txt 1]]
+
+    lassign [simulate model_noise.sp {}] folder figures
+    set core_noise [read_table $folder/core_noise.txt 1 0]
+    set transimpedance [read_table $folder/core_transimpedance.txt 1]
+
+    # The post-amplifier needs cref from the loop, and the loop needs the output common mode from
+    # the post-amplifier, so the loop runs once at a guess and again at the fitted level.
+    lassign [simulate model_loop.sp [dict create vcm [expr {$vd_sig_v}]]] folder figures
+    set vcref_v [figure $figures vcref_v loop]
+    lassign [simulate model_post.sp [dict create vd_sig $vd_sig_v vd_ref $vd_ref_v vcref $vcref_v]] folder figures
+    foreach name {vcm_v idd_post_ma} {set $name [figure $figures $name post]}
+    set post [fit_post [read_table $folder/post_gain.txt 4] [read_table $folder/post_output.txt 1] \
+        [read_table $folder/post_steer.txt 2]]
+    set post_noise [read_table $folder/post_noise.txt 1 0]
+    lassign [simulate model_loop.sp [dict create vcm $vcm_v]] folder figures
+    set idd_loop_ma [figure $figures idd_loop_ma loop]
+    set loop [fit_loop [read_table $folder/loop_gain.txt 4]]
+
+    lassign [simulate model_dac.sp [dict create vx $vx_v]] folder figures
+    foreach name {idd_dac_ma dac_1_ua dac_6_ua replica_1_ua replica_6_ua} {set $name [figure $figures $name dac]}
+    set dac [fit_dac [expr {$dac_1_ua * 1e-6}] [expr {$dac_6_ua * 1e-6}] [expr {$replica_1_ua * 1e-6}] \
+        [expr {$replica_6_ua * 1e-6}] [read_table $folder/dac_settle.txt 2 0] [read_table $folder/dac_output.txt 2]]
+
+    # PARAMETERS
+    # Each block deck carries the bias block on its own supply, whose own current counts once.
+    set idd [expr {1e-3 * ($idd_core_ma + $idd_post_ma + $idd_loop_ma + $idd_dac_ma - 2 * $idd_bias_ma)}]
+    set params [dict create \
+        vx $vx_v rs [dict get $core rs] x [dict get $core x] rin [dict get $core rin] \
+        cin [expr {[dict get $core cin] + [dict get $dac dac_cap]}] \
+        fc [dict get $core fc] faux [dict get $core faux] rd [dict get $core rd] \
+        cd [expr {[dict get $core cd] + [dict get $post post_input_cap]}] \
+        apost [dict get $post apost] rout [dict get $post rout] \
+        cout [expr {[dict get $post cout] + [dict get $loop sense_cap]}] \
+        gx [dict get $post gx] fx [dict get $post fx] vcm $vcm_v steer [dict get $post steer] \
+        fota [dict get $loop fota] aota [dict get $loop aota] fsense [dict get $loop fsense] \
+        iunit [dict get $dac iunit] tdac [dict get $dac tdac] \
+        inoise [fit_noise $core_noise $post_noise $transimpedance] idd $idd]
+    write_card $card $params
+    return [dict create params $params core $core post $post loop $loop dac $dac]
+}
+
+proc model::write_card {path params} {
+    variable card_name
+    set lines [list ".model $card_name didtia"]
+    dict for {name value} $params {
+        if {![string is double -strict $value]} {fail "parameter $name is '$value'"}
+        lappend lines [format "+ %s=%.6g" $name $value]
+    }
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+proc model::compile {osdi} {
+    variable source_file
+    if {[catch {exec openvaf --target_cpu generic $source_file -o $osdi 2>@1} message]} {
+        fail "openvaf failed: $message"
+    }
+    if {![file exists $osdi]} {fail "openvaf wrote no $osdi"}
+}
+
+# 100 (model - transistors) / transistors
+proc model::error_pct {model transistors} {
+    if {![string is double -strict $model] || ![string is double -strict $transistors] || $transistors <= 0 || $model <= 0} {
+        fail "bandwidths '$model' and '$transistors'"
+    }
+    return [expr {100.0 * ($model - $transistors) / $transistors}]
+}
+
+proc model::bench {} {
+    set folder [environment SIGNOFF_DIR]
+    set card [file join $folder didtia_model.card]
+    set osdi [file join $folder didtia.osdi]
+    set fitted [fit $card]
+    compile $osdi
+
+    lassign [simulate model_ac.sp {} [list ".include $card"] $osdi 0] - model
+    lassign [simulate ac.sp {}] - transistors
+    set bw [figure $model bw_ghz model_ac]
+    set bw_transistors [figure $transistors bw_ghz ac]
+    set params [dict get $fitted params]
+    set results [dict create \
+        bw_error_pct [error_pct $bw $bw_transistors] \
+        bw_ghz $bw \
+        zt_100m_dbohm [figure $model zt_100m_dbohm model_ac] \
+        peaking_db [figure $model peaking_db model_ac] \
+        transistor_bw_ghz $bw_transistors \
+        transistor_zt_100m_dbohm [figure $transistors zt_100m_dbohm ac] \
+        x [dict get $params x] \
+        dc_gain_db [expr {20 * log10([dict get $fitted core gain_dc] / [dict get $fitted core gain_hf])}] \
+        faux_ghz [expr {[dict get $params faux] / 1e9}] \
+        fc_mhz [expr {[dict get $params fc] / 1e6}] \
+        dac_unit_ua [expr {[dict get $params iunit] * 1e6}] \
+        tdac_us [expr {[dict get $params tdac] * 1e6}] \
+        inoise_pa [expr {[dict get $params inoise] * 1e12}] \
+        idd_ma [expr {[dict get $params idd] * 1e3}]]
+    dict for {name value} $results {puts [format "%s = %.6g" $name $value]}
+}
+
+if {[info script] eq $::argv0} {
+    switch -- [lindex $argv 0] {
+        bench {model::bench}
+        fit {
+            if {[llength $argv] != 2} {model::fail "usage: tclsh scripts/model.tcl fit CARD"}
+            model::fit [lindex $argv 1]
+        }
+        default {model::fail "usage: tclsh scripts/model.tcl bench | fit CARD"}
+    }
+}
