@@ -10,10 +10,11 @@ Xbias vddb vss vbmb ib_post ib_ota ib_dac bias
 
 Ipd pd 0 DC 0 AC 1
 
+* The sweeps run past 2.5 GHz, because ngspice ends a sweep on its last grid point below the stop.
 .control
-ac dec 20 10e6 2.5e9
+ac dec 20 10e6 3e9
 wrdata core_transimpedance.txt v(d_sig)-v(d_ref)
-noise v(d_sig,d_ref) ipd dec 20 10e6 2.5e9
+noise v(d_sig,d_ref) ipd dec 20 10e6 3e9
 setplot previous
 wrdata core_noise.txt inoise_spectrum
 .endc

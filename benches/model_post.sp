@@ -46,7 +46,7 @@ wrdata post_steer.txt v(outp)-v(outn) v(corr)
 alter vcorr acmag = 0
 alter vdref acmag = 0
 alter vdsig acmag = 1
-noise v(outp,outn) vdsig dec 20 10e6 2.5e9
+noise v(outp,outn) vdsig dec 20 10e6 3e9
 setplot previous
 wrdata post_noise.txt inoise_spectrum
 .endc

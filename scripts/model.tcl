@@ -16,8 +16,14 @@ namespace eval model {
     variable noise_band {10e6 2.5e9}
 }
 
+# Raises an error, which the command line turns into exit 1.
 proc model::fail {message} {
-    files::fail model $message
+    error $message
+}
+
+proc model::read_lines {path} {
+    if {![file readable $path]} {fail "no file $path"}
+    return [files::read_lines model $path]
 }
 
 # COMPLEX NUMBERS
@@ -49,7 +55,7 @@ proc model::jw {f} {list 0.0 [expr {2 * acos(-1) * $f}]}
 proc model::read_table {path vectors {complex 1}} {
     set width [expr {$complex ? 3 : 2}]
     set rows {}
-    foreach line [files::read_lines model $path] {
+    foreach line [read_lines $path] {
         set words [regexp -all -inline {\S+} $line]
         if {[llength $words] == 0} continue
         if {[llength $words] != $vectors * $width} {fail "$path: expected [expr {$vectors * $width}] columns in '$line'"}
@@ -142,8 +148,7 @@ proc model::fit_core {input drain} {
     if {$boost <= 0} {fail "core gives no boost above the couplings (input conductance $g_hf S against $g_dc S)"}
     set gain_hf [cabs [cdiv [at $input 2 $reference_hz] [at $drain 1 $reference_hz]]]
 
-    # coupling corner
-    # The current gain is half way (in dB) up its shelf at f_mid; fc puts the model's gain there.
+    # The current gain is half way (in dB) up its shelf at f_mid.
     set middle [expr {sqrt($gain_dc * $gain_hf)}]
     set scales {}
     set values {}
@@ -154,22 +159,42 @@ proc model::fit_core {input drain} {
     }
     set f_mid [crossing $scales $values $middle up 1]
     if {$f_mid eq ""} {fail "the core's current gain does not cross its shelf's middle ($middle) below $reference_hz Hz"}
-    set low [expr {log($f_mid / 100)}]
-    set high [expr {log($f_mid * 100)}]
-    for {set step 0} {$step < 60} {incr step} {
-        set fc [expr {exp(($low + $high) / 2)}]
-        if {[shelf_gain $gm1 $g_rs $boost $fc $f_mid] > $middle} {set low [expr {log($fc)}]} else {set high [expr {log($fc)}]}
-    }
 
-    # auxiliary pole and input capacitance
-    # For each trial pole, the capacitance is a least-squares fit on the admittance in the band.
-    set best {}
-    for {set step 0} {$step <= 300} {incr step} {
-        set f_aux [expr {1e8 * pow(10, 3.0 * $step / 300)}]
-        lassign [fit_input $frequencies $admittances $gm1 $g_rs $boost $f_aux] error capacitance
-        if {$best eq "" || $error < [lindex $best 0]} {set best [list $error $capacitance $f_aux]}
+    # The shelf's corner, the auxiliary pole and the boost each move the others' readings a little,
+    # so they are fitted in turn, three times.
+    for {set pass 0} {$pass < 3} {incr pass} {
+        # coupling corner: puts the model's current gain at the middle at f_mid
+        set low [expr {log($f_mid / 100)}]
+        set high [expr {log($f_mid * 100)}]
+        for {set step 0} {$step < 60} {incr step} {
+            set fc [expr {exp(($low + $high) / 2)}]
+            if {[shelf_gain $gm1 $g_rs $boost $fc $f_mid] > $middle} {set low [expr {log($fc)}]} else {set high [expr {log($fc)}]}
+        }
+
+        # auxiliary pole on a grid, then by golden section; capacitance by least squares at each
+        set best {}
+        for {set step 0} {$step <= 300} {incr step} {
+            set trial [expr {1e8 * pow(10, 3.0 * $step / 300)}]
+            set error [lindex [fit_input $frequencies $admittances $gm1 $g_rs $boost $fc $trial] 0]
+            if {$best eq "" || $error < [lindex $best 0]} {set best [list $error $trial]}
+        }
+        set low [expr {log([lindex $best 1]) - 0.03}]
+        set high [expr {log([lindex $best 1]) + 0.03}]
+        set golden [expr {(sqrt(5) - 1) / 2}]
+        for {set step 0} {$step < 40} {incr step} {
+            set left [expr {$high - $golden * ($high - $low)}]
+            set right [expr {$low + $golden * ($high - $low)}]
+            set e_left [lindex [fit_input $frequencies $admittances $gm1 $g_rs $boost $fc [expr {exp($left)}]] 0]
+            set e_right [lindex [fit_input $frequencies $admittances $gm1 $g_rs $boost $fc [expr {exp($right)}]] 0]
+            if {$e_left < $e_right} {set high $right} else {set low $left}
+        }
+        set faux [expr {exp(($low + $high) / 2)}]
+        lassign [fit_input $frequencies $admittances $gm1 $g_rs $boost $fc $faux] error cin
+
+        # boost: the conductance at the reference frequency, less the shelf and the pole there
+        set shape [re [boost_shape $fc $faux $reference_hz]]
+        set boost [expr {($g_hf - $g_rs - $gm1) / ($gm1 * $shape)}]
     }
-    lassign $best error cin faux
     if {$cin < 0} {fail "input capacitance fits to $cin F"}
 
     # drain
@@ -179,20 +204,29 @@ proc model::fit_core {input drain} {
     set cd [expr {[im $y_d] / (2 * acos(-1) * 1e9)}]
     if {$rd <= 0 || $cd <= 0} {fail "drain fits to $rd Ohm and $cd F"}
 
-    return [dict create x [expr {$gm1 / $g_rs}] rs [expr {1 / $g_rs}] rin [expr {1 / $g_hf}] \
+    return [dict create x [expr {$gm1 / $g_rs}] rs [expr {1 / $g_rs}] rin [expr {1 / ($g_rs + $gm1 * (1 + $boost))}] \
         cin $cin fc $fc faux $faux rd $rd cd $cd gain_dc $gain_dc gain_hf $gain_hf input_error $error]
+}
+
+# high pass of the couplings times the auxiliary pole, at f
+proc model::boost_shape {fc faux f} {
+    set s [jw $f]
+    set ratio [cscale $s [expr {1.0 / (2 * acos(-1) * $fc)}]]
+    set high_pass [cdiv $ratio [cadd {1 0} $ratio]]
+    return [cdiv $high_pass [cadd {1 0} [cscale $s [expr {1.0 / (2 * acos(-1) * $faux)}]]]]
 }
 
 # current gain of the shelf alone at f
 proc model::shelf_gain {gm1 g_rs boost fc f} {
     set s [jw $f]
-    set high_pass [cdiv [cscale $s [expr {1.0 / (2 * acos(-1) * $fc)}]] [cadd {1 0} [cscale $s [expr {1.0 / (2 * acos(-1) * $fc)}]]]]
+    set ratio [cscale $s [expr {1.0 / (2 * acos(-1) * $fc)}]]
+    set high_pass [cdiv $ratio [cadd {1 0} $ratio]]
     set m1 [cscale [cadd {1 0} [cscale $high_pass $boost]] $gm1]
     return [cabs [cdiv $m1 [cadd $m1 [list $g_rs 0]]]]
 }
 
-# {relative rms error, capacitance} of Y = 1/rs + gm1 (1 + boost / (1 + s/w_aux)) + s cin in the band
-proc model::fit_input {frequencies admittances gm1 g_rs boost f_aux} {
+# {relative rms error, capacitance} of Y = 1/rs + gm1 (1 + boost shape) + s cin in the band
+proc model::fit_input {frequencies admittances gm1 g_rs boost fc f_aux} {
     variable input_band
     lassign $input_band from to
     set residuals {}
@@ -200,7 +234,7 @@ proc model::fit_input {frequencies admittances gm1 g_rs boost f_aux} {
     foreach f $frequencies y $admittances {
         if {$f < $from || $f > $to} continue
         set s [jw $f]
-        set aux [cdiv [list $boost 0] [cadd {1 0} [cscale $s [expr {1.0 / (2 * acos(-1) * $f_aux)}]]]]
+        set aux [cscale [boost_shape $fc $f_aux $f] $boost]
         set known [cadd [list $g_rs 0] [cscale [cadd {1 0} $aux] $gm1]]
         set weight [expr {1.0 / [cabs $y]}]
         lappend residuals [cscale [csub $y $known] $weight]
@@ -355,7 +389,8 @@ proc model::fit_dac {current_1 current_6 replica_1 replica_6 settle output} {
         if {$time < $edge} continue
         lappend rise [list $time $current]
     }
-    set t63 [crossing [lmap item $rise {lindex $item 0}] [lmap item $rise {lindex $item 1}] [expr {(1 - exp(-1)) * $final}] up]
+    # The last crossing, because charge injection at the edge can spike past the level.
+    set t63 [crossing [lmap item $rise {lindex $item 0}] [lmap item $rise {lindex $item 1}] [expr {(1 - exp(-1)) * $final}] up 1]
     if {$t63 eq ""} {fail "DAC current never reaches 63% of its final value"}
 
     set y_out [cscale [cdiv [at $output 1 $cap_hz] [at $output 2 $cap_hz]] -1]
@@ -369,20 +404,25 @@ proc model::fit_dac {current_1 current_6 replica_1 replica_6 settle output} {
 proc model::fit_noise {core post transimpedance} {
     variable noise_band
     lassign $noise_band from to
+    if {[lindex $core 0 0] > $from || [lindex $core end 0] < $to} {
+        fail "noise table covers [lindex $core 0 0] to [lindex $core end 0] Hz, not $from to $to Hz"
+    }
+    set frequencies [list $from]
+    foreach row $core {
+        if {[lindex $row 0] > $from && [lindex $row 0] < $to} {lappend frequencies [lindex $row 0]}
+    }
+    lappend frequencies $to
     set sum 0.0
     set previous {}
-    foreach row $core {
-        set f [lindex $row 0]
-        if {$f < $from * 0.999 || $f > $to * 1.001} continue
+    foreach f $frequencies {
         set referred [expr {[at $post 1 $f] / [cabs [at $transimpedance 1 $f]]}]
-        set power [expr {[lindex $row 1] ** 2 + $referred ** 2}]
+        set power [expr {[at $core 1 $f] ** 2 + $referred ** 2}]
         if {$previous ne ""} {
             lassign $previous f0 p0
             set sum [expr {$sum + ($f - $f0) * ($power + $p0) / 2}]
         }
         set previous [list $f $power]
     }
-    if {$previous eq ""} {fail "no noise points from $from to $to Hz"}
     return [expr {sqrt($sum / ($to - $from))}]
 }
 
@@ -395,9 +435,9 @@ proc model::environment {name} {
 # .spiceinit of the run: signoff's, else the kit's, with one thread and the model if given
 proc model::spiceinit {folder osdi} {
     if {[info exists ::env(SPICE_USERINIT_DIR)] && [file readable $::env(SPICE_USERINIT_DIR)/.spiceinit]} {
-        set lines [files::read_lines model $::env(SPICE_USERINIT_DIR)/.spiceinit]
+        set lines [read_lines $::env(SPICE_USERINIT_DIR)/.spiceinit]
     } else {
-        set lines [files::read_lines model [environment PDK_ROOT]/ihp-sg13g2/libs.tech/ngspice/.spiceinit]
+        set lines [read_lines [environment PDK_ROOT]/ihp-sg13g2/libs.tech/ngspice/.spiceinit]
         set lines [linsert $lines 0 "set num_threads=1" "set ng_nomodcheck"]
     }
     if {$osdi ne ""} {lappend lines "osdi [file normalize $osdi]"}
@@ -413,7 +453,7 @@ proc model::simulate {deck params {extra {}} {osdi {}} {cells 1}} {
     set folder [file join [environment SIGNOFF_DIR] [file rootname $deck]]
     file delete -force $folder
     file mkdir $folder
-    set lines [files::read_lines model [file join $root benches $deck]]
+    set lines [read_lines [file join $root benches $deck]]
     set text [list [lindex $lines 0] ".include [environment SIGNOFF_HEADER]"]
     if {$cells} {lappend text ".include [environment SIGNOFF_NETLIST]"}
     foreach line [lrange $lines 1 end] {
@@ -430,7 +470,7 @@ proc model::simulate {deck params {extra {}} {osdi {}} {cells 1}} {
     spiceinit $folder $osdi
 
     set status [catch {exec sh -c "cd '$folder' && SPICE_USERINIT_DIR='$folder' ngspice -b deck.sp > run.log 2>&1"} message]
-    set log [join [files::read_lines model [file join $folder run.log]] \n]
+    set log [join [read_lines [file join $folder run.log]] \n]
     if {$status} {fail "ngspice failed on $deck: $message (see $folder/run.log)"}
     foreach pattern {{^(Error|ERROR)} {[Tt]imestep too small} {simulation\(s\) aborted} {Transient op}
                      {not available or has zero length} {no such vector} {Could not find include}} {
@@ -554,12 +594,18 @@ proc model::bench {} {
 }
 
 if {[info script] eq $::argv0} {
-    switch -- [lindex $argv 0] {
-        bench {model::bench}
-        fit {
-            if {[llength $argv] != 2} {model::fail "usage: tclsh scripts/model.tcl fit CARD"}
-            model::fit [lindex $argv 1]
+    set status [catch {
+        switch -- [lindex $argv 0] {
+            bench {model::bench}
+            fit {
+                if {[llength $argv] != 2} {model::fail "usage: tclsh scripts/model.tcl fit CARD"}
+                model::fit [lindex $argv 1]
+            }
+            default {model::fail "usage: tclsh scripts/model.tcl bench | fit CARD"}
         }
-        default {model::fail "usage: tclsh scripts/model.tcl bench | fit CARD"}
+    } message]
+    if {$status} {
+        puts stderr "model: $message"
+        exit 1
     }
 }
