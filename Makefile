@@ -18,7 +18,7 @@ RES ?= res_typ
 CAP ?= cap_typ
 BENCH ?= ac
 
-.PHONY: all netlists logic sim eye testmode unit signoff test clean
+.PHONY: all netlists logic sim eye testmode model eye-long unit signoff test clean
 
 all: netlists logic layout
 
@@ -47,6 +47,18 @@ sim: all
 
 eye: all
 	tclsh scripts/sim.tcl eye $(CORNER) $(VDD) $(TEMP) $(RES) $(CAP)
+
+# MODEL
+# make model takes the signoff corners (tt, ss_cold, ss_hot, ff_cold); the default mos_tt of make sim
+# reads as tt.
+MODEL_CORNER = $(patsubst mos_%,%,$(CORNER))
+
+model: all
+	signoff sim signoff/didtia.toml model --corner $(MODEL_CORNER) --out build/model/$(MODEL_CORNER)
+
+eye-long: all
+	signoff sim signoff/didtia.toml model --corner tt --out build/eye-long/fit
+	tclsh scripts/model.tcl eye-long build/eye-long/fit/spec/model/tt build/eye-long
 
 testmode: logic
 	@mkdir -p build/icarus

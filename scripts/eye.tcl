@@ -1,5 +1,6 @@
-# Usage: tclsh scripts/eye.tcl ?FOLDER?
+# Usage: tclsh scripts/eye.tcl ?FOLDER? ?ORDER PATTERNS?
 # Reads eye_wave.txt and run.log of one eye run (FOLDER, else $SIGNOFF_DIR) and prints the eye figures.
+# ORDER and PATTERNS name the stimulus (default PRBS7, two patterns).
 source [file join [file dirname [file normalize [info script]]] prbs.tcl]
 source [file join [file dirname [file normalize [info script]]] files.tcl]
 
@@ -59,6 +60,30 @@ proc eye::sample {times values time} {
     return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
 }
 
+# A linearized waveform has a uniform time step, which lets a long run be sampled by index.
+# Returns {start step}, or {} where the steps differ.
+proc eye::uniform_step {times} {
+    set count [llength $times]
+    set start [lindex $times 0]
+    set step [expr {([lindex $times end] - $start) / ($count - 1)}]
+    set index 0
+    foreach time $times {
+        if {abs($time - $start - $index * $step) > 1e-3 * $step} {return {}}
+        incr index
+    }
+    return [list $start $step]
+}
+
+proc eye::sample_uniform {start step values time} {
+    set position [expr {($time - $start) / $step}]
+    set low [expr {int(floor($position))}]
+    if {$low < 0 || $low >= [llength $values] - 1} {
+        return [expr {$low == [llength $values] - 1 && $position == $low ? [lindex $values $low] : ""}]
+    }
+    set v0 [lindex $values $low]
+    return [expr {$v0 + ([lindex $values $low+1] - $v0) * ($position - $low)}]
+}
+
 # Opening, errors and delay at the best sampling delay.
 # Bits are labelled from the stimulus, and a sample above zero is read as a one.
 proc eye::measure {times values bits reference} {
@@ -68,6 +93,7 @@ proc eye::measure {times values bits reference} {
     set unit [expr {$prbs::unit_ps * 1e-12}]
     set start [expr {$prbs::lead_ps * 1e-12}]
     set best {}
+    set grid [uniform_step $times]
     for {set step 0} {$step < $latency_bits * $phases} {incr step} {
         set delay [expr {$step * $unit / $phases}]
         set low_one Inf
@@ -77,7 +103,12 @@ proc eye::measure {times values bits reference} {
         set index 0
         foreach bit $bits {
             if {$index >= $skip_bits} {
-                set value [sample $times $values [expr {$start + $index * $unit + $delay}]]
+                set time [expr {$start + $index * $unit + $delay}]
+                if {[llength $grid]} {
+                    set value [sample_uniform {*}$grid $values $time]
+                } else {
+                    set value [sample $times $values $time]
+                }
                 if {$value ne ""} {
                     incr checked
                     if {$bit} {
@@ -104,7 +135,13 @@ proc eye::measure {times values bits reference} {
 }
 
 if {[info script] eq $::argv0} {
-    set folder [lindex $argv 0]
+    lassign $argv folder order patterns
+    if {$order ne ""} {
+        if {$patterns eq "" || ![string is integer -strict $patterns] || $patterns < 1} {eye::fail "give ORDER and PATTERNS together"}
+        if {[catch {prbs::bits 1 $order}]} {eye::fail "no PRBS of order $order"}
+        set prbs::order $order
+        set prbs::patterns $patterns
+    }
     if {$folder eq ""} {
         if {![info exists env(SIGNOFF_DIR)]} {eye::fail "give a run folder or set SIGNOFF_DIR"}
         set folder $env(SIGNOFF_DIR)

@@ -1,8 +1,11 @@
 # Usage: tclsh scripts/model.tcl bench
 #        tclsh scripts/model.tcl fit CARD
-# Runs under signoff's command bench, or with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set alike.
-# bench fits the model, compiles it, and compares its bandwidth with the whole front end on transistors.
+#        tclsh scripts/model.tcl eye-long FIT_FOLDER OUT_FOLDER
+# bench and fit run under signoff's command bench, or with SIGNOFF_HEADER, SIGNOFF_NETLIST and
+# SIGNOFF_DIR set alike. bench fits the model, compiles it, and compares its bandwidth with the whole
+# front end on transistors. eye-long runs long patterns on the model that a bench run left in FIT_FOLDER.
 source [file join [file dirname [file normalize [info script]]] files.tcl]
+source [file join [file dirname [file normalize [info script]]] eye.tcl]
 
 namespace eval model {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -178,17 +181,9 @@ proc model::fit_core {input drain} {
             set error [lindex [fit_input $frequencies $admittances $gm1 $g_rs $boost $fc $trial] 0]
             if {$best eq "" || $error < [lindex $best 0]} {set best [list $error $trial]}
         }
-        set low [expr {log([lindex $best 1]) - 0.03}]
-        set high [expr {log([lindex $best 1]) + 0.03}]
-        set golden [expr {(sqrt(5) - 1) / 2}]
-        for {set step 0} {$step < 40} {incr step} {
-            set left [expr {$high - $golden * ($high - $low)}]
-            set right [expr {$low + $golden * ($high - $low)}]
-            set e_left [lindex [fit_input $frequencies $admittances $gm1 $g_rs $boost $fc [expr {exp($left)}]] 0]
-            set e_right [lindex [fit_input $frequencies $admittances $gm1 $g_rs $boost $fc [expr {exp($right)}]] 0]
-            if {$e_left < $e_right} {set high $right} else {set low $left}
-        }
-        set faux [expr {exp(($low + $high) / 2)}]
+        set faux [refine [lindex $best 1] 0.03 {apply {{frequencies admittances gm1 g_rs boost fc f} {
+            lindex [model::fit_input $frequencies $admittances $gm1 $g_rs $boost $fc $f] 0
+        }}} $frequencies $admittances $gm1 $g_rs $boost $fc]
         lassign [fit_input $frequencies $admittances $gm1 $g_rs $boost $fc $faux] error cin
 
         # boost: the conductance at the reference frequency, less the shelf and the pole there
@@ -206,6 +201,22 @@ proc model::fit_core {input drain} {
 
     return [dict create x [expr {$gm1 / $g_rs}] rs [expr {1 / $g_rs}] rin [expr {1 / ($g_rs + $gm1 * (1 + $boost))}] \
         cin $cin fc $fc faux $faux rd $rd cd $cd gain_dc $gain_dc gain_hf $gain_hf input_error $error]
+}
+
+# Golden-section minimum of the error that command returns for a frequency (its last argument),
+# within a factor exp(width) either side of guess.
+proc model::refine {guess width command args} {
+    set low [expr {log($guess) - $width}]
+    set high [expr {log($guess) + $width}]
+    set golden [expr {(sqrt(5) - 1) / 2}]
+    for {set step 0} {$step < 40} {incr step} {
+        set left [expr {$high - $golden * ($high - $low)}]
+        set right [expr {$low + $golden * ($high - $low)}]
+        set e_left [{*}$command {*}$args [expr {exp($left)}]]
+        set e_right [{*}$command {*}$args [expr {exp($right)}]]
+        if {$e_left < $e_right} {set high $right} else {set low $left}
+    }
+    return [expr {exp(($low + $high) / 2)}]
 }
 
 # high pass of the couplings times the auxiliary pole, at f
@@ -275,7 +286,8 @@ proc model::fit_post {gain output steer} {
         set fitted [fit_output $output $g0 $f_pair]
         if {$best eq "" || [lindex $fitted 0] < [lindex $best 0]} {set best [concat $fitted $f_pair]}
     }
-    lassign $best error cout gx fx
+    set fx [refine [lindex $best 3] 0.02 {apply {{output g0 f} {lindex [model::fit_output $output $g0 $f] 0}}} $output $g0]
+    lassign [fit_output $output $g0 $fx] error cout gx
     if {$cout <= 0} {fail "output capacitance fits to $cout F"}
 
     set s0 [lindex $steer 0]
@@ -437,8 +449,10 @@ proc model::spiceinit {folder osdi} {
     if {[info exists ::env(SPICE_USERINIT_DIR)] && [file readable $::env(SPICE_USERINIT_DIR)/.spiceinit]} {
         set lines [read_lines $::env(SPICE_USERINIT_DIR)/.spiceinit]
     } else {
+        # The kit's file finds its models through PDK.
+        set ::env(PDK) ihp-sg13g2
         set lines [read_lines [environment PDK_ROOT]/ihp-sg13g2/libs.tech/ngspice/.spiceinit]
-        set lines [linsert $lines 0 "set num_threads=1" "set ng_nomodcheck"]
+        set lines [linsert $lines 0 "set num_threads=1" "set ng_nomodcheck" "set norefvalue"]
     }
     if {$osdi ne ""} {lappend lines "osdi [file normalize $osdi]"}
     set channel [open [file join $folder .spiceinit] w]
@@ -593,6 +607,60 @@ proc model::bench {} {
     dict for {name value} $results {puts [format "%s = %.6g" $name $value]}
 }
 
+proc model::read_card {path} {
+    set params {}
+    foreach line [lrange [read_lines $path] 1 end] {
+        if {[string trim $line] eq ""} continue
+        if {![regexp {^\+ (\w+)=(\S+)$} $line -> name value] || ![string is double -strict $value]} {
+            fail "$path: unreadable line '$line'"
+        }
+        dict set params $name $value
+    }
+    if {[dict size $params] == 0} {fail "$path holds no parameters"}
+    return $params
+}
+
+# One PRBS run on the model; returns the eye figures.
+proc model::eye_run {name order patterns card osdi} {
+    set folder [file join [environment SIGNOFF_DIR] $name]
+    file mkdir $folder
+    set prbs::order $order
+    set prbs::patterns $patterns
+    set stimulus [file join $folder prbs$order.inc]
+    prbs::write $stimulus
+    lassign [simulate eye_long.sp [dict create stop_time [prbs::stop_time]] \
+        [list ".include $stimulus" ".include $card"] $osdi 0] run figures
+    file rename -force $run $folder/run
+    lassign [eye::read_wave $folder/run/eye_wave.txt] times values
+    set reference [eye::read_reference $folder/run/run.log]
+    return [eye::measure $times $values [prbs::pattern] $reference]
+}
+
+# PRBS7 and PRBS15 on the fitted model, and PRBS15 again with the coupling shelf and the offset
+# loop held still (their corners moved to 1 Hz), which shows what the two cost the long pattern.
+proc model::eye_long {fit_folder out_folder} {
+    set ::env(SIGNOFF_HEADER) [file normalize [file join $fit_folder header.spice]]
+    set ::env(SIGNOFF_DIR) [file normalize $out_folder]
+    file mkdir $out_folder
+    set card [file normalize [file join $fit_folder didtia_model.card]]
+    set osdi [file normalize [file join $fit_folder didtia.osdi]]
+    foreach path [list $::env(SIGNOFF_HEADER) $card $osdi] {
+        if {![file readable $path]} {fail "no $path: run the model bench first"}
+    }
+    set still [file normalize [file join $out_folder still.card]]
+    write_card $still [dict merge [read_card $card] {fc 1 fota 1}]
+
+    set short [eye_run prbs7 7 2 $card $osdi]
+    set long [eye_run prbs15 15 1 $card $osdi]
+    set held [eye_run prbs15_still 15 1 $still $osdi]
+    set results [dict create \
+        prbs7_eye_ratio [dict get $short eye_ratio] prbs7_bit_errors [dict get $short bit_errors] \
+        eye_ratio [dict get $long eye_ratio] eye_opening_mv [dict get $long eye_opening_mv] \
+        bit_errors [dict get $long bit_errors] bits_checked [dict get $long bits_checked] \
+        still_eye_ratio [dict get $held eye_ratio] still_bit_errors [dict get $held bit_errors]]
+    dict for {name value} $results {puts [format "%s = %.6g" $name $value]}
+}
+
 if {[info script] eq $::argv0} {
     set status [catch {
         switch -- [lindex $argv 0] {
@@ -601,7 +669,11 @@ if {[info script] eq $::argv0} {
                 if {[llength $argv] != 2} {model::fail "usage: tclsh scripts/model.tcl fit CARD"}
                 model::fit [lindex $argv 1]
             }
-            default {model::fail "usage: tclsh scripts/model.tcl bench | fit CARD"}
+            eye-long {
+                if {[llength $argv] != 3} {model::fail "usage: tclsh scripts/model.tcl eye-long FIT_FOLDER OUT_FOLDER"}
+                model::eye_long [lindex $argv 1] [lindex $argv 2]
+            }
+            default {model::fail "usage: tclsh scripts/model.tcl bench | fit CARD | eye-long FIT_FOLDER OUT_FOLDER"}
         }
     } message]
     if {$status} {

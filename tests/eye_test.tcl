@@ -94,3 +94,23 @@ test "missing run folder fails" {fails [file join $root tests cases no_such_run]
 test "garbled waveform fails" {fails [file join $root tests cases eye_garbled]}
 test "log without the reference fails" {fails [file join $root tests cases eye_no_reference]}
 test "log with two references fails" {fails [file join $root tests cases eye_two_references]}
+
+test "waveform on an uneven time grid gives the same eye" {
+    lassign [nrz $bits 0.010 130] times values
+    set uneven_times {}
+    set uneven_values {}
+    set index 0
+    foreach time $times value $values {
+        if {[incr index] % 3 == 1} continue
+        lappend uneven_times $time
+        lappend uneven_values $value
+    }
+    set even [eye::measure $times $values $bits 0.020]
+    set uneven [eye::measure $uneven_times $uneven_values $bits 0.020]
+    expr {[eye::uniform_step $uneven_times] eq "" && [llength [eye::uniform_step $times]] == 2
+          && [near [dict get $uneven eye_opening_mv] [dict get $even eye_opening_mv] 0.01]}
+}
+
+test "order without a pattern count fails" {
+    expr {[catch {exec tclsh $script [file join $root tests cases eye_garbled] 15 2>@1}] == 1}
+}

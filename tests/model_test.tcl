@@ -89,8 +89,8 @@ proc post_tables {{sign -1} {steer -0.6}} {
 test "post-amplifier fit returns its known parameters" {
     set fitted [model::fit_post {*}[post_tables]]
     expr {[near [dict get $fitted apost] 3.3 0.001] && [near [dict get $fitted rout] 270 0.001]
-          && [near [dict get $fitted cout] 170e-15 0.02] && [near [dict get $fitted gx] 3e-3 0.02]
-          && [near [dict get $fitted fx] 3e9 0.03] && [near [dict get $fitted steer] 0.6 0.001]
+          && [near [dict get $fitted cout] 170e-15 0.005] && [near [dict get $fitted gx] 3e-3 0.005]
+          && [near [dict get $fitted fx] 3e9 0.005] && [near [dict get $fitted steer] 0.6 0.001]
           && [near [dict get $fitted post_input_cap] 115e-15 0.001]}
 }
 

@@ -52,7 +52,10 @@ over tt, ss_cold, ss_hot and ff_cold; the crossings (ffhl: ff, 1.08 V, 85 C, wcs
 | Supply to output, 1 MHz to 5 GHz (own row) | at most -12 dB | -13.3 (ff_cold) | -14.1 (sshc) | extracted core | met |
 | Overload recovery (own row) | at most 5 mV | 12.5 (ff_cold) | 12.7 (sshc) | extracted core | missed, on `signoff/pending` |
 | Release kick with mismatch (own row) | at most 1 mV | 10.6 (tt) | | extracted core | missed, on `signoff/pending` |
-| Model bandwidth, logic bench, reset test, flow | | | | | not built, on `signoff/pending` |
+| Logic bench, reset test, flow | | | | | not built, on `signoff/pending` |
+
+The model's rows (model_bw, model_zt) came after that run. Their figures are in `doc/model.rst`,
+from `make model` at each corner.
 
 The other rows of the project's own (headroom, mismatch of A and of the output common mode,
 hold drift, start-up leg) are met, except x of M1 (5.0 at ss_hot against 10). The drawn core
@@ -71,6 +74,8 @@ is signed off; `SIGNOFF OPEN` means that everything that failed is on `signoff/p
 | `make` | netlists the schematics (xschem), synthesises the sequencer (Yosys) and draws the core (Magic) into build/ |
 | `make sim` | runs the ac bench on the whole front end at typical; `CORNER`, `VDD`, `TEMP`, `RES`, `CAP` and `BENCH` override, as in `make sim CORNER=mos_ss VDD=1.08 TEMP=85` |
 | `make eye` | runs the PRBS7 bench and its eye measurement |
+| `make model` | fits the Verilog-A model to block runs at one signoff corner, compiles it with OpenVAF and compares its bandwidth with the transistors' (`signoff sim ... model`); `CORNER` takes tt, ss_cold, ss_hot or ff_cold, and its default mos_tt reads as tt |
+| `make eye-long` | fits the model at tt and runs PRBS15 at 2.5 Gb/s on it with the eye measurement, beside PRBS7 and a PRBS15 run with the coupling shelf and offset loop held still |
 | `make layout` | draws the core (`layout/rgc_core.tcl`, Magic) into build/layout/rgc_core.gds |
 | `make drc`, `make lvs` | the kit's DRC and the LVS of the drawn core, by `signoff run signoff/rgc_core.toml --only drc` or `--only lvs` |
 | `make pex` | extracts the drawn core (`signoff extract`) and runs the ac bench of the whole front end on it at typical |
@@ -87,9 +92,10 @@ CI runs `.ci/run`, which installs what is missing and calls `make test`.
 | xschem/ | one schematic for each block, with the reason for each size beside the device |
 | layout/ | the Magic script that draws the core, and the GDS and picture helpers |
 | spice/ | the top level `didtia`, which only connects the blocks |
+| model/ | the Verilog-A model of the front end, which `scripts/model.tcl` fits to the blocks |
 | benches/ | ngspice decks, one for each row of the specification and each review check |
 | rtl/, tb/ | the sequencer and its Icarus testbench |
-| scripts/ | synthesis, gate netlist to SPICE, the PRBS7 stimulus, the eye measurement, the design-time runner |
+| scripts/ | synthesis, gate netlist to SPICE, the PRBS stimulus, the eye measurement, the model fit, the design-time runner |
 | tests/ | unit tests of the measurements (`tclsh tests/run.tcl`), with their inputs in tests/cases/ |
 | signoff/ | the configuration, the locked limits and the list of open items |
 | doc/ | design review, design failures |
