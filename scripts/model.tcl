@@ -623,6 +623,7 @@ proc model::read_card {path} {
 # One PRBS run on the model; returns the eye figures.
 proc model::eye_run {name order patterns card osdi} {
     set folder [file join [environment SIGNOFF_DIR] $name]
+    file delete -force $folder
     file mkdir $folder
     set prbs::order $order
     set prbs::patterns $patterns
