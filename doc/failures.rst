@@ -274,3 +274,17 @@ F25. GDS without EXTBlock after a debugging run
   ``build/layout/rgc_core.gds`` without ``layout/extblock.py``, and the next signoff run found
   no rppd in the layout. Only ``make layout`` gives a GDS that LVS can read, so a debugging
   copy must write elsewhere or be followed by ``make layout``.
+
+F26. Model bandwidth 13.6% low at tt
+  The first model bench gave 2.19 GHz and 57.44 dBOhm against 2.53 GHz and 58.13 dBOhm on
+  transistors at tt (``signoff sim ... model``). The auxiliary node followed the coupling
+  node, which is the low-pass of the input, instead of the input less it, so the boost acted
+  below the couplings and vanished above them, and the input resistance at 100 MHz read
+  57 Ohm against 18 Ohm. With the auxiliary node on the high-pass, the model gave 2.51 GHz
+  (-0.8%) and 58.20 dBOhm.
+
+F27. DAC settling read on the charge-injection spike
+  At ss_cold the fit gave a DAC settling time of 56 ps. The output switch's charge injection
+  at the dac_on edge spikes the current to 80 uA for about a nanosecond, above 63% of the
+  final 44 uA, and the fit took the first crossing. It now takes the last crossing of that
+  level after the edge, which gives 0.17 us at ss_cold.

@@ -1,5 +1,6 @@
 # Usage: tclsh scripts/model.tcl bench
 #        tclsh scripts/model.tcl fit CARD
+#        tclsh scripts/model.tcl compile OSDI
 #        tclsh scripts/model.tcl eye-long FIT_FOLDER OUT_FOLDER
 # bench and fit run under signoff's command bench, or with SIGNOFF_HEADER, SIGNOFF_NETLIST and
 # SIGNOFF_DIR set alike. bench fits the model, compiles it, and compares its bandwidth with the whole
@@ -17,6 +18,7 @@ namespace eval model {
     variable output_band {0.3e9 10e9}
     variable cap_hz 2.5e9         ;# where the small loads at inp and the outputs are read
     variable noise_band {10e6 2.5e9}
+    variable fit_limit 0.15       ;# relative rms error of the admittance fits (ff_cold input: 0.08)
 }
 
 # Raises an error, which the command line turns into exit 1.
@@ -126,7 +128,7 @@ proc model::crossing {scales values level way {last 0}} {
 proc model::fit_core {input drain} {
     variable reference_hz
     variable low_hz
-    variable input_band
+    variable fit_limit
     if {[llength $input] != [llength $drain]} {fail "core tables differ in length"}
     set frequencies {}
     set gains {}
@@ -191,6 +193,7 @@ proc model::fit_core {input drain} {
         set boost [expr {($g_hf - $g_rs - $gm1) / ($gm1 * $shape)}]
     }
     if {$cin < 0} {fail "input capacitance fits to $cin F"}
+    if {$error > $fit_limit} {fail "input admittance fits with [format %.1f [expr {100 * $error}]]% rms error"}
 
     # drain
     set y_d [cdiv {1 0} [at $drain 1 $reference_hz]]
@@ -270,7 +273,7 @@ proc model::fit_input {frequencies admittances gm1 g_rs boost fc f_aux} {
 # gain: output difference over drain difference, and the dsig source's current and voltage;
 # output: output difference for half an ampere into each side; steer: output difference over corr.
 proc model::fit_post {gain output steer} {
-    variable output_band
+    variable fit_limit
     set first [lindex $gain 0]
     set a0 [cdiv [lindex $first 1] [lindex $first 2]]
     if {[re $a0] >= 0} {fail "post-amplifier gain [re $a0] does not invert"}
@@ -289,6 +292,7 @@ proc model::fit_post {gain output steer} {
     set fx [refine [lindex $best 3] 0.02 {apply {{output g0 f} {lindex [model::fit_output $output $g0 $f] 0}}} $output $g0]
     lassign [fit_output $output $g0 $fx] error cout gx
     if {$cout <= 0} {fail "output capacitance fits to $cout F"}
+    if {$error > $fit_limit} {fail "output admittance fits with [format %.1f [expr {100 * $error}]]% rms error"}
 
     set s0 [lindex $steer 0]
     set steer_gain [cdiv [lindex $s0 1] [lindex $s0 2]]
@@ -670,11 +674,15 @@ if {[info script] eq $::argv0} {
                 if {[llength $argv] != 2} {model::fail "usage: tclsh scripts/model.tcl fit CARD"}
                 model::fit [lindex $argv 1]
             }
+            compile {
+                if {[llength $argv] != 2} {model::fail "usage: tclsh scripts/model.tcl compile OSDI"}
+                model::compile [lindex $argv 1]
+            }
             eye-long {
                 if {[llength $argv] != 3} {model::fail "usage: tclsh scripts/model.tcl eye-long FIT_FOLDER OUT_FOLDER"}
                 model::eye_long [lindex $argv 1] [lindex $argv 2]
             }
-            default {model::fail "usage: tclsh scripts/model.tcl bench | fit CARD | eye-long FIT_FOLDER OUT_FOLDER"}
+            default {model::fail "usage: tclsh scripts/model.tcl bench | fit CARD | compile OSDI | eye-long FIT_FOLDER OUT_FOLDER"}
         }
     } message]
     if {$status} {

@@ -210,3 +210,13 @@ test "table of too few rows fails" {fails {model::read_table [file join $cases m
 test "command line without signoff's environment fails" {
     expr {[catch {exec env -u SIGNOFF_HEADER -u SIGNOFF_DIR tclsh [file join $root scripts model.tcl] fit [file join $root build no_card] 2>@1}] == 1}
 }
+
+test "core fit fails on an input that the model cannot follow" {
+    lassign [core_tables] input drain
+    set bent [lmap row $input {
+        set f [lindex $row 0]
+        if {$f > 1e9} {lset row 1 [model::cscale [lindex $row 1] 2]}
+        set row
+    }]
+    fails {model::fit_core $bent $drain}
+}

@@ -64,7 +64,7 @@ caught (`doc/layout.rst`, `doc/design_review.rst`).
 
 ## Using it
 
-The project needs, on PATH: ngspice 45, xschem, Yosys (with read_slang), Icarus Verilog,
+The project needs, on PATH: ngspice 45, OpenVAF, xschem, Yosys (with read_slang), Icarus Verilog,
 Magic, netgen, KLayout (and its Python module in `$PYTHON_EXE`), tclsh and make, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), and `signoff`,
 the sign-off command of this machine. Only a last line of `SIGNOFF PASS` from `signoff run`
 is signed off; `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`.
