@@ -399,9 +399,9 @@ Planted fault
 length, a slip in ``xschem/postamp.sch`` that halves the post-amplifier's gain. The entry
 half_rl in ``signoff/didtia.toml`` rebuilds the netlists and expects row model_zt (the
 model's transimpedance at 100 MHz, at least the specification's 56 dBOhm) to fail. On a copy
-with the patch, ``signoff sim signoff/didtia.toml model --corner tt`` gave 52.18 dBOhm for the
-model and 52.13 dBOhm on transistors, with bw_error_pct -0.32, so the fit follows the slip and
-the row catches it. ``signoff run`` of a small configuration of the model bench, its two rows
+with the patch (commit c5c3dcf), ``signoff sim signoff/didtia.toml model --corner tt`` gave
+52.18 dBOhm for the model and 52.13 dBOhm on transistors, with bw_error_pct -0.72, so the fit
+follows the slip and the row catches it. ``signoff run`` of a small configuration of the model bench, its two rows
 and this fault alone, at tt, gave "caught by spec:model_zt: 52.1815 dBOhm".
 
 What the model leaves out
