@@ -9,39 +9,39 @@ module didtia(vdd, vss, inp, outp, outn, code0, code1, code2, dac_on, hold, ites
     electrical shelf, aux, dsig, pair, sense, corr, dacbias;
 
     // INPUT STAGE
-    parameter real vx = 0.433 from (0:inf);         // operating voltage of inp
-    parameter real rs = 432 from (0:inf);           // shunt from inp to vss (RS and the DAC)
+    parameter real vx = 0.4326 from (0:inf);        // operating voltage of inp
+    parameter real rs = 431.6 from (0:inf);         // shunt from inp to vss (RS and the DAC)
     parameter real x = 6.37 from (0:inf);           // gm1 rs, the loop of M1 below the couplings
-    parameter real rin = 17.9 from (0:inf);         // input resistance above the couplings
-    parameter real cin = 90e-15 from [0:inf);       // capacitance at inp
-    parameter real fc = 3.0e6 from (0:inf);         // coupling shelf
-    parameter real faux = 0.75e9 from (0:inf);      // auxiliary pole
-    parameter real rd = 256 from (0:inf);           // drain resistance of the signal half
-    parameter real cd = 245e-15 from (0:inf);       // drain capacitance with the post-amplifier's input
+    parameter real rin = 17.67 from (0:inf);        // input resistance above the couplings
+    parameter real cin = 123.9e-15 from [0:inf);    // capacitance at inp
+    parameter real fc = 12.41e6 from (0:inf);       // coupling shelf
+    parameter real faux = 0.8546e9 from (0:inf);    // auxiliary pole
+    parameter real rd = 256.0 from (0:inf);         // drain resistance of the signal half
+    parameter real cd = 245.5e-15 from (0:inf);     // drain capacitance with the post-amplifier's input
 
     // POST-AMPLIFIER
-    parameter real apost = 3.31 from (0:inf);       // differential gain, outputs open
-    parameter real rout = 269 from (0:inf);         // output resistance of each side
-    parameter real cout = 175e-15 from [0:inf);     // output capacitance of each side
-    parameter real gx = 3.0e-3 from [0:inf);        // negative conductance of the cross-coupled pair
-    parameter real fx = 2.75e9 from (0:inf);        // corner of the cross-coupled pair's source capacitor
-    parameter real vcm = 0.909 from (0:inf);        // output common mode
+    parameter real apost = 3.314 from (0:inf);      // differential gain, outputs open
+    parameter real rout = 268.6 from (0:inf);       // output resistance of each side
+    parameter real cout = 182.8e-15 from [0:inf);   // output capacitance of each side
+    parameter real gx = 3.402e-3 from [0:inf);      // negative conductance of the cross-coupled pair
+    parameter real fx = 2.979e9 from (0:inf);       // corner of the cross-coupled pair's source capacitor
+    parameter real vcm = 0.9088 from (0:inf);       // output common mode
 
     // OFFSET LOOP
-    parameter real steer = 0.594 from (0:inf);      // output offset per volt of corr - cref, outputs open
-    parameter real fota = 320e3 from (0:inf);       // unity gain of corr - cref over outp - outn
-    parameter real aota = 1640 from (1:inf);        // its DC gain
-    parameter real fsense = 0.6e6 from (0:inf);     // sense filter and OTA poles, lumped
+    parameter real steer = 0.5939 from (0:inf);     // output offset per volt of corr - cref, outputs open
+    parameter real fota = 324.1e3 from (0:inf);     // unity gain of corr - cref over outp - outn
+    parameter real aota = 1532 from (1:inf);        // its DC gain
+    parameter real fsense = 687.3e3 from (0:inf);   // sense filter and OTA poles, lumped
     parameter real thold = 1.0 from (0:inf);        // decay of corr - cref in hold
 
     // TEST DAC
-    parameter real iunit = 8.45e-6 from [0:inf);    // current per code
-    parameter real tdac = 0.1e-6 from (0:inf);      // settling of the gated bias after dac_on rises
+    parameter real iunit = 8.454e-6 from [0:inf);   // current per code
+    parameter real tdac = 127.1e-9 from (0:inf);    // settling of the gated bias after dac_on rises
     parameter real vcomply = 0.05 from (0:inf);     // output compliance of the sinks
 
     // NOISE AND SUPPLY
-    parameter real inoise = 15e-12 from [0:inf);    // input-referred noise density, A/rtHz
-    parameter real idd = 8.7e-3 from [0:inf);       // supply current in normal mode
+    parameter real inoise = 17.19e-12 from [0:inf); // input-referred noise density, A/rtHz
+    parameter real idd = 8.743e-3 from [0:inf);     // supply current in normal mode
     parameter real vlogic = 0.03 from (0:inf);      // width of the digital inputs' transition
 
     real vth, held, on, code, v, gm1, aaux, im1, gpost, gsteer, idac, vod;
