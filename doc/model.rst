@@ -53,9 +53,9 @@ transconductance by 1 + aaux above them::
     I(inp) = v / rs + im1 + cin dv/dt + idac + noise of density inoise
 
 In the frequency domain, with H(s) = s/(s + 2 pi fc) times 1/(1 + s/(2 pi faux)), the input
-admittance is Y(s) = 1/rs + s cin + gm1 (1 + aaux H(s)), and the current gain into the drain
-is gm1 (1 + aaux H(s)) / (Y(s) - s cin). It is x/(1 + x) at DC and 1 - rin/rs above the
-couplings.
+admittance is Y(s) = 1/rs + s cin + gm1 (1 + aaux H(s)), and the current gain from inp into
+the drain is gm1 (1 + aaux H(s)) / Y(s). It is x/(1 + x) at DC and, where cin and the
+auxiliary pole do not yet count, 1 - rin/rs above the couplings.
 
 Drain. The internal node dsig carries d_sig less d_ref, which falls with light::
 
