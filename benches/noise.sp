@@ -8,7 +8,9 @@ Ipd pd 0 DC 0 AC 1
 Xdut vdd vss inp outp outn code0 code1 code2 dac_on hold itest didtia
 
 .control
-noise v(outp,outn) ipd dec 20 10e6 2.5e9 1
+* A logarithmic sweep ends on its last grid point below the stop (2.24 GHz at 20 a decade), which
+* left the top of the band out and read 6% low, so the sweep is linear and ends at 2.5 GHz exactly.
+noise v(outp,outn) ipd lin 250 10e6 2.5e9 1
 setplot noise2
 let in_avg_pa = 1e12 * inoise_total / sqrt(2.5e9 - 10e6)
 print in_avg_pa

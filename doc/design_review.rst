@@ -259,3 +259,31 @@ together, and the supply bounce of the sequencer's clock then moved corr against
 the testmode bench (release_kick 1.10 mV at ff_cold in the first full run after the fix).
 The steering pair sees only corr - cref, so the testmode and hold benches now read the kick
 on that difference.
+
+Findings while fitting the model
+--------------------------------
+
+The model's fit runs its own noise decks of the core alone, and their spectra showed a fault in
+the noise bench of the whole front end.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - M1
+     - The noise bench swept 20 points a decade to 2.5 GHz, and ngspice ends such a sweep on
+       its last grid point below the stop (2.24 GHz), while the deck divided by the whole
+       band. in_avg_pa read 16.71 pA/rtHz at tt where the full band gives 17.75, so the
+       row's margin was about 6% smaller than printed (18.2 pA/rtHz at ss_hot in the CI run
+       on 5794c7d).
+     - Hides a loss of noise margin
+     - The sweep is linear, 250 points from 10 MHz to 2.5 GHz exactly. 1000 points gave
+       17.74 pA/rtHz at tt, within 0.1% (``signoff sim signoff/didtia.toml noise --corner
+       tt``, the three sweeps run in turn on the same tree).
+     - ``noise`` bench at every corner and at the crossings, row noise (at most 20
+       pA/rtHz).
