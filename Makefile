@@ -99,3 +99,30 @@ layout-png: doc/rgc_core.png
 
 doc/rgc_core.png: build/layout/rgc_core.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py $< $@
+
+# DATASHEET
+DATASHEET_RUNS := build/datasheet
+DATASHEET_CORNERS := tt ss_cold ss_hot ff_cold
+# eye first, since it is the longest run
+DATASHEET_BENCHES := eye_tt noise_tt $(DATASHEET_CORNERS:%=ac_%) $(DATASHEET_CORNERS:%=psr_%)
+DATASHEET_PLOTS := doc/transimpedance.png doc/noise.png doc/eye.png doc/supply_rejection.png
+DATASHEET_COMMIT := $(or $(shell git rev-parse --short HEAD 2>/dev/null),no commit)$(shell git diff --quiet HEAD -- benches spice xschem layout rtl scripts signoff 2>/dev/null || echo ' with local changes')
+
+.PHONY: datasheet datasheet-runs
+
+datasheet: all
+	command -v gnuplot >/dev/null || { apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q --no-install-recommends gnuplot-nox; }
+	rm -rf $(DATASHEET_RUNS)
+	$(MAKE) -j2 datasheet-runs
+	@for run in $(DATASHEET_BENCHES); do tail -n +2 $(DATASHEET_RUNS)/$$run/spec/values.csv; done
+	gnuplot -e "runs='$(DATASHEET_RUNS)'; run='make datasheet, signoff sim on $(DATASHEET_COMMIT)'" doc/datasheet.gp
+	$(MAKE) layout-png
+	@ls -l $(DATASHEET_PLOTS) doc/rgc_core.png
+
+datasheet-runs: $(DATASHEET_BENCHES:%=$(DATASHEET_RUNS)/%/done)
+
+# Each run has its own --out, because two runs of one bench at once would share a folder.
+$(DATASHEET_RUNS)/%/done:
+	run=$*; signoff sim signoff/didtia.toml $${run%%_*} --corner $${run#*_} --out $(@D) -j 1 > $(@D).log 2>&1 || { cat $(@D).log; exit 1; }
+	@cat $(@D).log
+	touch $@

@@ -20,6 +20,7 @@ let bw_ghz = f3db_hz / 1e9
 let peaking_db = zt_peak_dbohm - zt_100m_dbohm
 print bw_ghz
 print peaking_db
+wrdata zt_curve.txt zt
 
 * POLE ESTIMATES
 * The -3 dB frequency of each node's own response to Ipd, against its level at 100 MHz.

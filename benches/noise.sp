@@ -13,4 +13,5 @@ setplot noise2
 let in_avg_pa = 1e12 * inoise_total / sqrt(2.5e9 - 10e6)
 print in_avg_pa
 print all > noise_totals.txt
+wrdata noise_curve.txt noise1.inoise_spectrum
 .endc

@@ -19,6 +19,7 @@ ac dec 40 1e6 5e9
 let psr = db(v(outp,outn) / v(supply))
 let psr_max_db = vecmax(psr)
 let psr_1m_db = psr[0]
+wrdata psr_curve.txt psr
 let index = 0
 let peak = 0
 while index < length(psr)
