@@ -123,6 +123,7 @@ datasheet-runs: $(DATASHEET_BENCHES:%=$(DATASHEET_RUNS)/%/done)
 
 # Each run has its own --out, because two runs of one bench at once would share a folder.
 $(DATASHEET_RUNS)/%/done:
+	@mkdir -p $(DATASHEET_RUNS)
 	run=$*; signoff sim signoff/didtia.toml $${run%%_*} --corner $${run#*_} --out $(@D) -j 1 > $(@D).log 2>&1 || { cat $(@D).log; exit 1; }
 	@cat $(@D).log
 	touch $@
