@@ -76,6 +76,7 @@ is signed off; `SIGNOFF OPEN` means that everything that failed is on `signoff/p
 | `make pex` | extracts the drawn core (`signoff extract`) and runs the ac bench of the whole front end on it at typical |
 | `make layout-png` | redraws doc/rgc_core.png from the GDS with KLayout's Python module |
 | `make testmode` | runs the Icarus testbench of the sequencer |
+| `make datasheet` | runs ac and psr at the four corners and noise and eye at tt through `signoff sim` (extracted core) into build/datasheet, and draws the plots of doc/datasheet.rst with gnuplot (it installs gnuplot-nox where gnuplot is missing) |
 | `make test` | the test command: builds everything, runs the unit tests, the Icarus bench and `signoff run` on each configuration in signoff/ |
 
 CI runs `.ci/run`, which installs what is missing and calls `make test`.
@@ -92,4 +93,4 @@ CI runs `.ci/run`, which installs what is missing and calls `make test`.
 | scripts/ | synthesis, gate netlist to SPICE, the PRBS7 stimulus, the eye measurement, the design-time runner |
 | tests/ | unit tests of the measurements (`tclsh tests/run.tcl`), with their inputs in tests/cases/ |
 | signoff/ | the configuration, the locked limits and the list of open items |
-| doc/ | design review, design failures |
+| doc/ | datasheet and its plots, design notes, design review, design failures, layout |
