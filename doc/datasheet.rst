@@ -1,0 +1,792 @@
+didtia datasheet
+================
+
+didtia is the transimpedance front end of a short-reach optical receiver in IHP SG13G2. It
+takes the current of a 0.3 pF photodiode and gives the limiting amplifier a differential
+voltage, with at least 56 dBOhm and 2.0 GHz. A test mode lets a tester measure the gain without
+light. Every block is sg13_lv MOS, rppd and cap_cmim on one supply.
+
+The input stage is a regulated cascode with an optimum-bias network. An rppd divider sets the
+gate G of the common-gate device M1, and the auxiliary amplifier MB drives G through a coupling
+capacitor, so the input node keeps its headroom at 1.08 V. A matched dummy half gives the
+reference. A resistively loaded post-amplifier makes the differential gain, and a slow offset
+loop steers its loads to null the output offset. In test mode the loop is held, a test DAC
+draws known currents from the input, and a replica DAC shows the tester the same current at
+the port itest. A beta-multiplier bias feeds every block, and a small sequencer in
+sg13g2_stdcell takes the tester's commands.
+
+Block diagram
+-------------
+
+::
+
+   photodiode             rgc_core (drawn)              postamp                   limiting amplifier
+   Ipd || 0.3 pF --50--+- inp -> RGC signal - d_sig --> pair, RL, bleed --+-- outp -->
+                       |                                cascodes          |
+   test_dac -----------+      RGC dummy ----- d_ref --> cross-coupled     +-- outn -->
+   replica DAC --> itest      (reference filter)        steering pair <-- corr, cref
+                                                                          |
+   bias --> every block       offset_loop: sense filters -> OTA -> hold switch -> 20 pF (corr, cref)
+   sequencer --> code[2:0], dac_on, hold, ready
+
+Ports
+-----
+
+The front end is the subcircuit ``didtia`` in ``spice/didtia.spice``, whose ports are in this
+order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd
+     - supply
+     - 1.08 to 1.32 V
+   * - vss
+     - supply
+     - ground
+   * - inp
+     - analog in
+     - photodiode cathode, the input node X of the signal half
+   * - outp, outn
+     - analog out
+     - differential output to the limiting amplifier, outp rises with light
+   * - code0, code1, code2
+     - digital in
+     - test DAC code (code[2:0]), from the sequencer
+   * - dac_on
+     - digital in
+     - turns on the test DAC's bias and output switch, and the replica's
+   * - hold
+     - digital in
+     - freezes the offset correction
+   * - itest
+     - analog out
+     - test port, the replica DAC's output, which sinks the same current as the test DAC
+
+The sequencer (``rtl/sequencer.sv``) is placed beside the front end and drives code, dac_on
+and hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - Port
+     - Direction
+     - Description
+   * - clk
+     - in
+     - tester clock, up to 100 MHz
+   * - rst_n
+     - in
+     - asynchronous reset, low from the chip's power-on reset
+   * - test_en
+     - in
+     - test mode request, synchronised inside
+   * - cmd_valid, cmd[1:0]
+     - in
+     - one command a clock: 00 HOLD, 01 STEP, 10 RELEASE, 11 CLEAR
+   * - code[2:0], dac_on, hold
+     - out
+     - registered, low while test_en or rst_n is low
+   * - ready
+     - out
+     - high while held, once 15 clocks have passed since the last change of code
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Condition
+     - Range
+   * - Supply
+     - 1.08 to 1.32 V on vdd. The benches feed it through 0.5 Ohm with 100 pF of decoupling.
+   * - Temperature
+     - -20 to 85 C
+   * - Photodiode
+     - 0.3 pF behind 50 Ohm, anode at ground and cathode at inp. Its reverse bias is the
+       voltage of inp, 0.30 to 0.52 V over the corners.
+   * - Photocurrent
+     - 50 uA peak for the eye rows. The offset loop corrects up to 50 uA of average current
+       and the front end's mismatch (a range of +-80 mV at the output).
+   * - Load on each output
+     - one side of an NMOS pair of 40 um by 0.13 um (about 50 fF) and 20 fF of wire. The
+       load's input needs an output common mode of at least 0.75 V.
+   * - Test port
+     - held by the tester at the operating voltage of inp in test mode. In normal mode the
+       replica is off, and the benches tie itest to vss through 1 MOhm.
+
+The corners of the results are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 12 12 50
+
+   * - Corner
+     - MOS
+     - vdd
+     - Temperature
+     - Resistors, capacitors
+   * - tt
+     - tt
+     - 1.20 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.08 V
+     - -20 C
+     - wcs
+   * - ss_hot
+     - ss
+     - 1.08 V
+     - 85 C
+     - wcs
+   * - ff_cold
+     - ff
+     - 1.32 V
+     - -20 C
+     - bcs
+   * - ffhl (crossing)
+     - ff
+     - 1.08 V
+     - 85 C
+     - wcs
+   * - sshc (crossing)
+     - ss
+     - 1.32 V
+     - -20 C
+     - bcs
+
+Normal mode
+-----------
+
+In normal mode rst_n or test_en is low, so the sequencer holds code, dac_on and hold low and
+needs no clock. The test DAC and its replica are off, the offset loop runs, and the supply
+current is 8.71 mA at tt. The loop crosses over at 130 to 270 kHz with at least 76 degrees of
+phase margin, so the output offset settles within a few microseconds of power-up or of a change
+in average light. The bias starts within 0.21 us after the supply ramp.
+
+Test mode
+---------
+
+The tester measures the DC transimpedance from two DAC codes with the loop held. We recommend
+the sequence of the testmode bench:
+
+#. Hold rst_n high and raise test_en. The sequencer accepts commands two clocks later.
+#. Send HOLD. hold rises, and dac_on follows on the next clock with code 0.
+#. Send STEP once (code 1). Once ready is high, read V1 = outp - outn and the current I1 that
+   flows into itest, with itest held at the operating voltage of inp.
+#. Send STEP five times (code 6). Once ready is high, read V6 and I6.
+#. The DC transimpedance is (V6 - V1) / (I6 - I1).
+#. Send RELEASE. dac_on and the code fall at once and hold falls 16 clocks later, so the loop
+   never integrates DAC current. Then lower test_en.
+
+STEP is ignored unless held and stops at code 7. CLEAR returns the code to 0 and stays held.
+Lowering test_en at any time clears every flop at once, which releases hold without the
+16-clock wait, and the loop then takes a few microseconds to take out the DAC step still in its
+sense filters.
+
+Each unit of the DAC is nominally 8 uA, but the unit current follows the beta multiplier over
+the corners, which is why the tester reads it at itest. In run R2 the replica gave 8.45 uA at
+code 1 and 50.68 uA at code 6 at tt, and 7.29 and 43.72 uA at ss_cold. The DC transimpedance
+at tt was 57.01 dBOhm, 1.12 dB under the 100 MHz gain of 58.13 dBOhm. It sits under the
+100 MHz gain because the common-gate stage has a DC current gain of x/(1+x), with x near 6
+(row op_x). The limit is within +-1.5 dB of the 100 MHz gain.
+
+ready covers the 15 clocks after a change of code, but not the settling of the DAC's gated
+bias after a new HOLD, which takes microseconds. Read 0.45 us after code 6 at ss_hot, the
+output still moved by 1.25 mV over the following 2 ms (design review L6). The testmode bench
+reads code 1 about 0.75 us after HOLD. Until the sequencer waits for the bias itself (open
+item ready_after_hold), a tester that reads as soon as ready rises after HOLD can read early.
+
+Results
+-------
+
+Every figure below comes from ngspice with ``rgc_core`` drawn and extracted (capacitance only,
+as in sign-off) and the other analog blocks from their schematics. Where the sequencer takes
+part, its gate netlist runs on transistors. Worst is over tt, ss_cold, ss_hot and ff_cold
+unless the row sits at fewer corners, and figures are in the unit of the limit. For a row
+judged on 30 mismatch samples, typical is the mean of the samples and worst is the judged
+figure (mean and 3 sigma, or the worst sample). The runs are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 92
+
+   * - Run
+     - What was run
+   * - CI
+     - ``signoff run`` of every configuration in ``signoff/`` on commit 5794c7d, the README's
+       results table. It ended SIGNOFF OPEN for didtia and crossings.
+   * - DS
+     - ``make datasheet`` on commit e671c41: ``signoff sim signoff/didtia.toml`` ac and psr at
+       the four corners, noise and eye at tt.
+   * - R1
+     - ``signoff sim signoff/didtia.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold --samples 0``
+       on commit e671c41, for op, steer, loop, startup, overload and noise, with supply at tt
+       and eye at ss_cold, ss_hot and ff_cold.
+   * - R2
+     - ``signoff sim signoff/didtia.toml testmode --samples 0`` on commit e671c41: tt and
+       ss_cold in a run with ``--corner tt,ss_cold,ss_hot,ff_cold`` that was stopped after
+       them, and ff_cold and ss_hot in runs of their own.
+   * - R3
+     - ``signoff sim signoff/didtia.toml BENCH --corner C --samples 30`` on commit e671c41, for
+       offset at tt, op, dczt and hold at ss_hot, and hold at tt.
+   * - R4
+     - ``signoff sim signoff/crossings.toml`` on commit e671c41, op and steer at ffhl and sshc,
+       hold at ffhl with 30 samples.
+
+Commit e671c41 differs from 5794c7d only in the README, in the ``wrdata`` lines that the ac,
+noise and psr benches gained for the plots and in ``make datasheet`` itself, so the two commits
+give the same figures (R1 repeats CI's worst noise, 18.2 pA/rtHz at ss_hot, and its worst
+overload, 12.5 mV at ff_cold).
+
+Rows of the specification:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 10 14 14 12
+
+   * - Row
+     - Limit
+     - Typical (tt)
+     - Worst (corner)
+     - Source, runs
+     - State
+   * - zt_100m, transimpedance at 100 MHz
+     - at least 56 dBOhm
+     - 58.1
+     - 57.7 (ff_cold)
+     - extracted core, DS, CI
+     - met
+   * - bw, -3 dB bandwidth with 0.3 pF
+     - at least 2.0 GHz
+     - 2.53
+     - 2.33 (ss_hot)
+     - extracted core, DS, CI
+     - met
+   * - noise, input-referred, 10 MHz to 2.5 GHz
+     - at most 20 pA/rtHz
+     - 16.7
+     - 18.2 (ss_hot)
+     - extracted core, DS, R1, CI
+     - met
+   * - offset, differential output offset
+     - within +-10 mV, mean and 3 sigma of 30 samples at tt
+     - 0.59 (mean)
+     - 5.1 (tt)
+     - extracted core, schematic mismatch, R3, CI
+     - met
+   * - eye, vertical opening over the 100 MHz gain times 50 uA
+     - at least 0.6
+     - 0.988
+     - 0.986 (ss_hot)
+     - extracted core, DS, R1, CI
+     - met
+   * - dc_zt, DC transimpedance from codes 1 and 6 against the 100 MHz gain
+     - within +-1.5 dB
+     - -1.12
+     - -1.22 (ss_hot)
+     - extracted core, gate netlist, R2, CI
+     - met
+   * - idd, supply current in normal mode
+     - at most 14 mA at tt
+     - 8.71
+     - 8.71 (tt only)
+     - extracted core, R1, CI
+     - met
+   * - peaking (stretch)
+     - at most 1 dB
+     - 0.06
+     - 0.36 (ss_cold)
+     - extracted core, DS, CI
+     - met
+   * - bw_stretch (stretch)
+     - at least 2.5 GHz
+     - 2.53
+     - 2.33 (ss_hot)
+     - extracted core, DS, CI
+     - missed, gates nothing
+   * - function_tt, PRBS7 bit errors at tt
+     - 0
+     - 0
+     - 0 (tt only)
+     - extracted core, DS, CI
+     - met
+   * - function, PRBS7 bit errors
+     - 0
+     - 0
+     - 0 (every corner)
+     - extracted core, R1, CI
+     - met
+   * - loop_pm, offset loop phase margin
+     - at least 60 deg
+     - 77.4
+     - 76.2 (ff_cold)
+     - extracted core, R1, CI
+     - met
+   * - startup, bias start-up after a 1 or 100 us ramp
+     - at most 5 us
+     - 0.18
+     - 0.21 (ss_hot, 100 us)
+     - extracted core, R1, CI
+     - met
+   * - model_bw, model against transistors on bandwidth
+     - within +-10%
+     - not yet built
+     - not yet built
+     - model
+     - not yet built: the Verilog-A model and its fit are not written
+   * - logic_bench, failures of the sequencer bench
+     - 0
+     - not yet built
+     - not yet built
+     - model with the Verilated sequencer
+     - not yet built: the d_cosim bench is not written
+   * - logic_checks, checks made by that bench
+     - at least 8
+     - not yet built
+     - not yet built
+     - model with the Verilated sequencer
+     - not yet built: the d_cosim bench is not written
+   * - logic_reset, unknown output bits after reset
+     - 0
+     - not yet built
+     - not yet built
+     - gate netlist in Icarus
+     - not yet built: the reset test is not written
+   * - logic_reset_bits, output bits checked
+     - at least 5
+     - not yet built
+     - not yet built
+     - gate netlist in Icarus
+     - not yet built: the reset test is not written
+   * - flow_violations, routing of the sequencer
+     - 0
+     - not yet built
+     - not yet built
+     - OpenROAD flow
+     - not yet built: the flow script is not written
+   * - flow_setup, worst setup slack, 5% derate
+     - at least 0 ns
+     - not yet built
+     - not yet built
+     - OpenROAD flow
+     - not yet built: the flow script is not written
+   * - flow_hold, worst hold slack, 5% derate
+     - at least 0 ns
+     - not yet built
+     - not yet built
+     - OpenROAD flow
+     - not yet built: the flow script is not written
+
+Rows of the project's own (``signoff/didtia.toml``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 10 14 14 12
+
+   * - Row
+     - Limit
+     - Typical (tt)
+     - Worst (corner)
+     - Source, runs
+     - State
+   * - op_vx, input node X
+     - 0.30 to 0.60 V
+     - 0.430
+     - 0.301 (ss_cold), 0.523 (ff_cold)
+     - extracted core, R1
+     - met
+   * - op_vg_headroom, vdd less G
+     - at least 0.05 V
+     - 0.192
+     - 0.172 (ss_hot)
+     - extracted core, R1
+     - met
+   * - op_va_headroom, A less VDSAT of MB
+     - at least 0.1 V
+     - 0.282
+     - 0.159 (ss_hot)
+     - extracted core, R1
+     - met
+   * - op_drain, lower of d_sig and d_ref
+     - at least 0.75 V
+     - 0.868
+     - 0.815 (ss_hot)
+     - extracted core, R1
+     - met
+   * - op_output_cm, output common mode
+     - at least 0.75 V
+     - 0.905
+     - 0.795 (ss_hot)
+     - extracted core, R1
+     - met
+   * - op_output_headroom, vdd less output common mode
+     - at least 0.18 V
+     - 0.290
+     - 0.242 (ss_cold)
+     - extracted core, R1
+     - met
+   * - op_x, x of M1
+     - at least 10
+     - 5.9
+     - 5.0 (ss_hot)
+     - extracted core, R1
+     - missed after three attempts (F1, F2), on signoff/pending
+   * - op_saturation, least vds - vdsat
+     - at least 0 V
+     - 0.082
+     - 0.020 (ss_hot)
+     - extracted core, R1
+     - met
+   * - offset_light, output offset at 50 uA DC
+     - within +-10 mV, mean and 3 sigma of 30 samples at tt
+     - 0.63 (mean)
+     - 5.1 (tt)
+     - extracted core, schematic mismatch, R3
+     - met
+   * - eye_start_offset, output offset at the start of the pattern
+     - at most 1 mV
+     - 0.063
+     - 0.122 (ss_cold)
+     - extracted core, DS, R1
+     - met
+   * - eye_corr_drift, drift of corr over the pattern
+     - at most 0.2 mV
+     - 0.031
+     - 0.068 (ff_cold)
+     - extracted core, DS, R1
+     - met
+   * - hold_drift, output drift over 2 ms of hold
+     - at most 0.5 mV
+     - 0.0012
+     - 0.0055 (ff_cold)
+     - extracted core, gate netlist, R2
+     - met
+   * - release_kick, step of corr - cref at release
+     - at most 1 mV
+     - 0.29
+     - 0.36 (ss_cold)
+     - extracted core, gate netlist, R2
+     - met
+   * - release_sequence, fall of hold across RELEASE
+     - at least 0.9 V
+     - 1.20
+     - 1.08 (ss_hot)
+     - extracted core, gate netlist, R2
+     - met
+   * - test_exit, output 10 us after test_en falls
+     - at most 1 mV
+     - 0.0024
+     - 0.011 (ss_hot)
+     - extracted core, gate netlist, R2
+     - met
+   * - steer_gain, output offset against corr
+     - at least 0.3 V/V
+     - 0.592
+     - 0.572 (ss_cold)
+     - extracted core, R1
+     - met
+   * - corr_window, margin of the corr range
+     - at least 0 V
+     - 0.212
+     - 0.165 (ss_cold)
+     - extracted core, R1
+     - met
+   * - hold_drift_mismatch, drift over 2 ms of hold
+     - at most 0.5 mV, mean and 3 sigma of 30 samples at ss_hot
+     - 0.012 (mean)
+     - 0.035 (ss_hot)
+     - extracted core, schematic mismatch, R3
+     - met
+   * - release_kick_mismatch, step of corr - cref at release
+     - at most 1 mV, mean and 3 sigma of 30 samples at tt
+     - 3.35 (mean)
+     - 10.6 (tt)
+     - extracted core, schematic mismatch, R3, CI
+     - missed after three attempts (F17), on signoff/pending
+   * - startup_final, bias current 20 us after release
+     - 0.9 to 1.1 of its operating point
+     - 1.000
+     - 1.000 (every corner)
+     - extracted core, R1
+     - met
+   * - startup_leg, start-up by the start-up leg
+     - at most 1 us
+     - 0.18
+     - 0.21 (ss_hot, 100 us)
+     - extracted core, R1
+     - met
+   * - op_va_headroom_mismatch, A less VDSAT of MB
+     - at least 0.1 V in each of 30 samples at ss_hot
+     - 0.153 (mean)
+     - 0.130 (ss_hot, sample 19)
+     - extracted core, schematic mismatch, R3
+     - met
+   * - op_output_cm_mismatch, output common mode
+     - at least 0.75 V, mean less 3 sigma of 30 samples at ss_hot
+     - 0.795 (mean)
+     - 0.778 (ss_hot)
+     - extracted core, schematic mismatch, R3
+     - met
+   * - dc_zt_mismatch, dczt bench
+     - within +-1.5 dB, mean and 3 sigma of 30 samples at ss_hot
+     - -1.22 (mean)
+     - -1.33 (ss_hot)
+     - extracted core, schematic mismatch, R3, CI
+     - met
+   * - psr, largest supply to output gain, 1 MHz to 5 GHz
+     - at most -12 dB
+     - -15.4
+     - -13.3 (ff_cold)
+     - extracted core, DS, CI
+     - met
+   * - overload, output error 100 ns to 1 us after a 1 mA pulse of 20 ns
+     - at most 5 mV
+     - 9.1
+     - 12.5 (ff_cold)
+     - extracted core, R1, CI
+     - missed after three attempts (F12), on signoff/pending
+   * - overload_drive, output swing during the pulse
+     - at least 300 mV
+     - 509
+     - 464 (ss_cold)
+     - extracted core, R1
+     - met
+
+The transimpedance dips 1.0 to 1.4 dB below its 100 MHz figure near 2 to 3 MHz, where the
+RGC's couplings hand over, and its lowest point is 56.7 dBOhm (ss_hot, 1.9 MHz, DS). The
+input-referred noise density falls from 45 pA/rtHz at 10 MHz to 16.1 pA/rtHz near 630 MHz and
+rises again towards 2.5 GHz (tt, DS). The row judges its average over the band.
+
+Plots
+-----
+
+The four plots were drawn by ``make datasheet`` (``doc/datasheet.gp``, gnuplot) from run DS,
+with the extracted core. Each carries the commit of its run in its lower right corner. In the
+transimpedance and supply plots the dashed lines are the limits.
+
+.. figure:: transimpedance.png
+
+   Differential transimpedance at the four corners, ac bench (``make datasheet``, run DS).
+
+.. figure:: noise.png
+
+   Input-referred noise density at tt and its average over 10 MHz to 2.5 GHz, noise bench
+   (``make datasheet``, run DS).
+
+.. figure:: eye.png
+
+   PRBS7 at 2.5 Gb/s and 50 uA at tt, two bit periods overlaid, with the sampling instants that
+   the eye measurement chose, eye bench (``make datasheet``, run DS).
+
+.. figure:: supply_rejection.png
+
+   Supply to differential output gain at the four corners, psr bench (``make datasheet``,
+   run DS).
+
+.. figure:: rgc_core.png
+
+   The drawn core, 105 um by 152 um, by ``make layout-png`` (``layout/png.py``, KLayout) from
+   the GDS, which ``make datasheet`` calls too. ``layout.rst`` describes it.
+
+Supply rejection
+----------------
+
+The supply-to-output row comes from the review of the front end as built (R3-1, R3-2) and is
+the project's own, at most -12 dB from 1 MHz to 5 GHz with no light. The gain stays below
+-26 dB up to 100 MHz and below -19 dB up to 1 GHz, and peaks between 3 and 3.5 GHz, where the
+RGC's own loop makes d_sig fall faster than one pole and the split reference filter no longer
+follows it
+(F10). The figures are from run DS:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest gain
+     - At
+     - At 1 MHz
+   * - tt
+     - -15.4 dB
+     - 3.53 GHz
+     - -35.5 dB
+   * - ss_cold
+     - -16.5 dB
+     - 3.53 GHz
+     - -36.6 dB
+   * - ss_hot
+     - -16.0 dB
+     - 3.53 GHz
+     - -37.6 dB
+   * - ff_cold
+     - -13.3 dB
+     - 3.15 GHz
+     - -33.8 dB
+
+At the crossings the worst is -14.1 dB (sshc, CI). Every corner meets the row, and none meets
+the -20 dB that the design aimed for. With a 5 mV peak sine on the supply at the worst
+frequency, the PRBS7 eye ratio at tt fell from 0.989 to 0.956, with no bit errors (F10 in
+``failures.rst``, schematic core, a copy of the eye bench outside the project).
+
+Overload recovery
+-----------------
+
+After a 1 mA photocurrent pulse of 20 ns from dark, the output should be back within 5 mV of
+its dark value from 100 ns to 1 us after the pulse. The pulse swings the output by 464 to
+509 mV, so the front end is overloaded. The error is (run R1):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest error, 100 ns to 1 us after the pulse
+   * - tt
+     - 9.1 mV
+   * - ss_cold
+     - 9.5 mV
+   * - ss_hot
+     - 7.4 mV
+   * - ff_cold
+     - 12.5 mV
+   * - sshc (crossing, CI)
+     - 12.7 mV
+
+The row is missed and stays on ``signoff/pending``. Two stores remain: the ring of the RGC's
+coupling shelf, which a higher x of M1 would shorten (row op_x), and the step of corr after the
+overload fills the loop's sense filters. Three attempts (F12) did not meet 5 mV at ff_cold.
+A receiver should therefore allow up to 12.7 mV of output error from 100 ns to 1 us after such
+an overload, on top of the offset.
+
+Crossings
+---------
+
+The crossings are corners that the specification's ranges allow but the four corners do not
+cover: ffhl (fast MOS, 1.08 V, 85 C, wcs passives) and sshc (slow MOS, 1.32 V, -20 C, bcs
+passives). ``signoff/crossings.toml`` runs the front end's short benches there with the
+extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 24 20 16
+
+   * - Row
+     - Limit
+     - Worst (crossing)
+     - Run
+   * - zt_100m
+     - at least 56 dBOhm
+     - 57.7 (sshc)
+     - CI
+   * - bw
+     - at least 2.0 GHz
+     - 2.26 (ffhl)
+     - CI
+   * - bw_stretch (stretch)
+     - at least 2.5 GHz
+     - 2.26 (ffhl), missed
+     - CI
+   * - peaking (stretch)
+     - at most 1 dB
+     - 0.07
+     - CI
+   * - noise
+     - at most 20 pA/rtHz
+     - 18.0 (ffhl)
+     - CI
+   * - loop_pm
+     - at least 60 deg
+     - 76.0 (sshc)
+     - CI
+   * - startup, startup_leg
+     - at most 5 us, at most 1 us
+     - 0.21 (ffhl)
+     - CI
+   * - dc_zt
+     - within +-1.5 dB
+     - -1.15 (ffhl)
+     - CI
+   * - psr
+     - at most -12 dB
+     - -14.1 (sshc)
+     - CI
+   * - overload
+     - at most 5 mV
+     - 12.7 (sshc), missed
+     - CI
+   * - op_vx
+     - 0.30 to 0.60 V
+     - 0.420 (ffhl), 0.446 (sshc)
+     - R4
+   * - op_vg_headroom
+     - at least 0.05 V
+     - 0.172 (ffhl)
+     - R4
+   * - op_va_headroom
+     - at least 0.1 V
+     - 0.164 (ffhl)
+     - R4
+   * - op_drain
+     - at least 0.75 V
+     - 0.756 (ffhl)
+     - R4
+   * - op_output_cm
+     - at least 0.75 V
+     - 0.781 (ffhl)
+     - R4
+   * - op_saturation
+     - at least 0 V
+     - 0.053 (ffhl)
+     - R4
+   * - steer_gain
+     - at least 0.3 V/V
+     - 0.587 (ffhl)
+     - R4
+   * - corr_window
+     - at least 0 V
+     - 0.172 (ffhl)
+     - R4
+   * - hold_drift_mismatch
+     - at most 0.5 mV, mean and 3 sigma of 30 samples
+     - 0.288 (ffhl)
+     - R4
+
+ffhl is the hardest case for the band and for the drains. Note that d_sig and d_ref sit only
+6 mV above their 0.75 V budget there.
+
+Mismatch
+--------
+
+Mismatch is drawn by signoff with fixed seeds, 30 samples at the corner where each row is
+judged (runs R3 and CI). The figures are in the results table. In short:
+
+* The output offset is 0.59 mV on average with a sigma of 1.51 mV at tt, so mean and 3 sigma
+  reach 5.1 mV against 10 mV. At 50 uA of DC light it is 5.1 mV as well. The loop leaves the
+  offset OTA's own input offset at the output, so its input pair sets most of it.
+* The output common mode at ss_hot has a sigma of 5.8 mV, and mean less 3 sigma is 0.778 V
+  against 0.75 V. A keeps at least 0.130 V over VDSAT of MB in every sample.
+* The DC transimpedance of the test mode, read from the replica DAC at ss_hot, is -1.22 dB on
+  average with a sigma of 0.04 dB, so it holds its +-1.5 dB with mismatch (-1.33 dB at
+  3 sigma).
+* The hold drift stays inside 0.5 mV, with 0.035 mV at 3 sigma at ss_hot and 0.288 mV at the
+  ffhl crossing (R4).
+* The release kick is not met. When hold falls, corr - cref steps by the offsets of the OTA
+  and of its hold buffers, 3.35 mV on average and 10.6 mV at 3 sigma at tt against 1 mV. The
+  loop then takes it out at its own pace (crossover 130 to 270 kHz). Sizing trades the kick
+  against the hold drift, and 1 mV needs an auto-zero of the hold path, which is not built
+  (F17).
+
+PRBS15 record on the model
+--------------------------
+
+Not yet built. The Verilog-A model, ``make model`` and ``make eye-long`` (PRBS15 on the model)
+are on ``signoff/pending`` (item model), so there is no long record and no model figure. The
+PRBS7 eye above is on transistors with the extracted core.
