@@ -605,8 +605,7 @@ The supply-to-output row comes from the review of the front end as built (R3-1, 
 the project's own, at most -12 dB from 1 MHz to 5 GHz with no light. The gain stays below
 -26 dB up to 100 MHz and below -19 dB up to 1 GHz, and peaks between 3 and 3.5 GHz, where the
 RGC's own loop makes d_sig fall faster than one pole and the split reference filter no longer
-follows it
-(F10). The figures are from run DS:
+follows it (F10). The figures are from run DS:
 
 .. list-table::
    :header-rows: 1
