@@ -11,7 +11,7 @@ Xdut vdd vss inp outp outn code0 code1 code2 dac_on hold itest didtia
 Vitest itest 0 DC 0.45
 
 * TEST-MODE INPUTS
-* In hold, corr sits on its 10 pF with only the open switch's leakage to set it, so an operating
+* In hold, corr sits on its 20 pF with only the open switch's leakage to set it, so an operating
 * point with hold high has no defined answer. The loop is therefore settled in run mode with the
 * DAC on at code 0 (the transient's operating point), then hold rises and the codes step, each
 * held 2 us. The .op and .ac take the DC values, which are normal mode with the DAC off.

@@ -13,7 +13,7 @@ measures the gain without light. Every block is sg13_lv MOS, rppd and cap_cmim o
  test_dac --------------+   RGC dummy --- d_ref --->                   +-- outn -->
   (code, dac_on, itest)     (200 MHz filter)        steering pair <-- corr, cref
                                                                         |
- bias --> every block        offset_loop: sense filters -> OTA -> hold switch -> 10 pF (corr, cref)
+ bias --> every block        offset_loop: sense filters -> OTA -> hold switch -> 20 pF (corr, cref)
  sequencer (RTL, gates) --> code[2:0], dac_on, hold
 ```
 
@@ -46,7 +46,7 @@ over tt, ss_cold, ss_hot and ff_cold; the crossings (ffhl: ff, 1.08 V, 85 C, wcs
 | DC transimpedance from codes 1 and 6 | within +-1.5 dB | -1.22 (ss_hot); -1.33 with 30 samples | -1.15 (ffhl) | extracted core | met |
 | Supply current, normal mode | at most 14 mA (tt) | 8.71 | | extracted core | met |
 | Loop phase margin | at least 60 deg | 76.2 (ff_cold) | 76.0 (sshc) | extracted core | met |
-| Bias start-up after the ramp | at most 5 us | 0.21 (ss_hot) | 0.21 (ffhl) | schematic | met |
+| Bias start-up after the ramp | at most 5 us | 0.21 (ss_hot) | 0.21 (ffhl) | extracted core | met |
 | Peaking (stretch) | at most 1 dB | 0.36 (ss_cold) | 0.07 | extracted core | met |
 | Bandwidth (stretch) | at least 2.5 GHz | 2.33 (ss_hot) | 2.26 (ffhl) | extracted core | missed |
 | Supply to output, 1 MHz to 5 GHz (own row) | at most -12 dB | -13.3 (ff_cold) | -14.1 (sshc) | extracted core | met |
