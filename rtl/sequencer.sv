@@ -18,8 +18,9 @@ module sequencer (
     localparam logic [1:0] CMD_RELEASE = 2'b10;
     localparam logic [1:0] CMD_CLEAR   = 2'b11;
 
-    localparam logic [3:0] RELEASE_WAIT = 4'd15;  // hold falls on the 16th clock after RELEASE
-    localparam logic [3:0] SETTLE_WAIT  = 4'd15;
+    localparam logic [7:0] RELEASE_WAIT = 8'd15;   // hold falls on the 16th clock after RELEASE
+    localparam logic [3:0] SETTLE_WAIT  = 4'd15;   // ready 16 clocks after STEP or CLEAR
+    localparam logic [7:0] HOLD_WAIT    = 8'd255;  // ready 256 clocks after HOLD
 
     typedef enum logic [1:0] {
         IDLE      = 2'b00,
@@ -45,17 +46,17 @@ module sequencer (
 
     // SEQUENCE
     state_t     state;
-    logic [3:0] count;
+    logic [7:0] count;
 
     always_ff @(posedge clk or negedge clear_n) begin
         if (!clear_n) begin
             state  <= IDLE;
-            count  <= 4'd0;
+            count  <= 8'd0;
             code   <= 3'd0;
             dac_on <= 1'b0;
             hold   <= 1'b0;
         end else begin
-            if (count != 4'd0) count <= count - 4'd1;
+            if (count != 8'd0) count <= count - 8'd1;
 
             case (state)
                 IDLE: begin
@@ -65,23 +66,27 @@ module sequencer (
                     end
                 end
 
+                // The DAC's gated bias settles for about 0.9 us after dac_on rises, so
+                // ready waits 2.56 us at the fastest tester clock of 100 MHz.
                 ARMING: begin
                     state  <= HELD;
                     dac_on <= 1'b1;
                     code   <= 3'd0;
-                    count  <= SETTLE_WAIT;
+                    count  <= HOLD_WAIT;
                 end
 
                 HELD: begin
                     if (accept) begin
                         case (cmd)
+                            // A command during the wait after HOLD leaves the count alone,
+                            // so the wait is never shortened.
                             CMD_STEP: begin
                                 if (code != 3'd7) code <= code + 3'd1;
-                                count <= SETTLE_WAIT;
+                                if (count[7:4] == 4'd0) count[3:0] <= SETTLE_WAIT;
                             end
                             CMD_CLEAR: begin
-                                code  <= 3'd0;
-                                count <= SETTLE_WAIT;
+                                code <= 3'd0;
+                                if (count[7:4] == 4'd0) count[3:0] <= SETTLE_WAIT;
                             end
                             CMD_RELEASE: begin
                                 state  <= RELEASING;
@@ -108,6 +113,6 @@ module sequencer (
         end
     end
 
-    assign ready = (state == HELD) && (count == 4'd0);
+    assign ready = (state == HELD) && (count == 8'd0);
 
 endmodule

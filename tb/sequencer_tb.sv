@@ -26,6 +26,14 @@ module sequencer_tb;
         end
     endtask
 
+    task automatic expect_ready(input want, input string what);
+        checks = checks + 1;
+        if (ready !== want) begin
+            failures = failures + 1;
+            $display("FAIL %s: ready %b, expected %b", what, ready, want);
+        end
+    endtask
+
     task automatic command(input [1:0] value);
         @(negedge clk);
         cmd = value;
@@ -55,10 +63,19 @@ module sequencer_tb;
         expect_outputs(0, 0, 1, "HOLD asserts hold first");
         clocks(1);
         expect_outputs(0, 1, 1, "then dac_on with code 0");
-        clocks(16);
-        checks = checks + 1;
-        if (ready !== 1'b1) begin failures = failures + 1; $display("FAIL ready after settling"); end
-        repeat (9) command(2'b01);
+
+        // ready 256 clocks after HOLD, 16 after STEP
+        clocks(254);
+        expect_ready(0, "ready low 255 clocks after HOLD");
+        clocks(1);
+        expect_ready(1, "ready high 256 clocks after HOLD");
+        command(2'b01);
+        expect_ready(0, "ready low after STEP");
+        clocks(14);
+        expect_ready(0, "ready low 15 clocks after STEP");
+        clocks(1);
+        expect_ready(1, "ready high 16 clocks after STEP");
+        repeat (8) command(2'b01);
         expect_outputs(7, 1, 1, "STEP saturates at 7");
         command(2'b11);
         expect_outputs(0, 1, 1, "CLEAR returns to code 0 and stays held");
@@ -73,11 +90,19 @@ module sequencer_tb;
         clocks(1);
         expect_outputs(0, 0, 0, "hold released 16 clocks after RELEASE");
 
-        // test_en falling at code 7 with the clock stopped
+        // STEP and CLEAR during the wait after HOLD
         command(2'b00);
         clocks(2);
         repeat (7) command(2'b01);
         expect_outputs(7, 1, 1, "code 7 before test_en falls");
+        command(2'b11);
+        clocks(237);
+        expect_ready(0, "STEP and CLEAR keep the wait after HOLD");
+        clocks(1);
+        expect_ready(1, "ready 256 clocks after HOLD with commands in the wait");
+        repeat (7) command(2'b01);
+
+        // test_en falling at code 7 with the clock stopped
         running = 1'b0;
         #20 test_en = 1'b0;
         #1 expect_outputs(0, 0, 0, "test_en low clears at once without a clock");
