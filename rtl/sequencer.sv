@@ -102,7 +102,7 @@ module sequencer (
                 RELEASING: begin
                     if (accept && cmd == CMD_HOLD) begin
                         state <= ARMING;
-                    end else if (count == 4'd0) begin
+                    end else if (count == 8'd0) begin
                         state <= IDLE;
                         hold  <= 1'b0;
                     end
