@@ -18,7 +18,7 @@ RES ?= res_typ
 CAP ?= cap_typ
 BENCH ?= ac
 
-.PHONY: all netlists logic sim eye testmode unit signoff test clean
+.PHONY: all netlists logic sim eye testmode flow unit signoff test clean
 
 all: netlists logic layout
 
@@ -52,6 +52,10 @@ testmode: logic
 	@mkdir -p build/icarus
 	iverilog -g2012 -Wall -o build/icarus/sequencer_tb.vvp rtl/sequencer.sv tb/sequencer_tb.sv
 	vvp -n build/icarus/sequencer_tb.vvp
+
+# FLOW
+flow:
+	tclsh flow/flow.tcl
 
 # CHECKS
 unit:
