@@ -66,7 +66,7 @@ Sequencer
 
 ``rtl/sequencer.sv`` takes one command a clock from the tester. Every flop is cleared
 asynchronously while rst_n or test_en is low, and test_en is synchronised before commands are
-accepted. Yosys maps it to about 70 cells of sg13g2_stdcell, and the gate netlist runs on
+accepted. Yosys maps it to 87 cells of sg13g2_stdcell, and the gate netlist runs on
 transistors in the testmode bench.
 
 .. list-table::
@@ -88,4 +88,6 @@ transistors in the testmode bench.
      - 11
      - code returns to 0, hold stays
 
-ready is high while held, once 15 clocks have passed since the last change of code.
+ready is high while held, once 256 clocks have passed since HOLD and 16 since the last STEP
+or CLEAR. The long wait covers the settling of the DAC's gated bias after dac_on rises
+(design review L6).

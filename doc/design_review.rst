@@ -167,8 +167,57 @@ clean start of the beta multiplier at every case.
        over the following 2 ms at ss_hot. ready rises 15 clocks (150 ns) after a change of
        code, well before that.
      - Degrades dc_zt as a tester measures it, right after a new HOLD
-     - None yet in the sequencer. The bench takes its drift from 13 us on.
-     - ``signoff/pending`` (ready_after_hold).
+     - ready now rises 256 clocks after HOLD (2.56 us at 100 MHz) and still 16 clocks after
+       STEP and CLEAR. A command during the long wait does not shorten it. See the note below.
+     - Icarus bench ``tb/sequencer_tb.sv`` (make testmode); row logic_bench.
+
+The wait of L6 was chosen from the settling of the DAC current after dac_on rises, measured on
+the whole front end (schematic) with ``benches/dac_settle.sp``. The deck holds code 6, raises
+hold and then dac_on, releases as RELEASE does, and raises them again 600 ns after RELEASE, as
+the testmode bench does. It reads the current through a sense source at the DAC's output. The
+runs were ``tclsh scripts/sim.tcl dac_settle mos_ss 1.08 85 res_wcs cap_wcs`` and the same at
+-20 C, on commit 5ed511f.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - DAC current
+     - Within 1%
+     - Within 0.1%
+     - Within 0.01%
+     - Output within 0.1 mV
+   * - ss_hot, first HOLD
+     - 50.5 uA
+     - 0.46 us
+     - 0.66 us
+     - 0.86 us
+     -
+   * - ss_hot, after RELEASE
+     - 50.5 uA
+     - 0.48 us
+     - 0.68 us
+     - 0.88 us
+     - 0.57 us
+   * - ss_cold, first HOLD
+     - 43.7 uA
+     - 0.46 us
+     - 0.63 us
+     - 0.81 us
+     -
+   * - ss_cold, after RELEASE
+     - 43.7 uA
+     - 0.45 us
+     - 0.62 us
+     - 0.80 us
+     - 0.52 us
+
+We chose 256 clocks, which is 2.56 us at the fastest tester clock of 100 MHz, about three times
+the 0.01% settling at ss_hot. A power of two keeps the counter small. The count grew from 4 to
+8 bits, and the sequencer from 67 to 87 cells of sg13g2_stdcell (``build/logic/synth.log``).
+In these decks the output stayed within 0.1 mV of its value at 44 us from 0.57 us after dac_on
+rose, so the 1.25 mV of L6, read over 2 ms in the testmode bench, is mostly not the DAC's own
+settling. The testmode bench still takes its hold drift from 13 us on.
 
 Review of the front end as built
 --------------------------------

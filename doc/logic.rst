@@ -1,0 +1,100 @@
+Sequencer verification
+======================
+
+The sequencer (``rtl/sequencer.sv``) is checked in four ways. The Icarus testbench
+``tb/sequencer_tb.sv`` (``make testmode``) runs every command on the RTL. The reset test runs
+the gate netlist in Icarus. The stock OpenROAD flow places and routes it at the slow and fast
+corners. The co-simulation bench drives the front end's model from the Verilated RTL in
+ngspice. The last three are command benches of ``signoff/didtia.toml`` with no corners.
+
+Reset test
+----------
+
+``scripts/reset.tcl`` compiles ``tb/reset_tb.sv`` with ``build/logic/sequencer.v`` and the kit's
+sg13g2_stdcell Verilog models, runs it in Icarus and reads its summary line. It fails when the
+netlist, the models, iverilog or vvp are missing, or the log has no readable summary.
+
+rst_n and test_en clear every flop asynchronously, and the outputs are registered or decoded
+from cleared state, so every output is known from the moment rst_n falls, whatever the other
+inputs do. We therefore take "after reset" to start 1 ns after rst_n falls, and check from then
+to the end of the run:
+
+* every input is unknown (x) for the first 41 ns, clock included
+* rst_n falls while the clock, test_en, cmd_valid and cmd are still unknown
+* inside reset the clock starts and test_en and cmd_valid fall
+* rst_n rises, and normal mode runs for 8 clocks
+* test_en rises, then HOLD, three STEPs, the wait after HOLD, CLEAR, STEP, RELEASE and a new
+  HOLD
+* the clock stops and test_en falls
+
+cmd is unknown whenever cmd_valid is low. The six output bits (code[2:0], dac_on, hold, ready)
+are sampled every 2.5 ns, a quarter period away from every edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+     - Row
+   * - reset.unknown_bits
+     - output bits that were x or z at any sample after reset
+     - logic_reset, at most 0
+   * - reset.bits_checked
+     - output bits sampled
+     - logic_reset_bits, at least 5
+
+The kit's flop models take their inputs through the delayed nets of ``$setuphold``. Icarus 13
+drives those nets, while the older Icarus 12 in /usr/bin leaves them undriven, and every output
+then reads x (6 unknown bits). The test must run with Icarus 13, and fails otherwise.
+
+The planted fault ``tests/faults/hold_without_async_clear.patch`` moves hold into a flop of its
+own with a synchronous clear. With it, ``signoff run`` on a configuration holding only the reset
+bench and the fault reported "caught by spec:logic_reset: 1 (at most 0)", since hold stays
+unknown until the first clock edge inside reset.
+
+Place and route
+---------------
+
+``make flow`` runs ``flow/flow.tcl``, which calls the stock flow (``$FLOW_HOME``, platform
+ihp-sg13g2) on ``flow/config.mk`` in ``build/flow`` (``$SIGNOFF_DIR/flow`` under signoff), with
+2 cores unless NUM_CORES says otherwise. The flow synthesises the RTL itself, with slang.
+
+* Corners slow (1.08 V, 125 C) and fast (1.32 V, -40 C) from the kit's Liberty, which cover
+  the specification's range of -20 to 85 C.
+* 100 MHz clock (``flow/sequencer.sdc``), with 2 ns of input and output delay, a buf_1 driver
+  on each input, 10 fF on each output and a derate of 0.95 early and 1.05 late.
+* A die of 150 by 150 um with a core of 110 um, because the platform's power ring needs about
+  100 um. The cells fill 16% of the core.
+* CTS_CLUSTER_SIZE of 8 and CTS_BUF_DISTANCE of 100 um, tracks of 0.48 by 0.42 um on Metal1 to
+  Metal5 (``flow/make_tracks.tcl``), a layer adjustment of 0.3 (``flow/fastroute.tcl``) and fill
+  cells without decaps.
+
+After the flow, ``flow/timing.tcl`` loads the final database with both corners and the SPEF,
+runs the detailed router's DRC and the antenna check again on the filled design, counts the
+signal nets without wires, and reports the worst paths of each path group at each corner.
+``scripts/flow_report.tcl`` reads these reports and prints violations (DRC, antenna and unrouted
+nets together), setup_slack_ns and hold_slack_ns, the worst of the two corners. Recovery and
+removal count as setup and hold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Corner
+     - Row
+   * - flow.violations
+     - 0
+     -
+     - flow_violations, at most 0
+   * - flow.setup_slack_ns
+     - 6.126
+     - slow
+     - flow_setup, at least 0
+   * - flow.hold_slack_ns
+     - 0.115
+     - fast
+     - flow_hold, at least 0
+
+The figures are from ``make flow`` on commit ae59319, which took 1.3 minutes on 2 cores. The
+routed block has 115 cells (19 flops, 6 clock-tree cells and 13 repair buffers).

@@ -52,7 +52,12 @@ over tt, ss_cold, ss_hot and ff_cold; the crossings (ffhl: ff, 1.08 V, 85 C, wcs
 | Supply to output, 1 MHz to 5 GHz (own row) | at most -12 dB | -13.3 (ff_cold) | -14.1 (sshc) | extracted core | met |
 | Overload recovery (own row) | at most 5 mV | 12.5 (ff_cold) | 12.7 (sshc) | extracted core | missed, on `signoff/pending` |
 | Release kick with mismatch (own row) | at most 1 mV | 10.6 (tt) | | extracted core | missed, on `signoff/pending` |
-| Model bandwidth, logic bench, reset test, flow | | | | | not built, on `signoff/pending` |
+| Model bandwidth, logic bench | | | | | not built, on `signoff/pending` |
+
+The reset test and the flow came later and are not in that run. `signoff sim` of each on
+commit ae59319 gave 0 unknown output bits of 6 after reset, and 0 routing violations with
+6.13 ns of setup and 0.115 ns of hold slack, the worst of the slow and fast corners with a 5%
+derate (`doc/logic.rst`).
 
 The other rows of the project's own (headroom, mismatch of A and of the output common mode,
 hold drift, start-up leg) are met, except x of M1 (5.0 at ss_hot against 10). The drawn core
@@ -75,7 +80,8 @@ is signed off; `SIGNOFF OPEN` means that everything that failed is on `signoff/p
 | `make drc`, `make lvs` | the kit's DRC and the LVS of the drawn core, by `signoff run signoff/rgc_core.toml --only drc` or `--only lvs` |
 | `make pex` | extracts the drawn core (`signoff extract`) and runs the ac bench of the whole front end on it at typical |
 | `make layout-png` | redraws doc/rgc_core.png from the GDS with KLayout's Python module |
-| `make testmode` | runs the Icarus testbench of the sequencer |
+| `make testmode` | runs the Icarus testbench of the sequencer's RTL (`tb/sequencer_tb.sv`) |
+| `make flow` | places and routes the sequencer through the kit's stock OpenROAD flow at the slow and fast corners in build/flow, and prints its violations and worst slacks (`flow/`, `doc/logic.rst`) |
 | `make test` | the test command: builds everything, runs the unit tests, the Icarus bench and `signoff run` on each configuration in signoff/ |
 
 CI runs `.ci/run`, which installs what is missing and calls `make test`.
@@ -88,7 +94,8 @@ CI runs `.ci/run`, which installs what is missing and calls `make test`.
 | layout/ | the Magic script that draws the core, and the GDS and picture helpers |
 | spice/ | the top level `didtia`, which only connects the blocks |
 | benches/ | ngspice decks, one for each row of the specification and each review check |
-| rtl/, tb/ | the sequencer and its Icarus testbench |
+| rtl/, tb/ | the sequencer, its Icarus testbench and its reset test |
+| flow/ | the OpenROAD flow's configuration, constraints and final checks for the sequencer |
 | scripts/ | synthesis, gate netlist to SPICE, the PRBS7 stimulus, the eye measurement, the design-time runner |
 | tests/ | unit tests of the measurements (`tclsh tests/run.tcl`), with their inputs in tests/cases/ |
 | signoff/ | the configuration, the locked limits and the list of open items |
