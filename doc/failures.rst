@@ -275,10 +275,10 @@ F25. GDS without EXTBlock after a debugging run
   no rppd in the layout. Only ``make layout`` gives a GDS that LVS can read, so a debugging
   copy must write elsewhere or be followed by ``make layout``.
 
-F26. Wait after HOLD cut short or stretched by commands
-  The first cut of the 256-clock wait (design review L6) kept loading 15 into the whole count
-  on STEP and CLEAR, so a STEP during the wait ended it 16 clocks later. Reloading only the low
-  four bits fixed that for 83 cells, but each command then added up to 15 clocks, and commands
-  closer than 16 clocks stopped the count altogether. STEP and CLEAR now reload the low bits
-  only while the high bits are zero, so ready rises at the later of 256 clocks after HOLD and
-  16 after the last command, for 87 cells.
+F26. Wait after HOLD stretched by commands
+  The first cut of the 256-clock wait (design review L6) reloaded only the low four bits of the
+  count on STEP and CLEAR (83 cells). Each command inside the wait then added up to 15 clocks,
+  and commands closer than 16 clocks kept the high bits from counting at all, so the testbench's
+  case of seven STEPs and a CLEAR inside the wait saw ready still low at 256 clocks. STEP and
+  CLEAR now reload the low bits only while the high bits are zero, so ready rises at the later
+  of 256 clocks after HOLD and 16 after the last command, for 87 cells.
