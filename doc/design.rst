@@ -88,6 +88,6 @@ transistors in the testmode bench.
      - 11
      - code returns to 0, hold stays
 
-ready is high while held, once 256 clocks have passed since HOLD and 16 since the last STEP
+ready is high while held, once 256 clocks have passed since HOLD and 15 since the last STEP
 or CLEAR. The long wait covers the settling of the DAC's gated bias after dac_on rises
 (design review L6).

@@ -167,7 +167,7 @@ clean start of the beta multiplier at every case.
        over the following 2 ms at ss_hot. ready rises 15 clocks (150 ns) after a change of
        code, well before that.
      - Degrades dc_zt as a tester measures it, right after a new HOLD
-     - ready now rises 256 clocks after HOLD (2.56 us at 100 MHz) and still 16 clocks after
+     - ready now rises 256 clocks after HOLD (2.56 us at 100 MHz) and still 15 clocks after
        STEP and CLEAR. A command during the long wait does not shorten it. See the note below.
      - Icarus bench ``tb/sequencer_tb.sv`` (make testmode); row logic_bench.
 

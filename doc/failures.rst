@@ -281,4 +281,4 @@ F26. Wait after HOLD stretched by commands
   and commands closer than 16 clocks kept the high bits from counting at all, so the testbench's
   case of seven STEPs and a CLEAR inside the wait saw ready still low at 256 clocks. STEP and
   CLEAR now reload the low bits only while the high bits are zero, so ready rises at the later
-  of 256 clocks after HOLD and 16 after the last command, for 87 cells.
+  of 256 clocks after HOLD and 15 after the last command, for 87 cells.

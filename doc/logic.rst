@@ -98,3 +98,61 @@ removal count as setup and hold.
 
 The figures are from ``make flow`` on commit ae59319, which took 1.3 minutes on 2 cores. The
 routed block has 115 cells (19 flops, 6 clock-tree cells and 13 repair buffers).
+
+Co-simulation bench
+-------------------
+
+``scripts/sequencer.tcl`` runs the RTL against the front end's Verilog-A model in ngspice.
+
+* It fits the model card at the typical corner with ``scripts/model.tcl fit`` on the blocks'
+  netlists that signoff gives (a card named on its command line is used instead).
+* It compiles ``model/didtia.va`` with OpenVAF, and the RTL with ``ngspice vlnggen`` through
+  ``tb/sequencer_cosim.v``, which gives d_cosim one input vector and one output vector, because
+  vlnggen reorders ports.
+* It writes the tester's commands into ``commands.inc`` beside ``benches/sequencer.sp`` and
+  runs the deck. The commands and the states that they must give sit in one table in the script.
+
+The clock (100 MHz) and the tester's levels have 100 ps edges and reach the sequencer through
+adc_bridges at vdd/2. The sequencer's outputs drive the model's code0 to code2, dac_on and hold
+through dac_bridges with 100 ps edges. The bridges are given 50 ps and d_cosim 0.3 ns of delay,
+since XSPICE defaults to 1 ns. The tester holds itest at 0.45 V and reads the replica DAC's
+current there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Checks
+     - Count
+     - Passes when
+   * - Sequence
+     - 28
+     - code, dac_on, hold and ready, a quarter period before the next edge, are as expected after
+       HOLD before test_en, STEP while not held, HOLD, six STEPs, the wait after HOLD, CLEAR,
+       STEP, RELEASE, a new HOLD with three STEPs inside its wait, and test_en falling (2 ns and
+       10 us after)
+   * - Output at ready
+     - 3
+     - the output when ready rises after HOLD, CLEAR and STEP is within 0.5% of its step of the
+       value 12 to 75 clocks later
+   * - DC gain
+     - 1
+     - a 20 uA input current through the photodiode, in hold at code 6, moves the output by at
+       least 100 Ohm times the current, in the same sense as the DAC
+   * - Code steps
+     - 2
+     - from code 6 to 0 and from 0 to 1, the replica current is 6 to 10 uA a code, and the
+       output steps by that current times the DC gain within 2%
+   * - Normal mode
+     - 1
+     - the output is within 1 mV of its dark value 10 us after test_en falls
+
+The bench prints sequencer.failures (row logic_bench, at most 0), sequencer.checks (row
+logic_checks, at least 8) and the DC gain it measured. It exits non-zero when a tool, file or
+card is missing, or a simulation or the waveform file fails.
+
+With the model and its fit script of the model work in place, ``signoff sim signoff/didtia.toml
+sequencer`` gave 0 failures of 35 checks and a DC gain of 733 Ohm (model fitted at tt with the
+extracted core), in 21 seconds. Fifteen clocks after a CLEAR from code 6 the model's output was
+still 0.105 mV (0.28%) from its final value of a 37 mV step, because the coupling shelf settles
+with a time constant near 40 ns. That costs a reading about 0.03 dB, within the 0.5% that the
+check allows.

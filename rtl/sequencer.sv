@@ -19,8 +19,8 @@ module sequencer (
     localparam logic [1:0] CMD_CLEAR   = 2'b11;
 
     localparam logic [7:0] RELEASE_WAIT = 8'd15;   // hold falls on the 16th clock after RELEASE
-    localparam logic [3:0] SETTLE_WAIT  = 4'd15;   // ready 16 clocks after STEP or CLEAR
-    localparam logic [7:0] HOLD_WAIT    = 8'd255;  // ready 256 clocks after HOLD
+    localparam logic [3:0] SETTLE_WAIT  = 4'd15;   // ready on the 15th clock after STEP or CLEAR
+    localparam logic [7:0] HOLD_WAIT    = 8'd255;  // ready on the 256th clock after HOLD
 
     typedef enum logic [1:0] {
         IDLE      = 2'b00,

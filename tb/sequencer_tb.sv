@@ -64,7 +64,7 @@ module sequencer_tb;
         clocks(1);
         expect_outputs(0, 1, 1, "then dac_on with code 0");
 
-        // ready 256 clocks after HOLD, 16 after STEP
+        // ready 256 clocks after HOLD, 15 after STEP
         clocks(254);
         expect_ready(0, "ready low 255 clocks after HOLD");
         clocks(1);
@@ -72,9 +72,9 @@ module sequencer_tb;
         command(2'b01);
         expect_ready(0, "ready low after STEP");
         clocks(14);
-        expect_ready(0, "ready low 15 clocks after STEP");
+        expect_ready(0, "ready low 14 clocks after STEP");
         clocks(1);
-        expect_ready(1, "ready high 16 clocks after STEP");
+        expect_ready(1, "ready high 15 clocks after STEP");
         repeat (8) command(2'b01);
         expect_outputs(7, 1, 1, "STEP saturates at 7");
         command(2'b11);
