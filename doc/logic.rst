@@ -28,7 +28,7 @@ to the end of the run:
 * the clock stops and test_en falls
 
 cmd is unknown whenever cmd_valid is low. The six output bits (code[2:0], dac_on, hold, ready)
-are sampled every 2.5 ns, a quarter period away from every edge.
+are sampled every 2.5 ns, 1.25 ns away from every edge.
 
 .. list-table::
    :header-rows: 1
@@ -126,7 +126,7 @@ current there.
      - Passes when
    * - Sequence
      - 28
-     - code, dac_on, hold and ready, a quarter period before the next edge, are as expected after
+     - code, dac_on, hold and ready, 0.7 period after an edge, are as expected after
        HOLD before test_en, STEP while not held, HOLD, six STEPs, the wait after HOLD, CLEAR,
        STEP, RELEASE, a new HOLD with three STEPs inside its wait, and test_en falling (2 ns and
        10 us after)

@@ -1,8 +1,6 @@
 # Usage: tclsh scripts/sequencer.tcl ?CARD?
-# Runs benches/sequencer.sp in FOLDER ($SIGNOFF_DIR, else build/sequencer): the Verilated RTL
-# (ngspice vlnggen) drives the front end's model (model/didtia.va, OpenVAF) through d_cosim.
-# The model card is CARD, or is fitted at the signoff corner by scripts/model.tcl. Prints
-# failures and checks.
+# Runs benches/sequencer.sp in $SIGNOFF_DIR, else build/sequencer, on the model card CARD or on
+# one that scripts/model.tcl fits at the signoff corner.
 namespace eval sequencer {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable period_ns 10.0
@@ -34,7 +32,7 @@ proc sequencer::fail {message} {
     exit 1
 }
 
-# Time of the sample taken after clock edge EDGE, a quarter period before the next edge
+# Time of the sample taken 0.7 period after clock edge EDGE
 proc sequencer::sample_time {edge} {
     variable period_ns
     return [expr {($edge + 0.5) * $period_ns + 0.7 * $period_ns}]
@@ -256,7 +254,7 @@ proc sequencer::check {rows plan} {
     set gain [expr {($lit - $dark) / ($photo_ua * 1e-6)}]
     incr checks
     if {$gain < 100} {
-        lappend failures [format "output follows the input current: %.1f Ohm" $gain]
+        lappend failures [format "DC gain %.1f Ohm from the input current, against at least 100" $gain]
     }
 
     # CODE STEPS
@@ -266,16 +264,15 @@ proc sequencer::check {rows plan} {
         set code_before [code_of $c2 $c1 $c0 $supply]
         lassign [sample $rows [sample_time $second_edge]] supply c2 c1 c0 - - - v_after i_after
         set code_after [code_of $c2 $c1 $c0 $supply]
-        set delta_code [expr {$code_before eq "x" || $code_after eq "x" ? 0 : $code_after - $code_before}]
         set delta_i [expr {$i_after - $i_before}]
         set delta_v [expr {$v_after - $v_before}]
         set expected [expr {$delta_i * $gain}]
         incr checks
-        if {$code_before eq "x" || $code_after eq "x" || $delta_code == 0} {
+        if {$code_before eq "x" || $code_after eq "x" || $code_after == $code_before} {
             lappend failures "$what: the code went from $code_before to $code_after"
             continue
         }
-        set unit [expr {1e6 * $delta_i / $delta_code}]
+        set unit [expr {1e6 * $delta_i / ($code_after - $code_before)}]
         if {$unit < [lindex $unit_ua 0] || $unit > [lindex $unit_ua 1]} {
             lappend failures [format "%s: %.2f uA a code" $what $unit]
         } elseif {abs($delta_v - $expected) > $gain_tolerance * abs($expected)} {

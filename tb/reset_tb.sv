@@ -37,8 +37,8 @@ module reset_tb;
     always #5 if (clock_running) clk = ~clk;
 
     // SAMPLING
-    // Outputs are sampled every 2.5 ns, a quarter period away from every clock and input edge,
-    // so a sample never races an edge.
+    // Outputs are sampled every 2.5 ns, 1.25 ns away from every clock and input edge, so a
+    // sample never races an edge.
     wire [OUTPUT_BITS-1:0] outputs = {ready, hold, dac_on, code};
 
     initial #1.25 forever #2.5 if (checking) begin
