@@ -48,9 +48,10 @@ drives those nets, while the older Icarus 12 in /usr/bin leaves them undriven, a
 then reads x (6 unknown bits). The test must run with Icarus 13, and fails otherwise.
 
 The planted fault ``tests/faults/hold_without_async_clear.patch`` moves hold into a flop of its
-own with a synchronous clear. With it, ``signoff run`` on a configuration holding only the reset
-bench and the fault reported "caught by spec:logic_reset: 1 (at most 0)", since hold stays
-unknown until the first clock edge inside reset.
+own with a synchronous clear. With it, ``signoff run --only faults`` on a configuration holding
+only the reset bench and the fault reported "caught by spec:logic_reset: 1 (at most 0)", since
+hold stays unknown until the first clock edge inside reset. The co-simulation bench also fails
+with it, once, because hold is still high 2 ns after test_en falls.
 
 Place and route
 ---------------
@@ -96,7 +97,8 @@ removal count as setup and hold.
      - fast
      - flow_hold, at least 0
 
-The figures are from ``make flow`` on commit ae59319, which took 1.3 minutes on 2 cores. The
+The figures are from ``make flow`` on commit ae59319 (1.3 minutes on 2 cores), and
+``signoff sim signoff/didtia.toml flow`` gave the same on commit cccd2be (1.1 minutes). The
 routed block has 115 cells (19 flops, 6 clock-tree cells and 13 repair buffers).
 
 Co-simulation bench
@@ -150,9 +152,9 @@ The bench prints sequencer.failures (row logic_bench, at most 0), sequencer.chec
 logic_checks, at least 8) and the DC gain it measured. It exits non-zero when a tool, file or
 card is missing, or a simulation or the waveform file fails.
 
-With the model and its fit script of the model work in place, ``signoff sim signoff/didtia.toml
-sequencer`` gave 0 failures of 35 checks and a DC gain of 733 Ohm (model fitted at tt with the
-extracted core), in 21 seconds. Fifteen clocks after a CLEAR from code 6 the model's output was
-still 0.105 mV (0.28%) from its final value of a 37 mV step, because the coupling shelf settles
-with a time constant near 40 ns. That costs a reading about 0.03 dB, within the 0.5% that the
-check allows.
+With the model (``model/didtia.va``) and its fit script (``scripts/model.tcl``) in place,
+``signoff sim signoff/didtia.toml sequencer`` on commit cccd2be gave 0 failures of 35 checks
+and a DC gain of 733 Ohm (model fitted at tt with the extracted core), in about 20 seconds.
+Fifteen clocks after a CLEAR from code 6 the model's output was still 0.105 mV (0.28%) from its
+final value of a 37 mV step, since it settles with a time constant near 40 ns. That costs a
+reading about 0.03 dB. The check allows 0.5% of the step.

@@ -52,12 +52,13 @@ over tt, ss_cold, ss_hot and ff_cold; the crossings (ffhl: ff, 1.08 V, 85 C, wcs
 | Supply to output, 1 MHz to 5 GHz (own row) | at most -12 dB | -13.3 (ff_cold) | -14.1 (sshc) | extracted core | met |
 | Overload recovery (own row) | at most 5 mV | 12.5 (ff_cold) | 12.7 (sshc) | extracted core | missed, on `signoff/pending` |
 | Release kick with mismatch (own row) | at most 1 mV | 10.6 (tt) | | extracted core | missed, on `signoff/pending` |
-| Model bandwidth, logic bench | | | | | not built, on `signoff/pending` |
+| Model bandwidth | | | | | not built, on `signoff/pending` |
 
-The reset test and the flow came later and are not in that run. `signoff sim` of each on
-commit ae59319 gave 0 unknown output bits of 6 after reset, and 0 routing violations with
-6.13 ns of setup and 0.115 ns of hold slack, the worst of the slow and fast corners with a 5%
-derate (`doc/logic.rst`).
+The sequencer's reset test, flow and co-simulation bench came later and are not in that run.
+`signoff sim` of each on commit cccd2be gave 0 unknown output bits of 6 after reset, 0 routing
+violations with 6.13 ns of setup and 0.115 ns of hold slack (the worst of the slow and fast
+corners with a 5% derate), and 0 failures in 35 checks of the co-simulation, run with the
+model (`model/didtia.va`) and its fit (`scripts/model.tcl`) in place (`doc/logic.rst`).
 
 The other rows of the project's own (headroom, mismatch of A and of the output common mode,
 hold drift, start-up leg) are met, except x of M1 (5.0 at ss_hot against 10). The drawn core
