@@ -288,3 +288,11 @@ F27. DAC settling read on the charge-injection spike
   at the dac_on edge spikes the current to 80 uA for about a nanosecond, above 63% of the
   final 44 uA, and the fit took the first crossing. It now takes the last crossing of that
   level after the edge, which gives 0.17 us at ss_cold.
+
+F28. Wait after HOLD stretched by commands
+  The first cut of the 256-clock wait (design review L6) reloaded only the low four bits of the
+  count on STEP and CLEAR (83 cells). Each command inside the wait then added up to 15 clocks,
+  and commands closer than 16 clocks kept the high bits from counting at all, so the testbench's
+  case of seven STEPs and a CLEAR inside the wait saw ready still low at 256 clocks. STEP and
+  CLEAR now reload the low bits only while the high bits are zero, so ready rises at the later
+  of 256 clocks after HOLD and 15 after the last command, for 87 cells.
