@@ -94,7 +94,8 @@ and hold.
      - registered, low while test_en or rst_n is low
    * - ready
      - out
-     - high while held, once 15 clocks have passed since the last change of code
+     - high while held, once 256 clocks have passed since HOLD and 15 since the last STEP or
+       CLEAR
 
 Operating conditions
 --------------------
@@ -200,11 +201,11 @@ at tt was 57.01 dBOhm, 1.12 dB under the 100 MHz gain of 58.13 dBOhm. It sits un
 100 MHz gain because the common-gate stage has a DC current gain of x/(1+x), with x near 6
 (row op_x). The limit is within +-1.5 dB of the 100 MHz gain.
 
-ready covers the 15 clocks after a change of code, but not the settling of the DAC's gated
-bias after a new HOLD, which takes microseconds. Read 0.45 us after code 6 at ss_hot, the
-output still moved by 1.25 mV over the following 2 ms (design review L6). The testmode bench
-reads code 1 about 0.75 us after HOLD. Until the sequencer waits for the bias itself (open
-item ready_after_hold), a tester that reads as soon as ready rises after HOLD can read early.
+ready rises 256 clocks after HOLD (2.56 us at the fastest clock of 100 MHz) and 15 clocks
+after each STEP or CLEAR, and a command during the long wait never shortens it. The long wait
+covers the settling of the DAC's gated bias after dac_on rises, which reaches 0.01% in 0.86 us
+at ss_hot (design review L6). The testmode bench reads code 1 about 0.75 us after HOLD, earlier
+than ready allows, and still meets the dc_zt row.
 
 Results
 -------
@@ -786,6 +787,31 @@ judged (runs R3 and CI). The figures are in the results table. In short:
 PRBS15 record on the model
 --------------------------
 
-Not yet built. The Verilog-A model, ``make model`` and ``make eye-long`` (PRBS15 on the model)
-are on ``signoff/pending`` (item model), so there is no long record and no model figure. The
-PRBS7 eye above is on transistors with the extracted core.
+PRBS15 is too long for transistors in CI, so it runs on the Verilog-A model (``model/didtia.va``)
+fitted to the blocks at tt. ``make eye-long`` drives 50 uA at 2.5 Gb/s through the photodiode
+fixture into the model. We ran it on commit 90198cf on 2026-12-23 (``doc/model.rst`` gives the
+run and two earlier attempts that failed).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pattern
+     - Eye ratio
+     - Bit errors
+     - Bits checked
+   * - PRBS7, two patterns
+     - 0.991
+     - 0
+     - 247
+   * - PRBS15
+     - 0.945 (38.4 mV)
+     - 0
+     - 32760
+   * - PRBS15, shelf and loop held still
+     - 1.000
+     - 0
+     - 32760
+
+The runs of 15 ones and 14 zeros close the eye by 5.5%, and holding the coupling shelf and the
+offset loop still removes all of it. By their time constants most of it is the shelf (12.8 ns,
+with the current gain 0.92 dB lower at DC). The ratio stays well above the eye row's 0.6.
