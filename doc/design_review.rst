@@ -214,7 +214,11 @@ runs were ``tclsh scripts/sim.tcl dac_settle mos_ss 1.08 85 res_wcs cap_wcs`` an
 
 We chose 256 clocks, which is 2.56 us at the fastest tester clock of 100 MHz, about three times
 the 0.01% settling at ss_hot. A power of two keeps the counter small. The count grew from 4 to
-8 bits, and the sequencer from 67 to 87 cells of sg13g2_stdcell (``build/logic/synth.log``).
+8 bits, and the sequencer from 67 to 87 cells of sg13g2_stdcell (``build/logic/synth.log``),
+or from 762 to 1028 transistors. The testmode bench pays for them in its clocked part: its
+first 3.2 us at tt took 21.2 minutes with the old gates and 29.9 with the new ones, run side by
+side from the signoff deck. A 128-clock wait (84 cells) took 28.9 minutes, so the time follows
+the transistor count rather than the length of the wait, and we kept 256 clocks.
 In these decks the output stayed within 0.1 mV of its value at 44 us from 0.57 us after dac_on
 rose, so the 1.25 mV of L6, read over 2 ms in the testmode bench, is mostly not the DAC's own
 settling. The testmode bench still takes its hold drift from 13 us on.
