@@ -12,7 +12,13 @@ Xsequencer clk rst_n test_en cmd_valid cmd_0 cmd_1 code0 code1 code2 dac_on hold
 * TESTER
 * The tester holds itest at the operating X voltage and reads the replica DAC's current there.
 Vitest itest 0 DC 0.45
-Vclk clk_drive 0 PULSE(0 {vdd} 5n 100p 100p 4.9n 10n 290)
+* The tester clocks in four bursts, each around its commands and readings, and stops the clock
+* between them. The clock runs through both readings and the kick window, so its supply bounce
+* stays in what is measured. Sources in series add their bursts.
+Vclk1 clk_1 0 PULSE(0 {vdd} 5n 100p 100p 4.9n 10n 10)
+Vclk2 clk_2 clk_1 PULSE(0 {vdd} 795n 100p 100p 4.9n 10n 28)
+Vclk3 clk_3 clk_2 PULSE(0 {vdd} 1795n 100p 100p 4.9n 10n 69)
+Vclk4 clk_drive clk_3 PULSE(0 {vdd} 2595n 100p 100p 4.9n 10n 19)
 Rclk clk_drive clk 100
 Vrst rst_drive 0 PWL(0 0 20n 0 20.1n {vdd})
 Rrst rst_drive rst_n 100
@@ -28,8 +34,12 @@ Vcmd1 cmd1_drive 0 PWL(0 0 1990n 0 1990.1n {vdd} 2020n {vdd} 2020.1n 0)
 Rcmd1 cmd1_drive cmd_1 100
 
 * Long steps ahead of a clock edge ended in 'timestep too small' at some corners, so a pacing
-* source holds the step under 0.5 ns while the clock runs, and the 2 ms hold stays coarse.
-Vpace pace 0 PULSE(0 1 0 0.1n 0.1n 0.15n 0.5n 6000)
+* source holds the step under 0.5 ns from 20 ns before each burst to 20 ns after it, and the
+* gaps and the 2 ms hold stay coarse.
+Vpace1 pace_1 0 PULSE(0 1 0 0.1n 0.1n 0.15n 0.5n 240)
+Vpace2 pace_2 pace_1 PULSE(0 1 775n 0.1n 0.1n 0.15n 0.5n 620)
+Vpace3 pace_3 pace_2 PULSE(0 1 1775n 0.1n 0.1n 0.15n 0.5n 1440)
+Vpace4 pace pace_3 PULSE(0 1 2575n 0.1n 0.1n 0.15n 0.5n 440)
 Rpace pace 0 1k
 .option method=gear klu
 .control

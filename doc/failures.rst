@@ -296,3 +296,15 @@ F28. Wait after HOLD stretched by commands
   case of seven STEPs and a CLEAR inside the wait saw ready still low at 256 clocks. STEP and
   CLEAR now reload the low bits only while the high bits are zero, so ready rises at the later
   of 256 clocks after HOLD and 15 after the last command, for 87 cells.
+
+F29. Testmode bench of 35 minutes with the longer count
+  The wait after HOLD (F28) took the sequencer from 762 to 1028 transistors, and the testmode
+  bench, whose clock ran at 100 MHz for its first 2.9 us with a 0.5 ns step ceiling, went from
+  22 to 35 minutes at tt, past the 30 minutes that CI aims at. A wait of 128 clocks (84 cells)
+  still took 29 minutes, since the time follows the transistors that switch with the clock.
+  The tester now clocks in four bursts (126 edges for 290), around the commands, both readings
+  and the kick window, and the step ceiling follows the bursts. ``signoff sim
+  signoff/didtia.toml testmode`` took 15 minutes a corner, the four corners at once, with every
+  figure within 0.01 dB or 0.02 mV of the run with the clock running throughout (dc_zt -1.12 dB
+  at tt and -1.22 dB at ss_hot, release kick 0.29 mV at tt).
+
