@@ -304,7 +304,8 @@ F29. Testmode bench of 35 minutes with the longer count
   still took 29 minutes, since the time follows the transistors that switch with the clock.
   The tester now clocks in four bursts (126 edges for 290), around the commands, both readings
   and the kick window, and the step ceiling follows the bursts. ``signoff sim
-  signoff/didtia.toml testmode`` took 15 minutes a corner, the four corners at once, with every
-  figure within 0.01 dB or 0.02 mV of the run with the clock running throughout (dc_zt -1.12 dB
-  at tt and -1.22 dB at ss_hot, release kick 0.29 mV at tt).
+  signoff/didtia.toml testmode`` took 15 minutes a corner, the four corners at once. At tt
+  every figure is within 0.01 dB or 0.02 mV of the run with the clock running throughout
+  (dc_zt -1.12 dB, release kick 0.29 mV), and at ss_hot dc_zt is -1.22 dB, as in the CI run
+  on 5794c7d.
 
