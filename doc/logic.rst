@@ -101,6 +101,10 @@ The figures are from ``make flow`` on commit ae59319 (1.3 minutes on 2 cores), a
 ``signoff sim signoff/didtia.toml flow`` gave the same on commit cccd2be (1.1 minutes). The
 routed block has 115 cells (19 flops, 6 clock-tree cells and 13 repair buffers).
 
+The setup row was checked once against a clock period typed as 1.0 ns for 10.0 in the SDC, on a
+copy of the project. ``signoff sim signoff/didtia.toml flow`` on that copy gave -0.669 ns of
+setup slack, so row flow_setup fails, with 0 violations and 0.123 ns of hold slack.
+
 Co-simulation bench
 -------------------
 
