@@ -224,10 +224,12 @@ figure (mean and 3 sigma, or the worst sample). The runs are:
    * - Run
      - What was run
    * - CI
-     - ``signoff run`` of every configuration in ``signoff/`` on commit 5794c7d, the README's
-       results table. It ended SIGNOFF OPEN for didtia and crossings.
+     - ``.ci/run`` on a clean clone of commit 0475147 on 2026-12-23, which runs ``signoff run``
+       on every configuration in ``signoff/`` (18.7 minutes on 8 cores). It ended SIGNOFF OPEN
+       for didtia and crossings, with only the rows of ``signoff/pending`` open, and SIGNOFF
+       PASS for rgc_core. The README's results table is from this run.
    * - DS
-     - ``make datasheet`` on commit e671c41: ``signoff sim signoff/didtia.toml`` ac and psr at
+     - ``make datasheet`` on commit 19cb574: ``signoff sim signoff/didtia.toml`` ac and psr at
        the four corners, noise and eye at tt.
    * - R1
      - ``signoff sim signoff/didtia.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold --samples 0``
@@ -244,10 +246,12 @@ figure (mean and 3 sigma, or the worst sample). The runs are:
      - ``signoff sim signoff/crossings.toml`` on commit e671c41, op and steer at ffhl and sshc,
        hold at ffhl with 30 samples.
 
-Commit e671c41 differs from 5794c7d only in the README, in the ``wrdata`` lines that the ac,
-noise and psr benches gained for the plots and in ``make datasheet`` itself, so the two commits
-give the same figures (R1 repeats CI's worst noise, 18.2 pA/rtHz at ss_hot, and its worst
-overload, 12.5 mV at ff_cold).
+Runs R1 to R4 were made on commit e671c41, ahead of the model, the logic benches, the noise
+bench's linear sweep (design review M1) and the burst clock of the testmode bench (F29). Where
+CI prints a row, its typical and worst figures are CI's. R1 to R4 give the means of the
+mismatch runs, the overload at each corner and the crossings' operating points. Their figures
+agree with CI's within the last digit shown, except noise (16.7 pA/rtHz at tt in R1, read
+short of 2.5 GHz).
 
 Rows of the specification:
 
@@ -275,9 +279,9 @@ Rows of the specification:
      - met
    * - noise, input-referred, 10 MHz to 2.5 GHz
      - at most 20 pA/rtHz
-     - 16.7
-     - 18.2 (ss_hot)
-     - extracted core, DS, R1, CI
+     - 17.7
+     - 19.4 (ss_hot)
+     - extracted core, DS, CI
      - met
    * - offset, differential output offset
      - within +-10 mV, mean and 3 sigma of 30 samples at tt
@@ -289,19 +293,19 @@ Rows of the specification:
      - at least 0.6
      - 0.988
      - 0.986 (ss_hot)
-     - extracted core, DS, R1, CI
+     - extracted core, DS, CI
      - met
    * - dc_zt, DC transimpedance from codes 1 and 6 against the 100 MHz gain
      - within +-1.5 dB
      - -1.12
      - -1.22 (ss_hot)
-     - extracted core, gate netlist, R2, CI
+     - extracted core, gate netlist, CI
      - met
    * - idd, supply current in normal mode
      - at most 14 mA at tt
      - 8.71
      - 8.71 (tt only)
-     - extracted core, R1, CI
+     - extracted core, CI
      - met
    * - peaking (stretch)
      - at most 1 dB
@@ -325,68 +329,68 @@ Rows of the specification:
      - 0
      - 0
      - 0 (every corner)
-     - extracted core, R1, CI
+     - extracted core, CI
      - met
    * - loop_pm, offset loop phase margin
      - at least 60 deg
      - 77.4
      - 76.2 (ff_cold)
-     - extracted core, R1, CI
+     - extracted core, CI
      - met
    * - startup, bias start-up after a 1 or 100 us ramp
      - at most 5 us
      - 0.18
      - 0.21 (ss_hot, 100 us)
-     - extracted core, R1, CI
+     - extracted core, CI
      - met
    * - model_bw, model against transistors on bandwidth
      - within +-10%
-     - not yet built
-     - not yet built
-     - model
-     - not yet built: the Verilog-A model and its fit are not written
+     - -1.09
+     - -3.05 (ff_cold)
+     - model against extracted core, CI
+     - met
    * - logic_bench, failures of the sequencer bench
      - 0
-     - not yet built
-     - not yet built
-     - model with the Verilated sequencer
-     - not yet built: the d_cosim bench is not written
+     - 0
+     - 0 (tt only)
+     - model with the Verilated sequencer, CI
+     - met
    * - logic_checks, checks made by that bench
      - at least 8
-     - not yet built
-     - not yet built
-     - model with the Verilated sequencer
-     - not yet built: the d_cosim bench is not written
+     - 35
+     - 35 (tt only)
+     - model with the Verilated sequencer, CI
+     - met
    * - logic_reset, unknown output bits after reset
      - 0
-     - not yet built
-     - not yet built
-     - gate netlist in Icarus
-     - not yet built: the reset test is not written
+     - 0
+     - 0 (no corner)
+     - gate netlist in Icarus, CI
+     - met
    * - logic_reset_bits, output bits checked
      - at least 5
-     - not yet built
-     - not yet built
-     - gate netlist in Icarus
-     - not yet built: the reset test is not written
+     - 6
+     - 6 (no corner)
+     - gate netlist in Icarus, CI
+     - met
    * - flow_violations, routing of the sequencer
      - 0
-     - not yet built
-     - not yet built
-     - OpenROAD flow
-     - not yet built: the flow script is not written
+     - 0
+     - 0 (slow and fast)
+     - OpenROAD flow, CI
+     - met
    * - flow_setup, worst setup slack, 5% derate
      - at least 0 ns
-     - not yet built
-     - not yet built
-     - OpenROAD flow
-     - not yet built: the flow script is not written
+     - 6.13
+     - 6.13 (slow)
+     - OpenROAD flow, CI
+     - met
    * - flow_hold, worst hold slack, 5% derate
      - at least 0 ns
-     - not yet built
-     - not yet built
-     - OpenROAD flow
-     - not yet built: the flow script is not written
+     - 0.115
+     - 0.115 (fast)
+     - OpenROAD flow, CI
+     - met
 
 Rows of the project's own (``signoff/didtia.toml``):
 
@@ -404,49 +408,49 @@ Rows of the project's own (``signoff/didtia.toml``):
      - 0.30 to 0.60 V
      - 0.430
      - 0.301 (ss_cold), 0.523 (ff_cold)
-     - extracted core, R1
+     - extracted core, CI
      - met
    * - op_vg_headroom, vdd less G
      - at least 0.05 V
      - 0.192
      - 0.172 (ss_hot)
-     - extracted core, R1
+     - extracted core, CI
      - met
    * - op_va_headroom, A less VDSAT of MB
      - at least 0.1 V
      - 0.282
      - 0.159 (ss_hot)
-     - extracted core, R1
+     - extracted core, CI
      - met
    * - op_drain, lower of d_sig and d_ref
      - at least 0.75 V
      - 0.868
      - 0.815 (ss_hot)
-     - extracted core, R1
+     - extracted core, CI
      - met
    * - op_output_cm, output common mode
      - at least 0.75 V
      - 0.905
      - 0.795 (ss_hot)
-     - extracted core, R1
+     - extracted core, CI
      - met
    * - op_output_headroom, vdd less output common mode
      - at least 0.18 V
      - 0.290
      - 0.242 (ss_cold)
-     - extracted core, R1
+     - extracted core, CI
      - met
    * - op_x, x of M1
      - at least 10
      - 5.9
      - 5.0 (ss_hot)
-     - extracted core, R1
+     - extracted core, CI
      - missed after three attempts (F1, F2), on signoff/pending
    * - op_saturation, least vds - vdsat
      - at least 0 V
      - 0.082
      - 0.020 (ss_hot)
-     - extracted core, R1
+     - extracted core, CI
      - met
    * - offset_light, output offset at 50 uA DC
      - within +-10 mV, mean and 3 sigma of 30 samples at tt
@@ -458,49 +462,49 @@ Rows of the project's own (``signoff/didtia.toml``):
      - at most 1 mV
      - 0.063
      - 0.122 (ss_cold)
-     - extracted core, DS, R1
+     - extracted core, DS, CI
      - met
    * - eye_corr_drift, drift of corr over the pattern
      - at most 0.2 mV
      - 0.031
      - 0.068 (ff_cold)
-     - extracted core, DS, R1
+     - extracted core, DS, CI
      - met
    * - hold_drift, output drift over 2 ms of hold
      - at most 0.5 mV
      - 0.0012
      - 0.0055 (ff_cold)
-     - extracted core, gate netlist, R2
+     - extracted core, gate netlist, CI
      - met
    * - release_kick, step of corr - cref at release
      - at most 1 mV
      - 0.29
      - 0.36 (ss_cold)
-     - extracted core, gate netlist, R2
+     - extracted core, gate netlist, CI
      - met
    * - release_sequence, fall of hold across RELEASE
      - at least 0.9 V
      - 1.20
      - 1.08 (ss_hot)
-     - extracted core, gate netlist, R2
+     - extracted core, gate netlist, CI
      - met
    * - test_exit, output 10 us after test_en falls
      - at most 1 mV
-     - 0.0024
+     - 0.0028
      - 0.011 (ss_hot)
-     - extracted core, gate netlist, R2
+     - extracted core, gate netlist, CI
      - met
    * - steer_gain, output offset against corr
      - at least 0.3 V/V
      - 0.592
      - 0.572 (ss_cold)
-     - extracted core, R1
+     - extracted core, CI
      - met
    * - corr_window, margin of the corr range
      - at least 0 V
      - 0.212
      - 0.165 (ss_cold)
-     - extracted core, R1
+     - extracted core, CI
      - met
    * - hold_drift_mismatch, drift over 2 ms of hold
      - at most 0.5 mV, mean and 3 sigma of 30 samples at ss_hot
@@ -518,13 +522,13 @@ Rows of the project's own (``signoff/didtia.toml``):
      - 0.9 to 1.1 of its operating point
      - 1.000
      - 1.000 (every corner)
-     - extracted core, R1
+     - extracted core, CI
      - met
    * - startup_leg, start-up by the start-up leg
      - at most 1 us
      - 0.18
      - 0.21 (ss_hot, 100 us)
-     - extracted core, R1
+     - extracted core, CI
      - met
    * - op_va_headroom_mismatch, A less VDSAT of MB
      - at least 0.1 V in each of 30 samples at ss_hot
@@ -554,13 +558,19 @@ Rows of the project's own (``signoff/didtia.toml``):
      - at most 5 mV
      - 9.1
      - 12.5 (ff_cold)
-     - extracted core, R1, CI
+     - extracted core, CI
      - missed after three attempts (F12), on signoff/pending
    * - overload_drive, output swing during the pulse
      - at least 300 mV
      - 509
      - 464 (ss_cold)
-     - extracted core, R1
+     - extracted core, CI
+     - met
+   * - model_zt, transimpedance at 100 MHz of the fitted model
+     - at least 56 dBOhm
+     - 58.2
+     - 57.8 (ff_cold)
+     - model fitted to the extracted core and schematic blocks, CI
      - met
 
 The transimpedance dips 1.0 to 1.4 dB below its 100 MHz figure near 2 to 3 MHz, where the
@@ -700,7 +710,7 @@ extracted core.
      - CI
    * - noise
      - at most 20 pA/rtHz
-     - 18.0 (ffhl)
+     - 19.1 (ffhl)
      - CI
    * - loop_pm
      - at least 60 deg
@@ -725,39 +735,39 @@ extracted core.
    * - op_vx
      - 0.30 to 0.60 V
      - 0.420 (ffhl), 0.446 (sshc)
-     - R4
+     - CI
    * - op_vg_headroom
      - at least 0.05 V
      - 0.172 (ffhl)
-     - R4
+     - CI
    * - op_va_headroom
      - at least 0.1 V
      - 0.164 (ffhl)
-     - R4
+     - CI
    * - op_drain
      - at least 0.75 V
      - 0.756 (ffhl)
-     - R4
+     - CI
    * - op_output_cm
      - at least 0.75 V
      - 0.781 (ffhl)
-     - R4
+     - CI
    * - op_saturation
      - at least 0 V
      - 0.053 (ffhl)
-     - R4
+     - CI
    * - steer_gain
      - at least 0.3 V/V
      - 0.587 (ffhl)
-     - R4
+     - CI
    * - corr_window
      - at least 0 V
      - 0.172 (ffhl)
-     - R4
+     - CI
    * - hold_drift_mismatch
      - at most 0.5 mV, mean and 3 sigma of 30 samples
      - 0.288 (ffhl)
-     - R4
+     - CI
 
 ffhl is the hardest case for the band and for the drains. Note that d_sig and d_ref sit only
 6 mV above their 0.75 V budget there.
