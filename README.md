@@ -28,51 +28,52 @@ reads the current it applied.
 
 ## Results
 
-The figures below are from `signoff run` on commit 5794c7d, in .ci/run on a clean clone on
-2026-12-22 (22.7 minutes on 8 cores, ending SIGNOFF OPEN for didtia and crossings and SIGNOFF
-PASS for rgc_core). The core (`rgc_core`) is drawn and simulated extracted, with capacitance
-only, in every bench; the other blocks are simulated from their schematics. The worst column is
-over tt, ss_cold, ss_hot and ff_cold; the crossings (ffhl: ff, 1.08 V, 85 C, wcs; sshc: ss,
-1.32 V, -20 C, bcs) are in `signoff/crossings.toml`.
+The figures below are from `signoff run` on commit 0475147, in .ci/run on a clean clone on
+2026-12-23 (18.7 minutes on 8 cores, ending SIGNOFF OPEN for didtia and crossings, with only
+the rows of `signoff/pending` open, and SIGNOFF PASS for rgc_core). The core (`rgc_core`) is
+drawn and simulated extracted, with capacitance only, in every bench; the other blocks are
+simulated from their schematics. The worst column is over tt, ss_cold, ss_hot and ff_cold; the
+crossings (ffhl: ff, 1.08 V, 85 C, wcs; sshc: ss, 1.32 V, -20 C, bcs) are in
+`signoff/crossings.toml`. `doc/datasheet.rst` gives every row with its typical figure.
 
 | Row | Limit | Worst (corner) | Crossings worst | Source | State |
 |---|---|---|---|---|---|
 | Transimpedance at 100 MHz | at least 56 dBOhm | 57.7 (ff_cold) | 57.7 (sshc) | extracted core | met |
 | -3 dB bandwidth, 0.3 pF | at least 2.0 GHz | 2.33 (ss_hot) | 2.26 (ffhl) | extracted core | met |
-| Input noise, 10 MHz to 2.5 GHz | at most 20 pA/rtHz | 18.2 (ss_hot) | 18.0 (ffhl) | extracted core | met |
-| Output offset, 30 samples | within +-10 mV (mean and 3 sigma) | 5.1 (tt) | | schematic, extracted core | met |
+| Input noise, 10 MHz to 2.5 GHz | at most 20 pA/rtHz | 19.4 (ss_hot) | 19.1 (ffhl) | extracted core | met |
+| Output offset, 30 samples | within +-10 mV (mean and 3 sigma) | 5.1 (tt) | | schematic mismatch, extracted core | met |
 | Eye opening over 100 MHz gain times 50 uA | at least 0.6 | 0.986 (ss_hot) | | extracted core | met |
 | PRBS7 bit errors (function) | 0 | 0 | | extracted core | met |
-| DC transimpedance from codes 1 and 6 | within +-1.5 dB | -1.22 (ss_hot); -1.33 with 30 samples | -1.15 (ffhl) | extracted core | met |
+| DC transimpedance from codes 1 and 6 | within +-1.5 dB | -1.22 (ss_hot); -1.33 with 30 samples | -1.15 (ffhl) | extracted core, sequencer gates | met |
 | Supply current, normal mode | at most 14 mA (tt) | 8.71 | | extracted core | met |
 | Loop phase margin | at least 60 deg | 76.2 (ff_cold) | 76.0 (sshc) | extracted core | met |
 | Bias start-up after the ramp | at most 5 us | 0.21 (ss_hot) | 0.21 (ffhl) | extracted core | met |
+| Model against transistors on bandwidth | within +-10% | -3.05 (ff_cold) | | model against extracted core | met |
+| Sequencer bench on the model, failures and checks | 0, at least 8 | 0 failures, 35 checks | | model with the Verilated sequencer | met |
+| Unknown output bits after reset, bits checked | 0, at least 5 | 0 of 6 | | gate netlist in Icarus | met |
+| Flow violations, setup and hold slack (5% derate) | 0, at least 0 ns | 0; 6.13 ns (slow); 0.115 ns (fast) | | OpenROAD flow | met |
 | Peaking (stretch) | at most 1 dB | 0.36 (ss_cold) | 0.07 | extracted core | met |
 | Bandwidth (stretch) | at least 2.5 GHz | 2.33 (ss_hot) | 2.26 (ffhl) | extracted core | missed |
 | Supply to output, 1 MHz to 5 GHz (own row) | at most -12 dB | -13.3 (ff_cold) | -14.1 (sshc) | extracted core | met |
 | Overload recovery (own row) | at most 5 mV | 12.5 (ff_cold) | 12.7 (sshc) | extracted core | missed, on `signoff/pending` |
 | Release kick with mismatch (own row) | at most 1 mV | 10.6 (tt) | | extracted core | missed, on `signoff/pending` |
-| Model, logic bench, reset test, flow | | | | | built after that run, see below |
-
-The model's rows (model_bw, model_zt) came after that run. Their figures are in `doc/model.rst`,
-from `make model` at each corner.
-
-The sequencer's reset test, flow and co-simulation bench came later and are not in that run.
-`signoff sim` of each on commit cccd2be gave 0 unknown output bits of 6 after reset, 0 routing
-violations with 6.13 ns of setup and 0.115 ns of hold slack (the worst of the slow and fast
-corners with a 5% derate), and 0 failures in 35 checks of the co-simulation, run with the
-model (`model/didtia.va`) and its fit (`scripts/model.tcl`) in place (`doc/logic.rst`).
 
 The other rows of the project's own (headroom, mismatch of A and of the output common mode,
-hold drift, start-up leg) are met, except x of M1 (5.0 at ss_hot against 10). The drawn core
-has zero DRC errors and matches its schematic, and the planted start-up and layout faults are
-caught (`doc/layout.rst`, `doc/design_review.rst`).
+hold drift, start-up leg, the model's transimpedance of 57.8 dBOhm at ff_cold) are met, except
+x of M1 (4.95 at ss_hot against 10). The drawn core has zero DRC errors and matches its
+schematic. The four planted faults (no start-up leg, M1's gate off its strap in the layout,
+the post-amplifier's loads at half length, hold without its asynchronous clear) are caught in
+the same run. PRBS15 on the model (`make eye-long`) gives an eye ratio of 0.945 with no bit
+errors (`doc/model.rst`).
 
 ## Using it
 
-The project needs, on PATH: ngspice 45, OpenVAF, xschem, Yosys (with read_slang), Icarus Verilog,
-Magic, netgen, KLayout (and its Python module in `$PYTHON_EXE`), tclsh and make, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), and `signoff`,
-the sign-off command of this machine. Only a last line of `SIGNOFF PASS` from `signoff run`
+The project needs, on PATH: ngspice 45, OpenVAF, Verilator with a C++ compiler (for ngspice's
+vlnggen), xschem, Yosys (with read_slang), Icarus Verilog 13, Magic, netgen, KLayout (and its
+Python module in `$PYTHON_EXE`), OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`
+(default /opt/orfs/flow), tclsh and make, the IHP SG13G2 kit under `$PDK_ROOT` (default
+/opt/pdk), and `signoff`, the sign-off command of this machine. `make datasheet` also needs
+gnuplot, which it installs. Only a last line of `SIGNOFF PASS` from `signoff run`
 is signed off; `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`.
 
 | Command | What it does |
