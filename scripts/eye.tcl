@@ -36,7 +36,7 @@ proc eye::read_wave {path} {
 
 # the one 'eye_reference = value' line of the run's log
 proc eye::read_reference {path} {
-    set found [regexp -all -inline -line {^\s*eye_reference\s*=\s*(\S+)\s*$} [join [files::read_lines eye $path] \n]]
+    set found [regexp -all -inline -line {^\s*eye_reference\s*=\s*(\S+)\s*$} [files::read_text eye $path]]
     if {[llength $found] != 2} {fail "$path needs exactly one line 'eye_reference = value'"}
     set value [lindex $found 1]
     if {![string is double -strict $value] || $value <= 0} {fail "$path: eye_reference is '$value'"}

@@ -490,10 +490,8 @@ proc model::simulate {deck params {extra {}} {osdi {}} {cells 1}} {
     set status [catch {exec sh -c "cd '$folder' && SPICE_USERINIT_DIR='$folder' ngspice -b deck.sp > run.log 2>&1"} message]
     set log [join [read_lines [file join $folder run.log]] \n]
     if {$status} {fail "ngspice failed on $deck: $message (see $folder/run.log)"}
-    foreach pattern {{^(Error|ERROR)} {[Tt]imestep too small} {simulation\(s\) aborted} {Transient op}
-                     {not available or has zero length} {no such vector} {Could not find include}} {
-        if {[regexp -line $pattern $log match]} {fail "$deck: '$match' in $folder/run.log"}
-    }
+    set fault [files::ngspice_fault $log]
+    if {$fault ne ""} {fail "$deck: '$fault' in $folder/run.log"}
     set figures {}
     foreach {- name value} [regexp -all -inline -line {^\s*(\w+)\s*=\s*(\S+)} $log] {
         if {![string is double -strict $value]} {fail "$deck: $name = $value"}

@@ -1,6 +1,8 @@
 # Usage: tclsh scripts/sequencer.tcl ?CARD?
 # Runs benches/sequencer.sp in $SIGNOFF_DIR, else build/sequencer, on the model card CARD or on
 # one that scripts/model.tcl fits at the signoff corner.
+source [file join [file dirname [file normalize [info script]]] files.tcl]
+
 namespace eval sequencer {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable period_ns 10.0
@@ -294,14 +296,6 @@ proc sequencer::check {rows plan} {
 }
 
 # RUN
-proc sequencer::read_text {path} {
-    if {![file readable $path]} {fail "no file $path"}
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc sequencer::write_text {path text} {
     set channel [open $path w]
     puts $channel $text
@@ -339,7 +333,7 @@ proc sequencer::run {folder card} {
 
     # COMPILE
     set osdi $folder/didtia.osdi
-    if {[catch {exec openvaf --target_cpu generic $model -o $osdi >& $folder/openvaf.log}] || ![file exists $osdi]} {
+    if {[catch {exec tclsh $root/scripts/model.tcl compile $osdi >& $folder/openvaf.log}]} {
         fail "openvaf failed, see $folder/openvaf.log"
     }
     if {[catch {exec sh -c "cd '$folder' && ngspice vlnggen -- --top-module sequencer_cosim \
@@ -355,7 +349,7 @@ proc sequencer::run {folder card} {
         set models $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
         set header [list ".lib $models/cornerMOSlv.lib mos_tt" ".temp 27" ".param vdd=1.2"]
     }
-    set lines [split [string trimright [read_text $root/benches/sequencer.sp]] \n]
+    set lines [split [string trimright [files::read_text sequencer $root/benches/sequencer.sp]] \n]
     set body {}
     foreach line [lrange $lines 1 end] {
         if {[regexp {^\.include\s+(\S+)\s*$} $line -> path] && $path ne "commands.inc"} {
@@ -365,17 +359,15 @@ proc sequencer::run {folder card} {
     }
     write_text $folder/commands.inc [stimulus]
     write_text $folder/deck.sp [join [list [lindex $lines 0] {*}$header ".include $card" {*}$body .end] \n]
-    set init [read_text $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit]
+    set init [files::read_text sequencer $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit]
     write_text $folder/.spiceinit "set num_threads=1\nset ng_nomodcheck\n$init\nosdi $osdi"
 
     # SIMULATE
     set status [catch {exec sh -c "cd '$folder' && SPICE_USERINIT_DIR='$folder' PDK=ihp-sg13g2 ngspice -b deck.sp > run.log 2>&1"}]
-    set log [read_text $folder/run.log]
+    set log [files::read_text sequencer $folder/run.log]
     if {$status} {fail "ngspice failed, see $folder/run.log"}
-    foreach pattern {{^(Error|ERROR)} {[Tt]imestep too small} {simulation\(s\) aborted}
-                     {Transient op} {no such vector} {Could not find include}} {
-        if {[regexp -line $pattern $log match]} {fail "'$match' in $folder/run.log"}
-    }
+    set fault [files::ngspice_fault $log]
+    if {$fault ne ""} {fail "'$fault' in $folder/run.log"}
     if {[catch {read_table $folder/sequencer.txt} rows]} {fail $rows}
     if {[catch {check $rows [plan]} result]} {fail $result}
     return $result
