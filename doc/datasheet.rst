@@ -190,6 +190,8 @@ the sequence of the testmode bench:
    never integrates DAC current. Then lower test_en.
 
 STEP is ignored unless held and stops at code 7. CLEAR returns the code to 0 and stays held.
+A command on the clock right after HOLD is taken as if held: STEP there gives code 1 with
+dac_on, and RELEASE keeps dac_on low and drops hold 16 clocks later. No command is dropped.
 Lowering test_en at any time clears every flop at once, which releases hold without the
 16-clock wait, and the loop then takes a few microseconds to take out the DAC step still in its
 sense filters.

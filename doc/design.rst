@@ -66,7 +66,7 @@ Sequencer
 
 ``rtl/sequencer.sv`` takes one command a clock from the tester. Every flop is cleared
 asynchronously while rst_n or test_en is low, and test_en is synchronised before commands are
-accepted. Yosys maps it to 87 cells of sg13g2_stdcell, and the gate netlist runs on
+accepted. Yosys maps it to 95 cells of sg13g2_stdcell, and the gate netlist runs on
 transistors in the testmode bench.
 
 .. list-table::
@@ -77,7 +77,8 @@ transistors in the testmode bench.
      - Action
    * - HOLD
      - 00
-     - hold rises, then dac_on with code 0 on the next clock
+     - hold rises, then dac_on with code 0 on the next clock, where a STEP or RELEASE is
+       taken as if held
    * - STEP
      - 01
      - code rises by one, up to 7, only while held

@@ -7,6 +7,10 @@ the gate netlist in Icarus. The stock OpenROAD flow places and routes it at the 
 corners. The co-simulation bench drives the front end's model from the Verilated RTL in
 ngspice. The last three are command benches of ``signoff/didtia.toml`` with no corners.
 
+The Icarus testbench also sends STEP and RELEASE on the clock right after HOLD, which the
+sequencer takes as if held (design review R4-5). Run on the RTL before that change, the same
+testbench failed four of its 30 checks, since the command was dropped there.
+
 Reset test
 ----------
 

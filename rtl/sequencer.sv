@@ -68,11 +68,19 @@ module sequencer (
 
                 // The DAC's gated bias settles for about 0.9 us after dac_on rises, so
                 // ready waits 2.56 us at the fastest tester clock of 100 MHz.
+                // A command on the arming clock is taken as if already held, so the tester
+                // never loses one. CLEAR and HOLD change nothing there.
                 ARMING: begin
                     state  <= HELD;
                     dac_on <= 1'b1;
                     code   <= 3'd0;
                     count  <= HOLD_WAIT;
+                    if (accept && cmd == CMD_STEP) code <= 3'd1;
+                    if (accept && cmd == CMD_RELEASE) begin
+                        state  <= RELEASING;
+                        dac_on <= 1'b0;
+                        count  <= RELEASE_WAIT;
+                    end
                 end
 
                 HELD: begin

@@ -42,6 +42,17 @@ module sequencer_tb;
         cmd_valid = 1'b0;
     endtask
 
+    // Two commands on consecutive clocks
+    task automatic command_pair(input [1:0] first, input [1:0] second);
+        @(negedge clk);
+        cmd = first;
+        cmd_valid = 1'b1;
+        @(negedge clk);
+        cmd = second;
+        @(negedge clk);
+        cmd_valid = 1'b0;
+    endtask
+
     task automatic clocks(input integer count);
         repeat (count) @(negedge clk);
     endtask
@@ -100,6 +111,28 @@ module sequencer_tb;
         expect_ready(0, "STEP and CLEAR keep the wait after HOLD");
         clocks(1);
         expect_ready(1, "ready 256 clocks after HOLD with commands in the wait");
+        repeat (7) command(2'b01);
+
+        // STEP or RELEASE on the clock right after HOLD
+        command(2'b10);
+        clocks(16);
+        expect_outputs(0, 0, 0, "released before the arming cases");
+        command_pair(2'b00, 2'b01);
+        expect_outputs(1, 1, 1, "STEP on the arming clock is taken");
+        clocks(254);
+        expect_ready(0, "STEP on the arming clock keeps the wait after HOLD");
+        clocks(1);
+        expect_ready(1, "ready 256 clocks after HOLD with STEP on the arming clock");
+        command(2'b10);
+        clocks(16);
+        command_pair(2'b00, 2'b10);
+        expect_outputs(0, 0, 1, "RELEASE on the arming clock keeps dac_on low");
+        clocks(15);
+        expect_outputs(0, 0, 1, "hold still asserted 15 clocks after RELEASE on the arming clock");
+        clocks(1);
+        expect_outputs(0, 0, 0, "hold released 16 clocks after RELEASE on the arming clock");
+        command(2'b00);
+        clocks(2);
         repeat (7) command(2'b01);
 
         // test_en falling at code 7 with the clock stopped
