@@ -42,11 +42,22 @@ build/logic/sequencer.spice: build/logic/sequencer.v scripts/gates_to_spice.tcl
 	tclsh scripts/gates_to_spice.tcl $< $(STDCELL_SPICE) $@
 
 # SIMULATION
-sim: all
-	tclsh scripts/sim.tcl $(BENCH) $(CORNER) $(VDD) $(TEMP) $(RES) $(CAP)
+# Drawn cells run extracted, as in sign-off, unless VIEW=schematic.
+DRAWN := rgc_core
+VIEW ?= extracted
+ifeq ($(filter $(VIEW),extracted schematic),)
+$(error VIEW must be extracted or schematic, not $(VIEW))
+endif
+SIM_EXTRACTED := $(if $(filter extracted,$(VIEW)),$(DRAWN))
 
-eye: all
-	tclsh scripts/sim.tcl eye $(CORNER) $(VDD) $(TEMP) $(RES) $(CAP)
+sim: all $(SIM_EXTRACTED:%=build/extracted/%.spice)
+	DIDTIA_EXTRACTED="$(SIM_EXTRACTED)" tclsh scripts/sim.tcl $(BENCH) $(CORNER) $(VDD) $(TEMP) $(RES) $(CAP)
+
+eye: all $(SIM_EXTRACTED:%=build/extracted/%.spice)
+	DIDTIA_EXTRACTED="$(SIM_EXTRACTED)" tclsh scripts/sim.tcl eye $(CORNER) $(VDD) $(TEMP) $(RES) $(CAP)
+
+build/extracted/%.spice: build/layout/%.gds build/netlist/%.spice
+	signoff extract signoff/$*.toml $*
 
 # MODEL
 # make model takes the signoff corners (tt, ss_cold, ss_hot, ff_cold); the default mos_tt of make sim
@@ -86,7 +97,6 @@ clean:
 # LAYOUT
 PYTHON_EXE ?= /opt/eda/bin/python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-PEX_NETLISTS := build/pex/netlist
 
 .PHONY: layout drc lvs pex layout-png
 
@@ -105,11 +115,8 @@ lvs: all layout
 	signoff run signoff/rgc_core.toml --only lvs
 
 pex: all layout
-	signoff extract signoff/rgc_core.toml rgc_core
-	@mkdir -p $(PEX_NETLISTS)
-	cp $(filter-out build/netlist/rgc_core.spice,$(NETLISTS)) $(PEX_NETLISTS)/
-	cp build/extracted/rgc_core.spice $(PEX_NETLISTS)/rgc_core.spice
-	DIDTIA_NETLISTS=$(PEX_NETLISTS) DIDTIA_RUNS=build/pex/sim tclsh scripts/sim.tcl ac mos_tt 1.2 27 res_typ cap_typ
+	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+	DIDTIA_EXTRACTED="$(DRAWN)" DIDTIA_RUNS=build/pex/sim tclsh scripts/sim.tcl ac mos_tt 1.2 27 res_typ cap_typ
 
 layout-png: doc/rgc_core.png
 

@@ -1,6 +1,7 @@
 # Usage: tclsh scripts/sim.tcl BENCH ?CORNER VDD TEMP RES CAP? ?NAME=VALUE ...?
 # Runs one bench deck outside signoff, for design work: make sim, make eye.
-# DIDTIA_NETLISTS and DIDTIA_RUNS move the cell netlists and the run folders elsewhere.
+# DIDTIA_EXTRACTED lists the drawn cells to simulate from build/extracted instead of their
+# schematics, DIDTIA_NETLISTS moves the schematic netlists and DIDTIA_RUNS the run folders.
 set root [file dirname [file dirname [file normalize [info script]]]]
 set arguments [lassign $argv bench corner vdd temp res cap]
 foreach {name default} {corner mos_tt vdd 1.2 temp 27 res res_typ cap cap_typ} {
@@ -34,7 +35,20 @@ write_text $folder/.spiceinit "set num_threads=1\nset ng_nomodcheck\n$init"
 # CELL NETLISTS
 set cells {}
 set netlists [expr {[info exists env(DIDTIA_NETLISTS)] ? $env(DIDTIA_NETLISTS) : "$root/build/netlist"}]
-foreach path [lsort [glob $netlists/*.spice]] {
+set extracted [expr {[info exists env(DIDTIA_EXTRACTED)] ? $env(DIDTIA_EXTRACTED) : ""}]
+set schematics [lsort [glob $netlists/*.spice]]
+foreach cell $extracted {
+    if {[lsearch -exact $schematics $netlists/$cell.spice] < 0} {error "no schematic netlist of $cell in $netlists"}
+}
+foreach path $schematics {
+    set cell [file rootname [file tail $path]]
+    if {$cell in $extracted} {
+        set path $root/build/extracted/$cell.spice
+        if {![file exists $path]} {error "no extracted netlist $path"}
+        puts "$cell: extracted layout, $path"
+    } else {
+        puts "$cell: schematic, $path"
+    }
     set text [read_text $path]
     regsub -all -line {^\*\*(\.subckt|\.ends)} $text {\1} text
     regsub -all -line {^\.end\s*$} $text {} text
