@@ -73,8 +73,8 @@ unset label 2
 set output "doc/supply_rejection.png"
 set xrange [1e6:5e9]
 set yrange [-50:-5]
-set ylabel "Supply to differential output (dB)"
-set title "Supply to output gain, no light, extracted core"
+set ylabel "Ripple at the vdd pin to differential output (dB)"
+set title "Supply to output gain, referred to the vdd pin, no light, extracted blocks"
 set key bottom left horizontal
 set arrow 1 from 1e6, -12 to 5e9, -12 nohead ls 9
 set label 1 "-12 dB" at 1.3e6, -11 font "sans,8"
