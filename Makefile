@@ -90,7 +90,9 @@ PEX_NETLISTS := build/pex/netlist
 
 .PHONY: layout drc lvs pex layout-png
 
-layout: build/layout/rgc_core.gds
+LAYOUT_CONFIGS := signoff/rgc_core.toml signoff/postamp.toml
+
+layout: build/layout/rgc_core.gds build/layout/postamp.gds
 
 build/layout/rgc_core.gds: layout/rgc_core.tcl layout/extblock.py
 	@mkdir -p build/layout
@@ -98,22 +100,34 @@ build/layout/rgc_core.gds: layout/rgc_core.tcl layout/extblock.py
 	@grep -q "DRC errors in Magic: 0" build/layout/magic.log || { grep "DRC errors" build/layout/magic.log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
 
+# The core's script clears every GDS in build/layout, so postamp is drawn after it.
+build/layout/postamp.gds: layout/postamp.tcl layout/draw.tcl layout/extblock.py build/layout/rgc_core.gds
+	@mkdir -p build/layout/postamp
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/postamp.tcl > build/layout/postamp/magic.log 2>&1 || { tail -20 build/layout/postamp/magic.log; exit 1; }
+	@grep -q "DRC errors in Magic: 0" build/layout/postamp/magic.log || { grep "DRC errors" build/layout/postamp/magic.log; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
+
 drc: all layout
-	signoff run signoff/rgc_core.toml --only drc
+	for config in $(LAYOUT_CONFIGS); do signoff run $$config --only drc || exit 1; done
 
 lvs: all layout
-	signoff run signoff/rgc_core.toml --only lvs
+	for config in $(LAYOUT_CONFIGS); do signoff run $$config --only lvs || exit 1; done
 
 pex: all layout
 	signoff extract signoff/rgc_core.toml rgc_core
+	signoff extract signoff/postamp.toml postamp
 	@mkdir -p $(PEX_NETLISTS)
-	cp $(filter-out build/netlist/rgc_core.spice,$(NETLISTS)) $(PEX_NETLISTS)/
+	cp $(filter-out build/netlist/rgc_core.spice build/netlist/postamp.spice,$(NETLISTS)) $(PEX_NETLISTS)/
 	cp build/extracted/rgc_core.spice $(PEX_NETLISTS)/rgc_core.spice
+	cp build/extracted/postamp.spice $(PEX_NETLISTS)/postamp.spice
 	DIDTIA_NETLISTS=$(PEX_NETLISTS) DIDTIA_RUNS=build/pex/sim tclsh scripts/sim.tcl ac mos_tt 1.2 27 res_typ cap_typ
 
-layout-png: doc/rgc_core.png
+layout-png: doc/rgc_core.png doc/postamp.png
 
 doc/rgc_core.png: build/layout/rgc_core.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py $< $@
+
+doc/postamp.png: build/layout/postamp.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py $< $@
 
 # DATASHEET

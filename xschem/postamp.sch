@@ -101,8 +101,6 @@ N 1480 -120 1480 -30 {}
 N 1220 30 1220 60 {}
 N 1220 60 1370 60 {}
 N 1370 60 1480 60 {}
-N 1480 60 1600 60 {}
-N 1600 60 1600 90 {}
 N 1480 30 1480 60 {}
 N 1370 60 1370 120 {}
 N 1920 -70 1920 -30 {}
@@ -145,14 +143,11 @@ C {sg13g2_pr/rppd.sym} 1220 -330 0 0 {name=RL1 w=4e-6 l=4.75e-6 model=rppd body=
 C {sg13g2_pr/sg13_lv_pmos.sym} 1060 -330 0 0 {name=MPP l=0.18u w=80u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -150 0 0 {name=M1C l=0.14u w=48u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M1 l=0.13u w=61u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1300 -190 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1480 -330 0 0 {name=RL2 w=4e-6 l=4.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1620 -330 0 1 {name=MPN l=0.18u w=80u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -150 0 1 {name=M2C l=0.14u w=48u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 1 {name=M2 l=0.13u w=61u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1400 -190 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1350 150 0 0 {name=MT l=0.3u w=848u ng=106 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1600 120 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -100 0 0 {name=M3 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -100 0 1 {name=M4 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 2050 0 0 0 {name=RS w=2e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -209,7 +204,6 @@ C {lab_pin.sym} 1220 -150 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1180 0 0 0 {name=l44 lab=dsig}
 C {lab_pin.sym} 1220 0 0 1 {name=l45 lab=vss}
 C {lab_pin.sym} 1300 -220 0 1 {name=l46 lab=outp}
-C {lab_pin.sym} 1300 -160 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 1480 -360 0 0 {name=l48 lab=vdd}
 C {lab_pin.sym} 1600 -360 0 0 {name=l49 lab=vdd}
 C {lab_pin.sym} 1600 -330 0 0 {name=l50 lab=vdd}
@@ -219,11 +213,9 @@ C {lab_pin.sym} 1480 -150 0 0 {name=l53 lab=vss}
 C {lab_pin.sym} 1520 0 0 1 {name=l54 lab=dref}
 C {lab_pin.sym} 1480 0 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 1400 -220 0 0 {name=l56 lab=outn}
-C {lab_pin.sym} 1400 -160 0 0 {name=l57 lab=vss}
 C {lab_pin.sym} 1330 150 0 0 {name=l58 lab=ibias}
 C {lab_pin.sym} 1370 180 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 1370 150 0 1 {name=l60 lab=vss}
-C {lab_pin.sym} 1600 150 0 1 {name=l61 lab=vss}
 C {lab_pin.sym} 1920 -130 0 1 {name=l62 lab=outp}
 C {lab_pin.sym} 1880 -100 0 0 {name=l63 lab=corr}
 C {lab_pin.sym} 1920 -100 0 1 {name=l64 lab=vss}
@@ -259,15 +251,12 @@ T {about 320 Ohm} 1240 -340 0 0 0.2 0.2 {}
 T {40 units bleed 0.95 mA, CM 0.795 V at ss_hot} 900 -400 0 0 0.2 0.2 {}
 T {cascode, low VGS for the pair} 1140 -100 0 0 0.2 0.2 {}
 T {gm 13 mS, wide fingers, low VT} 1140 50 0 0 0.2 0.2 {}
-T {outp routing} 1310 -170 0 0 0.2 0.2 {}
 T {matches RL1} 1380 -340 0 0 0.2 0.2 {}
 T {matches MPP} 1660 -300 0 0 0.2 0.2 {}
 T {matches M1C} 1560 -130 0 0 0.2 0.2 {}
 T {matches M1} 1560 20 0 0 0.2 0.2 {}
-T {outn routing} 1330 -110 0 0 0.2 0.2 {}
 T {tail, 106 units of 8 um, about 2.5 mA} 1290 200 0 0 0.2 0.2 {}
 T {VDSAT of MT hardly falls with width, so the room comes from the pair} 1290 230 0 0 0.2 0.2 {}
-T {tail routing} 1610 140 0 0 0.2 0.2 {}
 T {STEERING} 1880 -320 0 0 0.4 0.4 {}
 T {corr up pulls outp down} 1840 -250 0 0 0.2 0.2 {}
 T {reference side} 2140 -250 0 0 0.2 0.2 {}

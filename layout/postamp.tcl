@@ -1,0 +1,271 @@
+# Lengths are in um.
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+
+# SIZES
+# MOS: W, L and fingers of one device, drawn as equal units (units per half for the pairs).
+# Stacks are series pairs of single fingers of width W. Resistors: W and L of one half.
+set sizes {
+    M1  {W 61  L 0.13 fingers 4   units 2}
+    M1C {W 48  L 0.14 fingers 6   units 2}
+    M3  {W 24  L 0.13 fingers 12  units 2}
+    MX  {W 24  L 0.13 fingers 6   units 2}
+    MPP {W 80  L 0.18 fingers 40  units 1}
+    MPD {W 2   L 0.18 stacks 4}
+    MT  {W 848 L 0.3  fingers 106 units 2}
+    MS  {W 72  L 0.3  fingers 9   units 1}
+    MSX {W 112 L 0.3  fingers 14  units 1}
+    MB  {W 8   L 0.3  stacks 4}
+    MBR {W 8   L 0.3  stacks 4}
+    RL  {W 4   L 4.75 units 2}
+    RS  {W 2   L 1}
+    CX  {W 7.5 L 7.5}
+}
+
+# NETS
+# A is the signal half (dsig, outp), B the reference half.
+set halves {
+    A {out outp other outn cas cas_p steer steer_p cross cross_p in dsig control corr}
+    B {out outn other outp cas cas_n steer steer_n cross cross_n in dref control cref}
+}
+
+# Short nets take the tracks next to their rows.
+set near_nets {outp outn dsig dref}
+
+# The cells go to a folder of their own, because the core's script clears build/layout.
+set out [file normalize [file join [file dirname [info script]] .. build layout postamp]]
+file mkdir $out
+cd $out
+file delete {*}[glob -nocomplain *.mag ../postamp.gds]
+
+# HELPERS
+proc size {device key} {
+    return [dict get $::sizes $device $key]
+}
+
+proc net {name part} {
+    if {[dict exists $::halves $part $name]} {return [dict get $::halves $part $name]}
+    return $name
+}
+
+proc finger_width {device} {
+    return [expr {double([size $device W]) / [size $device fingers]}]
+}
+
+proc unit_fingers {device} {
+    return [expr {[size $device fingers] / [size $device units]}]
+}
+
+# Sources on even columns, drains on odd ones
+proc columns {fingers source drain} {
+    set columns {}
+    for {set column 0} {$column <= $fingers} {incr column} {
+        lappend columns [expr {$column % 2 ? $drain : $source}]
+    }
+    return $columns
+}
+
+# ABBA, ABBA-ABBA and so on
+proc centroid {units} {
+    set order {}
+    for {set unit 0} {$unit < $units} {incr unit} {
+        lappend order {*}[expr {$unit % 2 ? {B A} : {A B}}]
+    }
+    return $order
+}
+
+proc pair {row device type source drain gate side} {
+    set fingers [unit_fingers $device]
+    foreach part [centroid [size $device units]] {
+        mos $row $type [finger_width $device] [size $device L] \
+            [columns $fingers [net $source $part] [net $drain $part]] [net $gate $part] $side
+    }
+}
+
+proc single {row device type source drain gate {units 1}} {
+    set fingers [expr {[size $device fingers] / $units}]
+    mos $row $type [finger_width $device] [size $device L] [columns $fingers $source $drain] $gate bottom
+}
+
+proc stacks {row device type low high gate count} {
+    for {set stack 0} {$stack < $count} {incr stack} {
+        mos $row $type [size $device W] [size $device L] [list $low "" $high] $gate bottom
+    }
+}
+
+proc pair_dummy {row device type side net} {
+    dummy $row $type [finger_width $device] [size $device L] $side $net
+}
+
+# FLOORPLAN
+# Bottom to top: the bias and tail row, the rest of the tail, the input pair with the
+# current sinks, the cascodes with steering, loads and cross pair, and the bleeds. The
+# ties beside the pair keep its middle within 20 um of a substrate tie (LU.b).
+row sinks {tail ibias pbias}
+set bias_stacks [expr {[size MB stacks] / 2}]
+set reference_stacks [expr {[size MBR stacks] / 2}]
+set tail_units [size MT units]
+stacks sinks MBR nmos vss pbias ibias $reference_stacks
+stacks sinks MB nmos vss ibias ibias $bias_stacks
+for {set unit 0} {$unit < $tail_units} {incr unit 2} {
+    single sinks MT nmos vss tail ibias $tail_units
+}
+stacks sinks MB nmos vss ibias ibias [expr {[size MB stacks] - $bias_stacks}]
+stacks sinks MBR nmos vss pbias ibias [expr {[size MBR stacks] - $reference_stacks}]
+
+row tail {tail}
+for {set unit 1} {$unit < $tail_units} {incr unit 2} {
+    single tail MT nmos vss tail ibias $tail_units
+}
+
+row input {cas_p cas_n steer_p steer_n cross_p cross_n}
+single input MS nmos vss steer_p ibias
+single input MS nmos vss steer_n ibias
+res input [size RS W] [size RS L] steer_p steer_n
+tie input p 4.0 vss
+pair_dummy input M1 nmos bottom vss
+pair input M1 nmos tail cas in bottom
+pair_dummy input M1 nmos bottom vss
+tie input p 4.0 vss
+single input MSX nmos vss cross_p ibias
+single input MSX nmos vss cross_n ibias
+
+# RL units sit between the cascodes and the cross pair, heads up at the outputs.
+row output {outp outn}
+pair_dummy output M3 nmos bottom vss
+pair output M3 nmos steer out control bottom
+pair_dummy output M3 nmos bottom vss
+pair output M1C nmos cas out vdd bottom
+set rl_width [expr {double([size RL W]) / [size RL units]}]
+foreach part [centroid [size RL units]] {
+    res output $rl_width [size RL L] [net out $part] vdd
+}
+pair output MX nmos cross out other top
+
+# MPD stacks between MPP and MPN, all in one orientation
+row bleed {vdd}
+set bleed_fingers [unit_fingers MPP]
+dummy bleed pmos [finger_width MPP] [size MPP L] bottom vdd
+for {set unit 0} {$unit < [size MPP units]} {incr unit} {
+    mos bleed pmos [finger_width MPP] [size MPP L] [columns $bleed_fingers vdd outp] pbias bottom
+}
+stacks bleed MPD pmos vdd pbias pbias [size MPD stacks]
+for {set unit 0} {$unit < [size MPP units]} {incr unit} {
+    mos bleed pmos [finger_width MPP] [size MPP L] [columns $bleed_fingers vdd outn] pbias bottom
+}
+dummy bleed pmos [finger_width MPP] [size MPP L] bottom vdd
+
+place_rows
+
+# RINGS AND CX
+# The substrate ring keeps 3 um from the widest row, for the n-well around the bleeds. CX sits
+# right of the ring beside the cross pair, with its plates reached from the cross buses.
+set left 0
+set right 0
+foreach row $rows {
+    set left [expr {min($left, $row_left($row))}]
+    set right [expr {max($right, $row_right($row))}]
+}
+set ring_left [expr {$left - 3.0}]
+set ring_right [expr {$right + 3.0}]
+set well_left [expr {$row_left(bleed) - 1.0}]
+set well_right [expr {$row_right(bleed) + 1.0}]
+set top_channel [llength $rows]
+set cx_plate_x [expr {$ring_right + 1.5}]
+set cx_bottom_x [expr {$ring_right + 3.5}]
+set input_channel [expr {[lsearch $rows input] + 1}]
+
+tap vss $ring_left 0 high
+tap vss $ring_right 0 high
+tap vdd $well_left $top_channel low
+tap cross_p $cx_plate_x $input_channel low
+tap cross_n $cx_bottom_x $input_channel low
+
+route
+
+# TOP CELL
+load postamp -silent
+box values 0 0 0 0
+draw_rows
+
+# SUBSTRATE RING
+# The ring paints pwell over all it surrounds, so it goes before the bleeds' n-well.
+set ring_bottom [expr {$channel_bottom(0) - 0.6}]
+set ring_top [expr {$channel_top($top_channel) + 0.6}]
+box values [expr {($ring_left + $ring_right) / 2.0}]um [expr {($ring_bottom + $ring_top) / 2.0}]um \
+    [expr {($ring_left + $ring_right) / 2.0}]um [expr {($ring_bottom + $ring_top) / 2.0}]um
+sg13g2::guard_ring [expr {$ring_right - $ring_left}] [expr {$ring_top - $ring_bottom}] \
+    [dict merge $sg13g2::ruleset {plus_diff_type psd plus_contact_type psc sub_type psub full_metal 1}]
+set vss_y [bus_y vss 0 high]
+foreach x [list $ring_left $ring_right] {
+    stack $x $vss_y 1 3
+}
+
+# BLEED WELL
+# An n-tap ring around the bleed row, tied to the vdd bus at its upper left corner
+set well_bottom [expr {[row_bottom bleed] - 0.5}]
+set well_top [expr {[row_top bleed] + 0.5}]
+box values [expr {($well_left + $well_right) / 2.0}]um [expr {($well_bottom + $well_top) / 2.0}]um \
+    [expr {($well_left + $well_right) / 2.0}]um [expr {($well_bottom + $well_top) / 2.0}]um
+sg13g2::guard_ring [expr {$well_right - $well_left}] [expr {$well_top - $well_bottom}] \
+    [dict merge $sg13g2::ruleset {plus_diff_type nsd plus_contact_type nsc sub_type nwell full_metal 1}]
+# The well is painted around the units, whose cells carry their own: Magic refuses an
+# n-well of the top cell over a device of a subcell.
+rect nwell [expr {$well_left - 0.5}] [expr {$well_bottom - 0.5}] [expr {$well_right + 0.5}] [expr {$well_top + 0.5}]
+set bleed_y $row_y(bleed)
+foreach unit $row_units(bleed) {
+    set half [expr {[unit_width $unit] / 2.0 + 0.31}]
+    set x [dict get $unit x]
+    set fw [dict get $unit fw]
+    box values [expr {$x - $half}]um [expr {$bleed_y - $fw / 2.0 - 0.215}]um \
+        [expr {$x + $half}]um [expr {$bleed_y + $fw / 2.0 + 0.405}]um
+    erase nwell
+}
+set vdd_y [bus_y vdd $top_channel low]
+via 1 $well_left $well_top
+vwire metal2 $well_left $well_top $vdd_y 0.3
+via 2 $well_left $vdd_y
+
+# CX
+# Top plate on cross_p (TopMetal1), bottom plate on cross_n (Metal5). Via4 keeps 0.81 um
+# from the MIM (MIM.i), so the Metal5 wire leaves its stack outside the plate.
+set plate_y [bus_y cross_p $input_channel low]
+set bottom_y [bus_y cross_n $input_channel low]
+set cx_half [expr {[size CX W] / 2.0}]
+set cx_x [expr {$cx_bottom_x + 2.5 + $cx_half}]
+place [mim_cell [size CX W] [size CX L]] $cx_x [expr {($plate_y + $bottom_y) / 2.0}]
+stack $cx_plate_x $plate_y 3 6
+hwire metal6 $cx_plate_x [expr {$cx_x - $cx_half + 1.0}] $plate_y 1.7
+stack $cx_bottom_x $bottom_y 3 5
+hwire metal5 $cx_bottom_x [expr {$cx_x - $cx_half}] $bottom_y 1.0
+
+# PORTS
+proc bus_label {name channel group} {
+    set key [list $channel $group $name]
+    lassign $::span($key) low high
+    port_label $name metal3 [expr {($low + $high) / 2.0}] $::bus_y($key)
+}
+
+set output_channel [expr {[lsearch $rows output] + 1}]
+set input_gates [lsearch $rows input]
+bus_label vdd $top_channel low
+bus_label vss 0 high
+bus_label dsig $input_gates high
+bus_label dref $input_gates high
+bus_label outp $output_channel low
+bus_label outn $output_channel low
+bus_label corr $input_channel high
+bus_label cref $input_channel high
+bus_label ibias 0 high
+set index 0
+foreach name {vdd vss dsig dref outp outn corr cref ibias} {
+    port $name index [incr index]
+}
+
+# OUTPUT
+select top cell
+puts "Size: [expr {$cx_x + $cx_half + 0.6 - $ring_left}] by [expr {$ring_top - $ring_bottom}] um"
+drc catchup
+puts "DRC errors in Magic: [drc listall count total]"
+writeall force
+gds write ../postamp.gds
+quit -noprompt
