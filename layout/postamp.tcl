@@ -86,9 +86,9 @@ proc single {row device type source drain gate {units 1}} {
     mos $row $type [finger_width $device] [size $device L] [columns $fingers $source $drain] $gate bottom
 }
 
-proc stacks {row device type low high gate count} {
+proc stacks {row device type low high gate count {side bottom}} {
     for {set stack 0} {$stack < $count} {incr stack} {
-        mos $row $type [size $device W] [size $device L] [list $low "" $high] $gate bottom
+        mos $row $type [size $device W] [size $device L] [list $low "" $high] $gate $side
     }
 }
 
@@ -141,18 +141,19 @@ foreach part [centroid [size RL units]] {
 }
 pair output MX nmos cross out other top
 
-# MPD stacks between MPP and MPN, all in one orientation
-row bleed {vdd}
+# MPD stacks between MPP and MPN, all in one orientation. pbias leaves upwards with vdd,
+# so that no gate tap runs beside the drain columns down to the outputs.
+row bleed {vdd pbias}
 set bleed_fingers [unit_fingers MPP]
-dummy bleed pmos [finger_width MPP] [size MPP L] bottom vdd
+dummy bleed pmos [finger_width MPP] [size MPP L] top vdd
 for {set unit 0} {$unit < [size MPP units]} {incr unit} {
-    mos bleed pmos [finger_width MPP] [size MPP L] [columns $bleed_fingers vdd outp] pbias bottom
+    mos bleed pmos [finger_width MPP] [size MPP L] [columns $bleed_fingers vdd outp] pbias top
 }
-stacks bleed MPD pmos vdd pbias pbias [size MPD stacks]
+stacks bleed MPD pmos vdd pbias pbias [size MPD stacks] top
 for {set unit 0} {$unit < [size MPP units]} {incr unit} {
-    mos bleed pmos [finger_width MPP] [size MPP L] [columns $bleed_fingers vdd outn] pbias bottom
+    mos bleed pmos [finger_width MPP] [size MPP L] [columns $bleed_fingers vdd outn] pbias top
 }
-dummy bleed pmos [finger_width MPP] [size MPP L] bottom vdd
+dummy bleed pmos [finger_width MPP] [size MPP L] top vdd
 
 place_rows
 
@@ -216,8 +217,9 @@ foreach unit $row_units(bleed) {
     set half [expr {[unit_width $unit] / 2.0 + 0.31}]
     set x [dict get $unit x]
     set fw [dict get $unit fw]
-    box values [expr {$x - $half}]um [expr {$bleed_y - $fw / 2.0 - 0.215}]um \
-        [expr {$x + $half}]um [expr {$bleed_y + $fw / 2.0 + 0.405}]um
+    set sign [expr {[dict get $unit side] eq "top" ? 1 : -1}]
+    box values [expr {$x - $half}]um [expr {$bleed_y - $sign * ($fw / 2.0 + 0.31) - 0.095}]um \
+        [expr {$x + $half}]um [expr {$bleed_y + $sign * ($fw / 2.0 + 0.31) - 0.095}]um
     erase nwell
 }
 set vdd_y [bus_y vdd $top_channel low]
