@@ -333,7 +333,8 @@ proc plan_jumpers {} {
 }
 
 # Left-edge packing: buses whose spans do not overlap share a track. Nets in near_nets take
-# the tracks next to their row.
+# the tracks next to their row, 1.2 um apart, because outp beside outn couples about 5 fF
+# more at 0.4 um.
 proc pack_tracks {} {
     array unset ::tracks
     set keys [lsort -command {apply {{a b} {
@@ -376,7 +377,7 @@ proc place_tracks {channel group y} {
         lassign $track end width near members
         set y [expr {$y + $width / 2.0}]
         foreach key $members {set ::bus_y($key) $y}
-        set y [expr {$y + $width / 2.0 + 0.4}]
+        set y [expr {$y + $width / 2.0 + ($near ? 1.2 : 0.4)}]
     }
     return $y
 }
