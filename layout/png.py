@@ -1,4 +1,4 @@
-"""Draws the core's GDS as a small PNG: python3 layout/png.py GDS PNG."""
+"""Draws a drawn block's GDS as a small PNG: python3 layout/png.py GDS PNG."""
 
 import sys
 
