@@ -1,4 +1,4 @@
-"""Draws a drawn block's GDS as a small PNG: python3 layout/png.py GDS PNG."""
+"""Draws a block's GDS as a small PNG: python3 layout/png.py GDS PNG."""
 
 import sys
 
