@@ -108,7 +108,7 @@ build/layout/postamp.gds: layout/postamp.tcl layout/draw.tcl layout/extblock.py 
 	$(PYTHON_EXE) layout/extblock.py $@
 
 drc: all layout
-	for config in $(LAYOUT_CONFIGS); do signoff run $$config --only drc || exit 1; done
+	for config in $(LAYOUT_CONFIGS); do signoff run $$config --only drc -j 1 || exit 1; done
 
 lvs: all layout
 	for config in $(LAYOUT_CONFIGS); do signoff run $$config --only lvs || exit 1; done
