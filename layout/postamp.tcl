@@ -6,9 +6,9 @@ source [file join [file dirname [file normalize [info script]]] draw.tcl]
 # Stacks are series pairs of single fingers of width W. Resistors: W and L of one half.
 set sizes {
     M1  {W 61  L 0.13 fingers 4   units 2}
-    M1C {W 48  L 0.14 fingers 6   units 2}
+    M1C {W 48  L 0.14 fingers 6   units 1}
     M3  {W 24  L 0.13 fingers 12  units 2}
-    MX  {W 24  L 0.13 fingers 6   units 2}
+    MX  {W 24  L 0.13 fingers 6   units 1}
     MPP {W 80  L 0.18 fingers 40  units 1}
     MPD {W 2   L 0.18 stacks 4}
     MT  {W 848 L 0.3  fingers 106 units 2}
