@@ -62,12 +62,13 @@ proc finger_pitch {length} {
     return [expr {$length + 0.38}]
 }
 
-proc mos_cell {type finger_width length fingers gate_side {via_cover 20}} {
-    set key [list $type $finger_width $length $fingers $gate_side $via_cover]
+# contact_cover is the share of each source and drain column that is contacted and under Metal1.
+proc mos_cell {type finger_width length fingers gate_side {via_cover 20} {contact_cover 100}} {
+    set key [list $type $finger_width $length $fingers $gate_side $via_cover $contact_cover]
     if {![info exists ::cells($key)]} {
         set top [expr {$gate_side eq "top"}]
         set ::cells($key) [magic::gencell_makecell sg13g2::sg13_lv_$type w $finger_width l $length nf $fingers \
-            guard 0 topc $top botc [expr {!$top}] conn_gates 1 full_metal 1 viagate 0 \
+            guard 0 topc $top botc [expr {!$top}] conn_gates 1 full_metal 1 viagate 0 diffcov $contact_cover \
             viasrc $via_cover viadrn $via_cover doports 0]
     }
     return $::cells($key)
@@ -106,9 +107,9 @@ proc row {name up} {
 }
 
 # columns: one net for each source or drain column, left to right ("" is left open)
-proc mos {row type finger_width length columns gate gate_side} {
+proc mos {row type finger_width length columns gate gate_side {contact_cover 100}} {
     lappend ::row_units($row) [dict create kind mos type $type fw $finger_width l $length \
-        columns $columns gate $gate side $gate_side]
+        columns $columns gate $gate side $gate_side cover $contact_cover]
 }
 
 proc res {row width length top bottom} {
@@ -427,7 +428,8 @@ proc draw_unit {row unit} {
     switch $kind {
         mos {
             set fingers [expr {[llength [dict get $unit columns]] - 1}]
-            place [mos_cell [dict get $unit type] [dict get $unit fw] [dict get $unit l] $fingers [dict get $unit side]] $x $y
+            place [mos_cell [dict get $unit type] [dict get $unit fw] [dict get $unit l] $fingers [dict get $unit side] \
+                20 [dict get $unit cover]] $x $y
         }
         dummy {
             set fw [dict get $unit fw]

@@ -21,6 +21,11 @@ set sizes {
     CX  {W 7.5 L 7.5}
 }
 
+# Devices on the outputs contact half of each source and drain column. A drain's Metal1
+# column and the source column facing it couple about 0.18 fF per um of finger, which is
+# 32 fF on each output at full cover.
+set contact_cover {MPP 50 MPD 50 M1C 50 M3 50 MX 50}
+
 # NETS
 # A is the signal half (dsig, outp), B the reference half.
 set halves {
@@ -73,11 +78,16 @@ proc centroid {units} {
     return $order
 }
 
+proc cover {device} {
+    if {[dict exists $::contact_cover $device]} {return [dict get $::contact_cover $device]}
+    return 100
+}
+
 proc pair {row device type source drain gate side} {
     set fingers [unit_fingers $device]
     foreach part [centroid [size $device units]] {
         mos $row $type [finger_width $device] [size $device L] \
-            [columns $fingers [net $source $part] [net $drain $part]] [net $gate $part] $side
+            [columns $fingers [net $source $part] [net $drain $part]] [net $gate $part] $side [cover $device]
     }
 }
 
@@ -88,7 +98,7 @@ proc single {row device type source drain gate {units 1}} {
 
 proc stacks {row device type low high gate count {side bottom}} {
     for {set stack 0} {$stack < $count} {incr stack} {
-        mos $row $type [size $device W] [size $device L] [list $low "" $high] $gate $side
+        mos $row $type [size $device W] [size $device L] [list $low "" $high] $gate $side [cover $device]
     }
 }
 
@@ -147,11 +157,11 @@ row bleed {vdd pbias}
 set bleed_fingers [unit_fingers MPP]
 dummy bleed pmos [finger_width MPP] [size MPP L] top vdd
 for {set unit 0} {$unit < [size MPP units]} {incr unit} {
-    mos bleed pmos [finger_width MPP] [size MPP L] [columns $bleed_fingers vdd outp] pbias top
+    mos bleed pmos [finger_width MPP] [size MPP L] [columns $bleed_fingers vdd outp] pbias top [cover MPP]
 }
 stacks bleed MPD pmos vdd pbias pbias [size MPD stacks] top
 for {set unit 0} {$unit < [size MPP units]} {incr unit} {
-    mos bleed pmos [finger_width MPP] [size MPP L] [columns $bleed_fingers vdd outn] pbias top
+    mos bleed pmos [finger_width MPP] [size MPP L] [columns $bleed_fingers vdd outn] pbias top [cover MPP]
 }
 dummy bleed pmos [finger_width MPP] [size MPP L] top vdd
 
