@@ -127,10 +127,6 @@ proc tie {row type height net} {
     lappend ::row_units($row) [dict create kind tie type $type h $height net $net]
 }
 
-proc space {row width} {
-    lappend ::row_units($row) [dict create kind space width $width]
-}
-
 proc unit_width {unit} {
     switch [dict get $unit kind] {
         mos - dummy {
@@ -138,7 +134,6 @@ proc unit_width {unit} {
         }
         res {return [expr {[dict get $unit w] + 0.4}]}
         tie {return 0.3}
-        space {return [dict get $unit width]}
     }
 }
 
@@ -160,7 +155,6 @@ proc unit_reach {unit} {
             set half [expr {[dict get $unit h] / 2.0}]
             return [list $half $half]
         }
-        space {return {0 0}}
     }
 }
 
@@ -223,7 +217,8 @@ proc place_rows {} {
 }
 
 # TAPS
-# Gate taps go on columns whose Metal2 leaves on the other side, at least two columns apart.
+# Gate taps go on columns whose Metal2 leaves on the other side, at least two columns apart
+# (four in devices of eight fingers or more).
 proc collect_taps {} {
     set ::taps {}
     foreach row $::rows {
@@ -238,10 +233,9 @@ proc collect_taps {} {
             if {$kind eq "tie"} {
                 set net [dict get $unit net]
                 set direction [expr {$net in $::row_up($row) ? "up" : "down"}]
-                lappend ::taps [list [bus_key $net $row $direction] $x dummy $row $unit]
+                lappend ::taps [list [bus_key $net $row $direction] $x tied $row $unit]
                 continue
             }
-            if {$kind ne "mos" && $kind ne "dummy"} continue
             set columns [dict get $unit columns]
             set fingers [expr {[llength $columns] - 1}]
             set pitch [finger_pitch [dict get $unit l]]
@@ -249,7 +243,7 @@ proc collect_taps {} {
             if {$kind eq "dummy"} {
                 set net [lindex $columns 0]
                 set direction [expr {$net in $::row_up($row) ? "up" : "down"}]
-                lappend ::taps [list [bus_key $net $row $direction] [expr {$x - $pitch}] dummy $row $unit]
+                lappend ::taps [list [bus_key $net $row $direction] [expr {$x - $pitch}] tied $row $unit]
                 continue
             }
             set spacing [expr {$fingers >= 8 ? 4 : 2}]
@@ -320,10 +314,12 @@ proc plan_jumpers {} {
             set start [expr {(max($a1, $b1) + min($a2, $b2)) / 2.0}]
             set first [lindex $lower 0]
             set last [lindex $upper 0]
-            for {set step 0} {$step < 400} {incr step} {
+            set found 0
+            for {set step 0} {$step < 400 && !$found} {incr step} {
                 set x [expr {$start + ($step % 2 ? 1 : -1) * ($step + 1) / 2 * 0.1}]
-                if {[claim_jumper $x $first $last $width]} break
+                set found [claim_jumper $x $first $last $width]
             }
+            if {!$found} {error "no Metal4 column for a $net jumper near x = $start"}
             extend $lower [expr {$x - 0.4}]
             extend $lower [expr {$x + 0.4}]
             extend $upper [expr {$x - 0.4}]
@@ -470,7 +466,7 @@ proc draw_tap {tap} {
         open {
             vwire metal2 $x [expr {$y - 0.4}] [expr {$y + 0.4}] 0.26
         }
-        dummy {
+        tied {
             via 1 $x $y
             vwire metal2 $x $y $target 0.2
             via 2 $x $target
@@ -520,21 +516,6 @@ proc draw_rows {} {
             }
         }
     }
-}
-
-# Extent of all rows and buses
-proc array_left {} {
-    set left 0
-    foreach row $::rows {set left [expr {min($left, $::row_left($row))}]}
-    foreach key [array names ::span] {set left [expr {min($left, [lindex $::span($key) 0])}]}
-    return $left
-}
-
-proc array_right {} {
-    set right 0
-    foreach row $::rows {set right [expr {max($right, $::row_right($row))}]}
-    foreach key [array names ::span] {set right [expr {max($right, [lindex $::span($key) 1])}]}
-    return $right
 }
 
 proc row_bottom {row} {return [expr {$::row_y($row) - $::row_below($row)}]}
