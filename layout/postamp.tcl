@@ -21,10 +21,10 @@ set sizes {
     CX  {W 7.5 L 7.5}
 }
 
-# Devices on the outputs contact half of each source and drain column. A drain's Metal1
-# column and the source column facing it couple about 0.18 fF per um of finger, which is
-# 32 fF on each output at full cover.
-set contact_cover {MPP 50 MPD 50 M1C 50 M3 50 MX 50}
+# Devices on the outputs and the tail contact half of each source and drain column. A
+# drain's Metal1 column and the source column facing it couple about 0.18 fF per um of
+# finger, which is 32 fF on each output and 150 fF on the tail at full cover.
+set contact_cover {MPP 50 MPD 50 M1C 50 M3 50 MX 50 MT 50}
 
 # NETS
 # A is the signal half (dsig, outp), B the reference half.
@@ -93,7 +93,8 @@ proc pair {row device type source drain gate side} {
 
 proc single {row device type source drain gate {units 1}} {
     set fingers [expr {[size $device fingers] / $units}]
-    mos $row $type [finger_width $device] [size $device L] [columns $fingers $source $drain] $gate bottom
+    mos $row $type [finger_width $device] [size $device L] [columns $fingers $source $drain] $gate bottom \
+        [cover $device]
 }
 
 proc stacks {row device type low high gate count {side bottom}} {
