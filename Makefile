@@ -43,7 +43,7 @@ build/logic/sequencer.spice: build/logic/sequencer.v scripts/gates_to_spice.tcl
 
 # SIMULATION
 # Drawn cells run extracted, as in sign-off, unless VIEW=schematic.
-DRAWN := rgc_core
+DRAWN := rgc_core postamp
 VIEW ?= extracted
 ifeq ($(filter $(VIEW),extracted schematic),)
 $(error VIEW must be extracted or schematic, not $(VIEW))
@@ -100,7 +100,9 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: layout drc lvs pex layout-png
 
-layout: build/layout/rgc_core.gds
+LAYOUT_CONFIGS := signoff/rgc_core.toml signoff/postamp.toml
+
+layout: build/layout/rgc_core.gds build/layout/postamp.gds
 
 build/layout/rgc_core.gds: layout/rgc_core.tcl layout/extblock.py
 	@mkdir -p build/layout
@@ -108,19 +110,29 @@ build/layout/rgc_core.gds: layout/rgc_core.tcl layout/extblock.py
 	@grep -q "DRC errors in Magic: 0" build/layout/magic.log || { grep "DRC errors" build/layout/magic.log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
 
+# The core's script clears every GDS in build/layout, so postamp is drawn after it.
+build/layout/postamp.gds: layout/postamp.tcl layout/draw.tcl layout/extblock.py build/layout/rgc_core.gds
+	@mkdir -p build/layout/postamp
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/postamp.tcl > build/layout/postamp/magic.log 2>&1 || { tail -20 build/layout/postamp/magic.log; exit 1; }
+	@grep -q "DRC errors in Magic: 0" build/layout/postamp/magic.log || { grep "DRC errors" build/layout/postamp/magic.log; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
+
 drc: all layout
-	signoff run signoff/rgc_core.toml --only drc
+	for config in $(LAYOUT_CONFIGS); do signoff run $$config --only drc -j 1 || exit 1; done
 
 lvs: all layout
-	signoff run signoff/rgc_core.toml --only lvs
+	for config in $(LAYOUT_CONFIGS); do signoff run $$config --only lvs || exit 1; done
 
 pex: all layout
 	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
 	DIDTIA_EXTRACTED="$(DRAWN)" DIDTIA_RUNS=build/pex/sim tclsh scripts/sim.tcl ac mos_tt 1.2 27 res_typ cap_typ
 
-layout-png: doc/rgc_core.png
+layout-png: doc/rgc_core.png doc/postamp.png
 
 doc/rgc_core.png: build/layout/rgc_core.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py $< $@
+
+doc/postamp.png: build/layout/postamp.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py $< $@
 
 # DATASHEET
@@ -140,7 +152,7 @@ datasheet: all
 	@for run in $(DATASHEET_BENCHES); do tail -n +2 $(DATASHEET_RUNS)/$$run/spec/values.csv; done
 	gnuplot -e "runs='$(DATASHEET_RUNS)'; run='make datasheet, signoff sim on $(DATASHEET_COMMIT)'" doc/datasheet.gp
 	$(MAKE) layout-png
-	@ls -l $(DATASHEET_PLOTS) doc/rgc_core.png
+	@ls -l $(DATASHEET_PLOTS) doc/rgc_core.png doc/postamp.png
 
 datasheet-runs: $(DATASHEET_BENCHES:%=$(DATASHEET_RUNS)/%/done)
 
