@@ -303,6 +303,7 @@ T {tail wire estimate} 820 60 0 0 0.2 0.2 {}
 T {CROSS PAIR} 560 -560 0 0 0.4 0.4 {}
 T {negative C at the outputs, 24 um for about 4 mS} 560 -520 0 0 0.2 0.2 {}
 T {127 fF, sets the negative C} 640 -200 0 0 0.2 0.2 {}
+T {matches MXP} 920 -250 0 0 0.2 0.2 {}
 T {16 units, 0.4 mA each, separate sinks, so no latch} 560 -80 0 0 0.2 0.2 {}
 T {outp wire estimate, 40 fF} 340 -350 0 0 0.2 0.2 {}
 T {outn wire estimate, 40 fF} 1000 -350 0 0 0.2 0.2 {}
@@ -310,4 +311,5 @@ T {STEERING} 1460 -560 0 0 0.4 0.4 {}
 T {corr up pulls outp down} 1400 -500 0 0 0.2 0.2 {}
 T {30 um, so the full sink switches within the corr swing} 1400 -480 0 0 0.2 0.2 {}
 T {steering gain 0.5} 1560 40 0 0 0.2 0.2 {}
+T {matches M3} 1800 -250 0 0 0.2 0.2 {}
 T {13 units, 0.31 mA each, sets the +-80 mV range} 1440 280 0 0 0.2 0.2 {}
