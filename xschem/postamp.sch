@@ -283,18 +283,23 @@ T {diode for 44 uA, W/L of 2 units of MT,} -1260 -20 0 0 0.2 0.2 {}
 T {4 stacks of 2 so each unit draws apart} -1260 0 0 0 0.2 0.2 {}
 T {BLEED REFERENCE} -700 -1000 0 0 0.4 0.4 {}
 T {MPD: W/L of 2 units of MPP, 4 stacks of 2} -700 -960 0 0 0.2 0.2 {}
-T {MBR: mirror of MB, 44 uA into MPD} -700 100 0 0 0.2 0.2 {}
-T {about 1.5 kOhm, 19 times RPP, so MPD drops what the bleeds drop} -140 -800 0 0 0.2 0.2 {}
+T {MBR: mirror of MB, 44 uA into MPD} -700 420 0 0 0.2 0.2 {}
+T {RPD: about 1.5 kOhm, 19 times RPP,} -640 -870 0 0 0.2 0.2 {}
+T {so MPD drops what the bleeds drop} -640 -850 0 0 0.2 0.2 {}
 T {LOADS AND BLEEDS} 100 -1000 0 0 0.4 0.4 {}
-T {about 82 Ohm, 70 mV at ss_hot, degenerates MPP against its noise} 180 -820 0 0 0.2 0.2 {}
-T {38 units of 2 um, 0.8 mA, L 0.13 um for the least drain C} -60 -740 0 0 0.2 0.2 {}
+T {RPP: about 82 Ohm, 70 mV at ss_hot,} -150 -870 0 0 0.2 0.2 {}
+T {degenerates MPP against its noise} -150 -850 0 0 0.2 0.2 {}
+T {38 units of 2 um, 0.8 mA,} -150 -770 0 0 0.2 0.2 {}
+T {L 0.13 um for the least drain C} -150 -750 0 0 0.2 0.2 {}
 T {about 205 Ohm} 320 -720 0 0 0.2 0.2 {}
 T {matches RPP} 1260 -820 0 0 0.2 0.2 {}
 T {matches MPP} 1300 -680 0 0 0.2 0.2 {}
 T {matches RL1} 1000 -760 0 0 0.2 0.2 {}
 T {PAIR AND TAIL} 100 120 0 0 0.4 0.4 {}
-T {cascode on vdd, L 0.16 um leaves the pair its drain room} 60 -250 0 0 0.2 0.2 {}
-T {gm 17 mS at 1.6 mA, six fingers of 14 um} 60 -110 0 0 0.2 0.2 {}
+T {cascode on vdd, L 0.16 um} -120 -320 0 0 0.2 0.2 {}
+T {leaves the pair its drain room} -120 -300 0 0 0.2 0.2 {}
+T {gm 17 mS at 1.6 mA,} -120 -190 0 0 0.2 0.2 {}
+T {six fingers of 14 um} -120 -170 0 0 0.2 0.2 {}
 T {matches M1C} 1160 -250 0 0 0.2 0.2 {}
 T {matches M1} 1160 -110 0 0 0.2 0.2 {}
 T {132 units of 8 um, about 3.2 mA} 720 120 0 0 0.2 0.2 {}
@@ -305,11 +310,11 @@ T {negative C at the outputs, 24 um for about 4 mS} 560 -520 0 0 0.2 0.2 {}
 T {127 fF, sets the negative C} 640 -200 0 0 0.2 0.2 {}
 T {matches MXP} 920 -250 0 0 0.2 0.2 {}
 T {16 units, 0.4 mA each, separate sinks, so no latch} 560 -80 0 0 0.2 0.2 {}
-T {outp wire estimate, 40 fF} 340 -350 0 0 0.2 0.2 {}
-T {outn wire estimate, 40 fF} 1000 -350 0 0 0.2 0.2 {}
+T {outp wire estimate, 40 fF} 330 -480 0 0 0.2 0.2 {}
+T {outn wire estimate, 40 fF} 870 -480 0 0 0.2 0.2 {}
 T {STEERING} 1460 -560 0 0 0.4 0.4 {}
 T {corr up pulls outp down} 1400 -500 0 0 0.2 0.2 {}
 T {30 um, so the full sink switches within the corr swing} 1400 -480 0 0 0.2 0.2 {}
 T {steering gain 0.5} 1560 40 0 0 0.2 0.2 {}
 T {matches M3} 1800 -250 0 0 0.2 0.2 {}
-T {13 units, 0.31 mA each, sets the +-80 mV range} 1440 280 0 0 0.2 0.2 {}
+T {13 units, 0.31 mA each, sets the +-80 mV range} 1440 420 0 0 0.2 0.2 {}
