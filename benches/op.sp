@@ -19,6 +19,26 @@ Emb_d mb_d 0 xdut.xcore.xsig_a 0 1
 Emb_g mb_g 0 xdut.xcore.xsig_b 0 1
 Xmb_copy mb_d mb_g vss vss sg13_lv_nmos w=48u l=0.13u ng=24 m=1 mm_ok=0
 
+* PROBE COPIES OF THE POST-AMPLIFIER
+* The post-amplifier is drawn too, so its pair, tail and bleeds are read the same way, at the
+* sizes of postamp.sch.
+Epair_p_d pair_p_d 0 xdut.xpost.drain_p 0 1
+Epair_p_g pair_p_g 0 xdut.d_sig 0 1
+Epair_n_d pair_n_d 0 xdut.xpost.drain_n 0 1
+Epair_n_g pair_n_g 0 xdut.d_ref 0 1
+Etail tail 0 xdut.xpost.tail 0 1
+Etail_g tail_g 0 xdut.ib_post 0 1
+Xpair_p_copy pair_p_d pair_p_g tail vss sg13_lv_nmos w=84u l=0.13u ng=6 m=1 mm_ok=0
+Xpair_n_copy pair_n_d pair_n_g tail vss sg13_lv_nmos w=84u l=0.13u ng=6 m=1 mm_ok=0
+Xtail_copy tail tail_g vss vss sg13_lv_nmos w=1056u l=0.3u ng=132 m=1 mm_ok=0
+Ebleed_g bleed_g 0 xdut.xpost.pbias 0 1
+Ebleed_p_s bleed_p_s 0 xdut.xpost.bleed_p 0 1
+Ebleed_n_s bleed_n_s 0 xdut.xpost.bleed_n 0 1
+Ebleed_p_d bleed_p_d 0 outp 0 1
+Ebleed_n_d bleed_n_d 0 outn 0 1
+Xbleed_p_copy bleed_p_d bleed_g bleed_p_s vdd sg13_lv_pmos w=76u l=0.13u ng=38 m=1 mm_ok=0
+Xbleed_n_copy bleed_n_d bleed_g bleed_n_s vdd sg13_lv_pmos w=76u l=0.13u ng=38 m=1 mm_ok=0
+
 .control
 op
 
@@ -45,13 +65,13 @@ print dsig_v dref_v drain_min_v output_cm_v output_headroom_v
 * SATURATION MARGINS
 let m1_overdrive_v = @n.xm1_copy.nsg13_lv_nmos[vgs] - @n.xm1_copy.nsg13_lv_nmos[vth]
 let mb_overdrive_v = @n.xmb_copy.nsg13_lv_nmos[vgs] - @n.xmb_copy.nsg13_lv_nmos[vth]
-let pair_overdrive_v = @n.xdut.xpost.xm1.nsg13_lv_nmos[vgs] - @n.xdut.xpost.xm1.nsg13_lv_nmos[vth]
-let tail_overdrive_v = @n.xdut.xpost.xmt.nsg13_lv_nmos[vgs] - @n.xdut.xpost.xmt.nsg13_lv_nmos[vth]
+let pair_overdrive_v = @n.xpair_p_copy.nsg13_lv_nmos[vgs] - @n.xpair_p_copy.nsg13_lv_nmos[vth]
+let tail_overdrive_v = @n.xtail_copy.nsg13_lv_nmos[vgs] - @n.xtail_copy.nsg13_lv_nmos[vth]
 let m1_margin_v = @n.xm1_copy.nsg13_lv_nmos[vds] - @n.xm1_copy.nsg13_lv_nmos[vdss]
 let mb_margin_v = @n.xmb_copy.nsg13_lv_nmos[vds] - @n.xmb_copy.nsg13_lv_nmos[vdss]
-let pair_p_margin_v = @n.xdut.xpost.xm1.nsg13_lv_nmos[vds] - @n.xdut.xpost.xm1.nsg13_lv_nmos[vdss]
-let pair_n_margin_v = @n.xdut.xpost.xm2.nsg13_lv_nmos[vds] - @n.xdut.xpost.xm2.nsg13_lv_nmos[vdss]
-let tail_margin_v = @n.xdut.xpost.xmt.nsg13_lv_nmos[vds] - @n.xdut.xpost.xmt.nsg13_lv_nmos[vdss]
+let pair_p_margin_v = @n.xpair_p_copy.nsg13_lv_nmos[vds] - @n.xpair_p_copy.nsg13_lv_nmos[vdss]
+let pair_n_margin_v = @n.xpair_n_copy.nsg13_lv_nmos[vds] - @n.xpair_n_copy.nsg13_lv_nmos[vdss]
+let tail_margin_v = @n.xtail_copy.nsg13_lv_nmos[vds] - @n.xtail_copy.nsg13_lv_nmos[vdss]
 print m1_overdrive_v mb_overdrive_v pair_overdrive_v tail_overdrive_v
 print m1_margin_v mb_margin_v pair_p_margin_v pair_n_margin_v tail_margin_v
 let least = (m1_margin_v + mb_margin_v - abs(m1_margin_v - mb_margin_v)) / 2
@@ -59,4 +79,11 @@ let least = (least + pair_p_margin_v - abs(least - pair_p_margin_v)) / 2
 let least = (least + pair_n_margin_v - abs(least - pair_n_margin_v)) / 2
 let saturation_margin_v = (least + tail_margin_v - abs(least - tail_margin_v)) / 2
 print saturation_margin_v
+
+* BLEEDS
+* PMOS vds and vdss are both negative.
+let bleed_p_margin_v = abs(@n.xbleed_p_copy.nsg13_lv_pmos[vds]) - abs(@n.xbleed_p_copy.nsg13_lv_pmos[vdss])
+let bleed_n_margin_v = abs(@n.xbleed_n_copy.nsg13_lv_pmos[vds]) - abs(@n.xbleed_n_copy.nsg13_lv_pmos[vdss])
+let bleed_margin_v = (bleed_p_margin_v + bleed_n_margin_v - abs(bleed_p_margin_v - bleed_n_margin_v)) / 2
+print bleed_p_margin_v bleed_n_margin_v bleed_margin_v
 .endc

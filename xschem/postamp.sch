@@ -37,11 +37,11 @@ C {sg13g2_pr/sg13_lv_pmos.sym} -300 -600 0 0 {name=MPD41 l=0.13u w=2u ng=1 m=1 m
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 -480 0 0 {name=MPD42 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 200 0 0 {name=MBR41 l=0.3u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 300 0 0 {name=MBR42 l=0.3u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} -160 -780 0 0 {name=RPD w=1e-6 l=5.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 160 -800 0 0 {name=RPP w=4e-6 l=1.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -160 -780 0 0 {name=RPD w=1e-6 l=4.35e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 160 -800 0 0 {name=RPP w=4e-6 l=0.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 140 -680 0 0 {name=MPP l=0.13u w=76u ng=38 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 300 -700 0 0 {name=RL1 w=4e-6 l=2.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1240 -800 0 0 {name=RPN w=4e-6 l=1.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1240 -800 0 0 {name=RPN w=4e-6 l=0.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 -680 0 1 {name=MPN l=0.13u w=76u ng=38 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1100 -700 0 0 {name=RL2 w=4e-6 l=2.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 -300 0 0 {name=M1C l=0.16u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -274,10 +274,10 @@ T {4 stacks of 2 so each unit draws apart} -1260 0 0 0 0.2 0.2 {}
 T {BLEED REFERENCE} -700 -1000 0 0 0.4 0.4 {}
 T {MPD: W/L of 2 units of MPP, 4 stacks of 2} -700 -960 0 0 0.2 0.2 {}
 T {MBR: mirror of MB, 44 uA into MPD} -700 420 0 0 0.2 0.2 {}
-T {RPD: about 1.5 kOhm, 19 times RPP,} -640 -870 0 0 0.2 0.2 {}
+T {RPD: about 1.4 kOhm, 20 times RPP,} -640 -870 0 0 0.2 0.2 {}
 T {so MPD drops what the bleeds drop} -640 -850 0 0 0.2 0.2 {}
 T {LOADS AND BLEEDS} 100 -1000 0 0 0.4 0.4 {}
-T {RPP: about 82 Ohm, 70 mV at ss_hot,} -150 -870 0 0 0.2 0.2 {}
+T {RPP: about 66 Ohm, 54 mV at ss_hot,} -150 -870 0 0 0.2 0.2 {}
 T {degenerates MPP against its noise} -150 -850 0 0 0.2 0.2 {}
 T {38 units of 2 um, 0.8 mA,} -150 -770 0 0 0.2 0.2 {}
 T {L 0.13 um for the least drain C} -150 -750 0 0 0.2 0.2 {}
