@@ -309,3 +309,63 @@ F29. Testmode bench of 35 minutes with the longer count
   (dc_zt -1.12 dB, release kick 0.29 mV), and at ss_hot dc_zt is -1.22 dB, as in the CI run
   on 5794c7d.
 
+
+F30. Wider degenerated bleeds cost the band
+  To lower the bleeds' noise (design review R4-2) they were degenerated with about 80 Ohm of
+  rppd, which needed 3 um units to keep the current, and the bandwidth at ss_hot fell from 2.27
+  to 2.12 GHz for 19.2 to 18.6 pA/rtHz. Most of a bleed's drain capacitance is gate-drain
+  overlap, which grows with width alone. The bleeds moved to L 0.13 um at the same W/L, which
+  gave 2.32 GHz at the same noise. These runs used a netlist written from parameters with the
+  extracted core (``signoff sim signoff/didtia.toml ac`` and ``noise``, ss_hot).
+
+F31. Pair margin gone with more pair current
+  With 128 tail units and a 72 um pair, the pair's vds - vdsat fell to -2 mV at ss_hot, because
+  the cascodes' VGS rose with the current. Cascodes of 64 um at L 0.16 um give 36 mV. At
+  L 0.13 um the margin was 16 mV (op, ss_hot, extracted core).
+
+F32. Steering range lost at the lower RL
+  With RL at 3.1 um the steer bench found no corr for +80 mV of correction at ss_cold and
+  ss_hot. The steering sinks MS3 and MS4 went from 9 to 13 units, with M3 and M4 at 30 um.
+  24 um at 12 units still missed at ss_cold (steer, extracted core).
+
+F33. Peaking from a larger CX
+  A larger cross-pair capacitor buys band but peaks. CX of 10.5 um gave 1.07 dB at ss_hot and
+  9.6 um gave 0.73 dB at ss_cold. With 16 cross-pair sink units, 9.2 um gives 2.36 GHz with at
+  most 0.45 dB (ac, extracted core, post-amplifier schematic with 40 fF output estimates).
+
+F34. Supply rejection lost 2 dB with the wider post-amplifier
+  The wider band of the re-sized post-amplifier also amplifies the core's d_sig - d_ref ripple
+  near 3 GHz. Referred to the vdd pin, psr at ff_cold went from -14.09 to -12.31 dB and at
+  sshc from -15.01 to -13.04 dB, both with 40 fF output estimates (psr, core extracted before
+  its own fix). CX at 8 um won back 0.43 dB for 0.08 GHz at ss_hot, which we did not take.
+
+F35. Bleeds at the edge of saturation (row op_bleed_saturation left open)
+  The op bench did not read the bleeds. Once it did, MPP and MPN showed |vds| - |vdsat| of
+  -12.7 mV at ss_hot and -15.0 mV at ffhl (``scripts/sim.tcl op``, every block schematic), since
+  their degeneration takes 70 mV of the 0.29 V between vdd and the output common mode. Three
+  attempts toward 20 mV of margin, at ss_hot (and ffhl) in the same runs:
+
+  - Degeneration at 0.7 um for 1.0 um (RPD 4.35 um): +1.5 mV (+0.2 mV), noise +0.09 pA/rtHz,
+    band unchanged. Kept.
+  - The same with bleeds of 95 um (2.5 um units): +9.2 mV, band -0.05 GHz, noise +0.11.
+  - The same with bleeds of 114 um (3 um units): +14.8 mV, band -0.11 GHz, noise +0.14.
+
+  Degeneration at the rule's least length of 0.5 um gave +7.0 mV (+5.7 mV) and +0.17 pA/rtHz.
+  The bleeds stay saturated at every corner, and the 20 mV margin would cost about 0.1 GHz,
+  which the band cannot spare with the post-amplifier drawn, so the row stays open.
+
+F36. First drawing of the post-amplifier
+  ``layout/postamp.tcl`` met these on its way to zero DRC errors and an LVS match:
+
+  - The substrate ring painted pwell over everything it enclosed, the bleeds' n-well included,
+    and Magic refused the PMOS cells ("Can't overlap those layers"). The ring is drawn first,
+    and the n-well is painted only around the PMOS cells.
+  - The middle of the input pair was 33 um from the ring (LU.b, 20 um). A p-tie strip sits
+    beside each end dummy of the pair.
+  - The tie strip's Metal1 ended with its contact (M1.c1). It now runs 0.05 um past each end.
+  - With the bleeds' gates turned to the top, the n-well hole around each PMOS cell kept its
+    old shape and left 0.19 um slivers (NW.a, NW.b). The hole follows the gate side.
+  - A ``make`` whose Magic DRC failed left a GDS without EXTBlock, which signoff then read
+    (as F25). Only a ``make layout`` that passes gives a GDS for LVS.
+  - The core's script deletes every GDS in build/layout, so the post-amplifier's cells live in
+    build/layout/postamp and ``make`` draws it after the core.
