@@ -347,7 +347,7 @@ F35. Bleeds at the edge of saturation (row op_bleed_saturation left open)
 
   - Degeneration at 0.7 um for 1.0 um (RPD 4.35 um): +1.5 mV (+0.2 mV), noise +0.09 pA/rtHz,
     band unchanged. Kept.
-  - The same with bleeds of 95 um (2.5 um units): +9.2 mV, band -0.05 GHz, noise +0.11.
+  - The same with bleeds of 95 um (2.5 um units): +9.2 mV, band -0.05 GHz, noise +0.12.
   - The same with bleeds of 114 um (3 um units): +14.8 mV, band -0.11 GHz, noise +0.14.
 
   Degeneration at the rule's least length of 0.5 um gave +7.0 mV (+5.7 mV) and +0.17 pA/rtHz.
