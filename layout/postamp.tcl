@@ -2,23 +2,25 @@
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
 # SIZES
-# MOS: W, L and fingers of one device, drawn as equal units (units per half for the pairs).
+# MOS: W, L and fingers of one device, drawn as units (units per half for the pairs).
 # Stacks are series pairs of single fingers of width W. Resistors: W and L of one half.
 set sizes {
-    M1  {W 61  L 0.13 fingers 4   units 2}
-    M1C {W 48  L 0.14 fingers 6   units 1}
-    M3  {W 24  L 0.13 fingers 12  units 2}
-    MX  {W 24  L 0.13 fingers 6   units 1}
-    MPP {W 80  L 0.18 fingers 40  units 1}
-    MPD {W 2   L 0.18 stacks 4}
-    MT  {W 848 L 0.3  fingers 106 units 2}
-    MS  {W 72  L 0.3  fingers 9   units 1}
-    MSX {W 112 L 0.3  fingers 14  units 1}
-    MB  {W 8   L 0.3  stacks 4}
-    MBR {W 8   L 0.3  stacks 4}
-    RL  {W 4   L 4.75 units 2}
-    RS  {W 2   L 1}
-    CX  {W 7.5 L 7.5}
+    M1  {W 84   L 0.13 fingers 6   units 2}
+    M1C {W 64   L 0.16 fingers 8   units 1}
+    M3  {W 30   L 0.13 fingers 15  units 2}
+    MX  {W 24   L 0.13 fingers 6   units 1}
+    MPP {W 76   L 0.13 fingers 38  units 1}
+    MPD {W 2    L 0.13 stacks 4}
+    MT  {W 1056 L 0.3  fingers 132 units 2}
+    MS  {W 104  L 0.3  fingers 13  units 1}
+    MSX {W 128  L 0.3  fingers 16  units 1}
+    MB  {W 8    L 0.3  stacks 4}
+    MBR {W 8    L 0.3  stacks 4}
+    RL  {W 4    L 2.9  units 2}
+    RPP {W 4    L 1.0  units 2}
+    RPD {W 1    L 5.8}
+    RS  {W 2    L 1}
+    CX  {W 9.2  L 9.2}
 }
 
 # Devices on the outputs and the tail contact half of each source and drain column. A
@@ -29,8 +31,8 @@ set contact_cover {MPP 50 MPD 50 M1C 50 M3 50 MX 50 MT 50}
 # NETS
 # A is the signal half (dsig, outp), B the reference half.
 set halves {
-    A {out outp other outn cas cas_p steer steer_p cross cross_p in dsig control corr}
-    B {out outn other outp cas cas_n steer steer_n cross cross_n in dref control cref}
+    A {out outp other outn bleed bleed_p drain drain_p steer steer_p cross cross_p in dsig control corr}
+    B {out outn other outp bleed bleed_n drain drain_n steer steer_n cross cross_n in dref control cref}
 }
 
 # Short nets take the tracks next to their rows.
@@ -83,9 +85,15 @@ proc cover {device} {
     return 100
 }
 
+# A half whose fingers do not divide evenly gets its larger units first (M3: 8 and 7).
 proc pair {row device type source drain gate side} {
-    set fingers [unit_fingers $device]
-    foreach part [centroid [size $device units]] {
+    set units [size $device units]
+    set total [size $device fingers]
+    set placed {A 0 B 0}
+    foreach part [centroid $units] {
+        set index [dict get $placed $part]
+        dict incr placed $part
+        set fingers [expr {($total + $units - 1 - $index) / $units}]
         mos $row $type [finger_width $device] [size $device L] \
             [columns $fingers [net $source $part] [net $drain $part]] [net $gate $part] $side [cover $device]
     }
@@ -109,8 +117,9 @@ proc pair_dummy {row device type side net} {
 
 # FLOORPLAN
 # Bottom to top: the bias and tail row, the rest of the tail, the input pair with the
-# current sinks, the cascodes with steering, loads and cross pair, and the bleeds. The
-# ties beside the pair keep its middle within 20 um of a substrate tie (LU.b).
+# current sinks, the cascodes with steering, loads and cross pair, the bleeds, and the
+# bleeds' degeneration. The ties beside the pair keep its middle within 20 um of a
+# substrate tie (LU.b).
 row sinks {tail ibias pbias}
 set bias_stacks [expr {[size MB stacks] / 2}]
 set reference_stacks [expr {[size MBR stacks] / 2}]
@@ -128,13 +137,13 @@ for {set unit 1} {$unit < $tail_units} {incr unit 2} {
     single tail MT nmos vss tail ibias $tail_units
 }
 
-row input {cas_p cas_n steer_p steer_n cross_p cross_n}
+row input {drain_p drain_n steer_p steer_n cross_p cross_n}
 single input MS nmos vss steer_p ibias
 single input MS nmos vss steer_n ibias
 res input [size RS W] [size RS L] steer_p steer_n
 tie input p 4.0 vss
 pair_dummy input M1 nmos bottom vss
-pair input M1 nmos tail cas in bottom
+pair input M1 nmos tail drain in bottom
 pair_dummy input M1 nmos bottom vss
 tie input p 4.0 vss
 single input MSX nmos vss cross_p ibias
@@ -145,26 +154,39 @@ row output {outp outn}
 pair_dummy output M3 nmos bottom vss
 pair output M3 nmos steer out control bottom
 pair_dummy output M3 nmos bottom vss
-pair output M1C nmos cas out vdd bottom
+pair output M1C nmos drain out vdd bottom
 set rl_width [expr {double([size RL W]) / [size RL units]}]
 foreach part [centroid [size RL units]] {
     res output $rl_width [size RL L] [net out $part] vdd
 }
 pair output MX nmos cross out other top
 
-# MPD stacks between MPP and MPN, all in one orientation. pbias leaves upwards with vdd,
-# so that no gate tap runs beside the drain columns down to the outputs.
-row bleed {vdd pbias}
+# MPD stacks between MPP and MPN, all in one orientation. pbias leaves upwards with the
+# sources, so that no gate tap runs beside the drain columns down to the outputs.
+row bleed {vdd pbias bleed_p bleed_n mirror_source}
 set bleed_fingers [unit_fingers MPP]
 dummy bleed pmos [finger_width MPP] [size MPP L] top vdd
 for {set unit 0} {$unit < [size MPP units]} {incr unit} {
-    mos bleed pmos [finger_width MPP] [size MPP L] [columns $bleed_fingers vdd outp] pbias top [cover MPP]
+    mos bleed pmos [finger_width MPP] [size MPP L] [columns $bleed_fingers bleed_p outp] pbias top [cover MPP]
 }
-stacks bleed MPD pmos vdd pbias pbias [size MPD stacks] top
+stacks bleed MPD pmos mirror_source pbias pbias [size MPD stacks] top
 for {set unit 0} {$unit < [size MPP units]} {incr unit} {
-    mos bleed pmos [finger_width MPP] [size MPP L] [columns $bleed_fingers vdd outn] pbias top [cover MPP]
+    mos bleed pmos [finger_width MPP] [size MPP L] [columns $bleed_fingers bleed_n outn] pbias top [cover MPP]
 }
 dummy bleed pmos [finger_width MPP] [size MPP L] top vdd
+
+# RPP and RPN interleaved around RPD, which sits over the MPD stacks
+row degeneration {vdd}
+set degeneration_width [expr {double([size RPP W]) / [size RPP units]}]
+set degeneration_order [centroid [size RPP units]]
+set middle [expr {[llength $degeneration_order] / 2}]
+foreach part [lrange $degeneration_order 0 [expr {$middle - 1}]] {
+    res degeneration $degeneration_width [size RPP L] vdd [net bleed $part]
+}
+res degeneration [size RPD W] [size RPD L] vdd mirror_source
+foreach part [lrange $degeneration_order $middle end] {
+    res degeneration $degeneration_width [size RPP L] vdd [net bleed $part]
+}
 
 place_rows
 
@@ -182,13 +204,14 @@ set ring_right [expr {$right + 3.0}]
 set well_left [expr {$row_left(bleed) - 1.0}]
 set well_right [expr {$row_right(bleed) + 1.0}]
 set top_channel [llength $rows]
+set bleed_channel [expr {[lsearch $rows bleed] + 1}]
 set cx_plate_x [expr {$ring_right + 1.5}]
 set cx_bottom_x [expr {$ring_right + 3.5}]
 set input_channel [expr {[lsearch $rows input] + 1}]
 
 tap vss $ring_left 0 high
 tap vss $ring_right 0 high
-tap vdd $well_left $top_channel low
+tap vdd $well_left $bleed_channel low
 tap cross_p $cx_plate_x $input_channel low
 tap cross_n $cx_bottom_x $input_channel low
 
@@ -233,7 +256,7 @@ foreach unit $row_units(bleed) {
         [expr {$x + $half}]um [expr {$bleed_y + $sign * ($fw / 2.0 + 0.31) - 0.095}]um
     erase nwell
 }
-set vdd_y [bus_y vdd $top_channel low]
+set vdd_y [bus_y vdd $bleed_channel low]
 via 1 $well_left $well_top
 vwire metal2 $well_left $well_top $vdd_y 0.3
 via 2 $well_left $vdd_y
