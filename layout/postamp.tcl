@@ -3,7 +3,8 @@ source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
 # SIZES
 # MOS: W, L and fingers of one device, drawn as units (units per half for the pairs).
-# Stacks are series pairs of single fingers of width W. Resistors: W and L of one half.
+# Stacks are series pairs of single fingers of width W. Resistors: W and L of one device,
+# drawn as parallel strips (units per half for the pairs).
 set sizes {
     M1  {W 84   L 0.13 fingers 6   units 2}
     M1C {W 64   L 0.16 fingers 8   units 1}
@@ -23,16 +24,19 @@ set sizes {
     CX  {W 9.2  L 9.2}
 }
 
-# Devices on the outputs and the tail contact half of each source and drain column. A
-# drain's Metal1 column and the source column facing it couple about 0.18 fF per um of
-# finger, which is 32 fF on each output and 150 fF on the tail at full cover.
-set contact_cover {MPP 50 MPD 50 M1C 50 M3 50 MX 50 MT 50}
+# Devices on the outputs and the tail contact only part of each source and drain column
+# (percent). A drain's Metal1 column and the source column facing it couple about 0.15 fF
+# per um of finger at full cover, so MPP and M1C, the widest devices on the outputs, get
+# 30% to keep each output near 38 fF.
+set contact_cover {MPP 30 MPD 50 M1C 30 M3 50 MX 50 MT 50}
 
 # NETS
 # A is the signal half (dsig, outp), B the reference half.
 set halves {
-    A {out outp other outn bleed bleed_p drain drain_p steer steer_p cross cross_p in dsig control corr}
-    B {out outn other outp bleed bleed_n drain drain_n steer steer_n cross cross_n in dref control cref}
+    A {out outp other outn bleed bleed_p drain drain_p steer steer_p cross cross_p
+        in dsig control corr}
+    B {out outn other outp bleed bleed_n drain drain_n steer steer_n cross cross_n
+        in dref control cref}
 }
 
 # Short nets take the tracks next to their rows.
