@@ -217,8 +217,9 @@ proc place_rows {} {
 }
 
 # TAPS
-# Gate taps go on columns whose Metal2 leaves on the other side, at least two columns apart
-# (four in devices of eight fingers or more).
+# Gate taps go on columns whose Metal2 leaves on the other side, at least three columns apart
+# (four in devices of eight fingers or more). Each tap's Metal2 couples to the source and drain
+# columns beside it, so taps are kept few, and the Metal1 gate strap joins the fingers.
 proc collect_taps {} {
     set ::taps {}
     foreach row $::rows {
@@ -246,7 +247,7 @@ proc collect_taps {} {
                 lappend ::taps [list [bus_key $net $row $direction] [expr {$x - $pitch}] tied $row $unit]
                 continue
             }
-            set spacing [expr {$fingers >= 8 ? 4 : 2}]
+            set spacing [expr {$fingers >= 8 ? 4 : 3}]
             set last -99
             for {set column 0} {$column <= $fingers} {incr column} {
                 set cx [expr {$x + ($column - $fingers / 2.0) * $pitch}]

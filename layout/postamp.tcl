@@ -27,7 +27,7 @@ set sizes {
 # Devices on the outputs and the tail contact only part of each source and drain column
 # (percent). A drain's Metal1 column and the source column facing it couple about 0.15 fF
 # per um of finger at full cover, so MPP and M1C, the widest devices on the outputs, get
-# 30% to keep each output near 38 fF.
+# 30%, which takes about 4 fF off each output.
 set contact_cover {MPP 30 MPD 50 M1C 30 M3 50 MX 50 MT 50}
 
 # NETS
