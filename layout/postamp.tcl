@@ -18,8 +18,8 @@ set sizes {
     MB  {W 8    L 0.3  stacks 4}
     MBR {W 8    L 0.3  stacks 4}
     RL  {W 4    L 2.9  units 2}
-    RPP {W 4    L 1.0  units 2}
-    RPD {W 1    L 5.8}
+    RPP {W 4    L 0.7  units 2}
+    RPD {W 1    L 4.35}
     RS  {W 2    L 1}
     CX  {W 9.2  L 9.2}
 }
