@@ -1,22 +1,20 @@
-psr: supply ripple to differential output, 1 MHz to 5 GHz, no light
+psr: supply ripple at the IP's vdd pin to differential output, 1 MHz to 5 GHz, no light
 .include ../spice/didtia.spice
+.include supply.inc
 .include fixture.inc
 .include normal.inc
-
-* SUPPLY WITH RIPPLE
-Vsupply supply 0 DC {vdd} AC 1
-Rsupply supply vdd 0.5
-Cdecouple vdd 0 100p
 
 Ipd pd 0 DC 0
 Xdut vdd vss inp outp outn code0 code1 code2 dac_on hold itest didtia
 
 .control
-save supply vdd outp outn
+save vdd outp outn
+alter @vsupply[acmag] = 1
 ac dec 40 1e6 5e9
 
-* The ratio to the source divides by zero, and stops the run, if the source carries no ripple.
-let psr = db(v(outp,outn) / v(supply))
+* The ripple is taken at the IP's own pin: the supply network filters the source above 3 GHz.
+* The ratio divides by zero, and stops the run, if the source carries no ripple.
+let psr = db(v(outp,outn) / v(vdd))
 let psr_max_db = vecmax(psr)
 let psr_1m_db = psr[0]
 wrdata psr_curve.txt psr
