@@ -2,7 +2,7 @@
 
 # SIZES
 # MOS: W and fingers of one half, drawn as equal units. Resistors: W and L of one half,
-# as parallel units or series segments. RR and the MIMs are single devices of the core.
+# as parallel units or series segments. RR, MR and the MIMs are single devices of the core.
 set sizes {
     M1  {W 120  L 0.13 fingers 24 units 4}
     MB  {W 48   L 0.13 fingers 24 units 4}
@@ -13,11 +13,12 @@ set sizes {
     RB2 {W 0.5  L 78   segments 2}
     RBB {W 0.5  L 56   segments 2}
     RR  {W 104  L 3.75 units 4}
+    MR  {W 460  L 1    fingers 24 units 2}
     CC  {W 50   L 50}
     CB  {W 26   L 26}
-    CG  {W 16.5 L 16.5}
-    CF  {W 43.6 L 43.6}
-    CR  {W 54   L 54}
+    CG  {W 15   L 15}
+    CV  {W 15.75 L 15.75}
+    CF  {W 40.66 L 40.66}
 }
 
 # ORDER AND NETS
@@ -31,8 +32,8 @@ set plates {
     CC {a g}
     CB {x b}
     CG {d_ref vss}
+    CV {d_ref vdd}
     CF {d_ref ripple}
-    CR {ripple vss}
 }
 
 # Floorplan, bottom to top: bus rows (net and width) and device rows (height)
@@ -423,16 +424,11 @@ foreach part {A B} side {-1 1} {
 }
 
 # REFERENCE FILTER
-# CR on the left and CF on the right span the cell above the vdd bus, over the bias resistors
-# and RR. CG sits on CF. Magic keeps Via4 0.81 um clear of a MIM (MIM.i), so Metal4 reaches
-# a bottom plate only through a Metal5 tab outside the MIM.
+# CF spans the right of the cell above the vdd bus, over RR, with CG and CV on it. MR sits left
+# of the ring in a substrate ring of its own. Magic keeps Via4 0.81 um clear of a MIM (MIM.i),
+# so Metal4 reaches a bottom plate only through a Metal5 tab outside the MIM.
 set side_edge [expr {$ring_right + 2 * $stack_lane + 2.2 + [size CB W]}]
 set filter_bottom [expr {$bus(vdd) + 1.2}]
-
-set cr_left [expr {-$side_edge}]
-set cr_right [expr {$cr_left + [size CR W] + 1.2}]
-set cr_top [expr {$filter_bottom + [size CR L] + 1.2}]
-mim CR "" [expr {($cr_left + $cr_right) / 2.0}] [expr {($filter_bottom + $cr_top) / 2.0}]
 
 set cf_right $side_edge
 set cf_left [expr {$cf_right - [size CF W] - 1.2}]
@@ -444,25 +440,36 @@ set cg_right [expr {$cf_left + [size CG W] + 1.2}]
 set cg_top [expr {$cg_bottom + [size CG L] + 1.2}]
 mim CG "" [expr {($cf_left + $cg_right) / 2.0}] [expr {($cg_bottom + $cg_top) / 2.0}]
 
-# d_ref from its bus to the top plates of CF and CG
+set cv_left [expr {$cg_right + 1.6}]
+set cv_right [expr {$cv_left + [size CV W] + 1.2}]
+set cv_top [expr {$cg_bottom + [size CV L] + 1.2}]
+mim CV "" [expr {($cv_left + $cv_right) / 2.0}] [expr {($cg_bottom + $cv_top) / 2.0}]
+
+# d_ref from its bus to the top plates of CF, CG and CV
 set top_x [expr {$ring_right + $stack_lane}]
 hwire metal3 $array_right $top_x $bus($top) $bus_width($top)
 stack $top_x $bus($top) 3 6
 vwire metal6 $top_x $bus($top) [expr {$filter_bottom + 2.0}] 1.7
-rect metal6 [expr {$cf_left + 2.0}] [expr {$cf_top - 1.2}] [expr {$cg_right - 2.0}] [expr {$cg_bottom + 1.2}]
-
-# vss: CG's bottom plate to CR's, and CR's down to the vss bus through two columns beside the
-# ring, clear of the Cb stacks
-rect metal5 [expr {$cr_right - 1.0}] [expr {$cg_bottom + 0.5}] [expr {$cf_left + 1.0}] [expr {min($cr_top, $cg_top) - 0.5}]
-hwire metal3 $array_left [expr {$ring_left - 3.8}] $bus(vss) $bus_width(vss)
-foreach {x width} [list [expr {$ring_left - 1.0}] 1.4 [expr {$ring_left - 3.3}] 1.0] {
-    set left [expr {$x - $width / 2.0}]
-    set right [expr {$x + $width / 2.0}]
-    via_area 3 $left [expr {$bus(vss) - 0.4}] $right [expr {$bus(vss) + 0.4}]
-    rect metal4 $left $bus(vss) $right [expr {$filter_bottom - 0.4}]
-    via_area 4 $left [expr {$filter_bottom - 1.6}] $right [expr {$filter_bottom - 0.4}]
-    rect metal5 $left [expr {$filter_bottom - 1.6}] $right [expr {$filter_bottom + 0.3}]
+foreach {left right} [list $cf_left $cg_right $cv_left $cv_right] {
+    rect metal6 [expr {$left + 2.0}] [expr {$cf_top - 1.2}] [expr {$right - 2.0}] [expr {$cg_bottom + 1.2}]
 }
+
+# vss: two columns beside the ring rise from the vss bus, the inner one to a Metal5 link into
+# CG's bottom plate, the outer one to the source and drain straps of MR.
+set vss_inner [expr {$ring_left - 1.0}]
+set vss_outer [expr {$ring_left - 3.3}]
+set link_bottom [expr {$cg_bottom + 0.5}]
+set link_top [expr {$cg_top - 0.5}]
+hwire metal3 $array_left [expr {$ring_left - 3.8}] $bus(vss) $bus_width(vss)
+foreach {x width} [list $vss_inner 1.4 $vss_outer 1.0] {
+    via_area 3 [expr {$x - $width / 2.0}] [expr {$bus(vss) - 0.4}] [expr {$x + $width / 2.0}] [expr {$bus(vss) + 0.4}]
+}
+rect metal4 [expr {$vss_inner - 0.7}] $bus(vss) [expr {$vss_inner + 0.7}] $link_top
+via_area 4 [expr {$vss_inner - 0.7}] $link_bottom [expr {$vss_inner + 0.7}] $link_top
+rect metal5 [expr {$vss_inner - 0.7}] $link_bottom [expr {$cf_left + 1.0}] $link_top
+
+# vdd: the RR bar rises on Metal4 to a Metal5 tab of CV's bottom plate, right of CV.
+set vdd_tab_top [expr {$link_bottom + 3.0}]
 
 # RR
 # Four wide units stacked right of the ring, the lowest one's head on the vdd bus. Neighbouring
@@ -501,17 +508,62 @@ for {set strap 0} {$strap <= $units} {incr strap} {
     }
 }
 
-# ripple: the RR bar runs on Metal4 under CF to a Metal5 tab of CF's bottom plate between the
-# MIMs, and a TopMetal1 bridge takes the tab to CR's top plate.
+# ripple: the RR bar runs on Metal4 under CF to a Metal5 tab of CF's bottom plate, and a Metal5
+# strap takes the tab across the ring to MR's gates.
+set tab_left [expr {$cf_left - 4.6}]
 set ripple_low [lindex $ripple_straps 0]
 set ripple_high [lindex $ripple_straps end]
-set tab_left [expr {$cr_right + 0.6}]
-set tab_split [expr {$ripple_high + 1.0}]
 rect metal4 $tab_left $ripple_low [expr {$bar_left + 1.5}] $ripple_high
 rect metal5 $tab_left $ripple_low $cf_left [expr {$cf_top - 4.0}]
 via_area 4 [expr {$tab_left + 0.2}] $ripple_low [expr {$cf_left - 0.3}] $ripple_high
-via_area 5 [expr {$cr_right + 1.0}] $tab_split [expr {$cf_left - 1.6}] [expr {$cf_top - 4.0}]
-rect metal6 [expr {$cr_right - 2.0}] $tab_split [expr {$cf_left - 1.6}] [expr {$cf_top - 4.0}]
+
+rect metal4 $bar_right $strap_top [expr {$bar_right + 1.5}] $vdd_tab_top
+via_area 4 $bar_right $link_bottom [expr {$bar_right + 1.5}] $vdd_tab_top
+rect metal5 [expr {$cv_right - 1.0}] $link_bottom $side_edge $vdd_tab_top
+
+# MR
+# Units stacked upwards, gates strapped on top and tapped up to a Metal2 line that runs left to
+# a Metal3 spine. Sources and drains share a Metal2 strap across the middle of each unit, which
+# runs right to the outer vss column and ties the block's substrate ring on its way.
+set units [size MR units]
+set fingers [expr {[size MR fingers] / $units}]
+set finger_width [expr {double([size MR W]) / [size MR fingers]}]
+set mr_cell [nmos_cell MR $finger_width $fingers top]
+set mr_half [expr {$fingers * ([size MR L] + 0.38) / 2.0 + 0.2}]
+set mr_pitch [expr {$finger_width + 2.2}]
+set mr_x [expr {$vss_outer - 2.2 - $mr_half}]
+set mr_ring_left [expr {$mr_x - $mr_half - 1.0}]
+set mr_ring_right [expr {$mr_x + $mr_half + 1.0}]
+set mr_ring_bottom [expr {$filter_bottom + 0.5}]
+set mr_ring_top [expr {$mr_ring_bottom + $units * $mr_pitch + 0.6}]
+set spine [expr {$mr_ring_left - 1.2}]
+for {set unit 0} {$unit < $units} {incr unit} {
+    set y [expr {$mr_ring_bottom + 1.2 + $finger_width / 2.0 + $unit * $mr_pitch}]
+    place $mr_cell $mr_x $y
+    set strap [expr {$y + $finger_width / 2.0 + 0.125}]
+    set gate_y [expr {$y + $finger_width / 2.0 + 0.4}]
+    for {set column 0} {$column < $fingers} {incr column 2} {
+        set cx [expr {$mr_x + ($column + 0.5 - $fingers / 2.0) * ([size MR L] + 0.38)}]
+        rect metal1 [expr {$cx - 0.17}] [expr {$strap - 0.08}] [expr {$cx + 0.17}] [expr {$gate_y + 0.17}]
+        via 1 $cx $gate_y
+    }
+    hwire metal2 $spine [expr {$mr_x + $mr_half}] $gate_y 0.5
+    via 2 $spine $gate_y
+    rect metal2 [expr {$mr_x - $mr_half}] [expr {$y - 1.8}] $vss_outer [expr {$y + 1.6}]
+    via 1 [expr {$mr_ring_right - 0.15}] $y
+    stack $vss_outer $y 2 4
+    set spine_top $gate_y
+}
+rect metal4 [expr {$vss_outer - 0.5}] $bus(vss) [expr {$vss_outer + 0.5}] $y
+set middle [expr {($mr_ring_bottom + $mr_ring_top) / 2.0}]
+box values ${mr_x}um ${middle}um ${mr_x}um ${middle}um
+sg13g2::guard_ring [expr {$mr_ring_right - $mr_ring_left}] [expr {$mr_ring_top - $mr_ring_bottom}] \
+    [dict merge $sg13g2::ruleset {plus_diff_type psd plus_contact_type psc sub_type psub full_metal 1}]
+
+set strap_y [expr {$ripple_low + 1.5}]
+vwire metal3 $spine $strap_y $spine_top 0.6
+stack $spine $strap_y 3 5
+rect metal5 [expr {$spine - 0.5}] $ripple_low $tab_left [expr {$ripple_low + 3.0}]
 
 # PORTS
 port_label inp metal3 $inp_x $bus(x_sig)
