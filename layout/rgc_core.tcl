@@ -7,18 +7,18 @@ set sizes {
     M1  {W 120  L 0.13 fingers 24 units 4}
     MB  {W 48   L 0.13 fingers 24 units 4}
     RD  {W 4    L 3.75 units 2}
-    RS  {W 4    L 5.65 units 2}
+    RS  {W 4    L 5.9  units 2}
     RB  {W 1    L 2.2  units 1}
     RB1 {W 0.5  L 12.2 segments 2}
-    RB2 {W 0.5  L 78   segments 2}
+    RB2 {W 0.5  L 90   segments 2}
     RBB {W 0.5  L 56   segments 2}
     RR  {W 104  L 3.75 units 4}
-    MR  {W 460  L 1    fingers 24 units 2}
+    MR  {W 453  L 1    fingers 24 units 2}
     CC  {W 50   L 50}
     CB  {W 26   L 26}
     CG  {W 15   L 15}
-    CV  {W 15.75 L 15.75}
-    CF  {W 40.66 L 40.66}
+    CV  {W 15.4 L 15.4}
+    CF  {W 40.8 L 40.8}
 }
 
 # ORDER AND NETS
@@ -41,7 +41,7 @@ set floorplan {
     buses {a_sig 0.5 a_ref 0.5 b_sig 0.5 b_ref 0.5}
     row {MB 3.4}
     buses {vss 0.8}
-    row {RS 7.1}
+    row {RS 7.3}
     buses {x_ref 0.8 x_sig 0.8}
     row {M1 6.4}
     buses {g_sig 0.5 g_ref 0.5 d_ref 0.8 d_sig 0.8}

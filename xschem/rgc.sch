@@ -21,8 +21,8 @@ N 780 -55 900 -55 {}
 N 900 -55 1000 -55 {}
 C {lab_pin.sym} 1000 -55 0 1 {name=l4 lab=d}
 N 780 30 780 200 {}
-C {sg13g2_pr/rppd.sym} 900 230 0 0 {name=RS w=4e-6 l=5.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {385 Ohm, 1.2 mA, d_sig above 0.77 V at ffhl} 920 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 230 0 0 {name=RS w=4e-6 l=5.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {400 Ohm, 1.2 mA, d_sig above 0.77 V at ffhl} 920 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 900 260 0 0 {name=l5 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 400 230 0 0 {name=CB model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 T {1 pF, bottom plate on b} 420 240 0 0 0.2 0.2 {}
@@ -53,8 +53,8 @@ N 520 0 530 0 {}
 C {sg13g2_pr/rppd.sym} 620 -60 0 0 {name=RB1 w=0.5e-6 l=12.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {6.3 kOhm, ten RB, couplings near 8 MHz} 560 -130 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 -90 0 0 {name=l13 lab=vdd}
-C {sg13g2_pr/rppd.sym} 620 60 0 0 {name=RB2 w=0.5e-6 l=78e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {40 kOhm, G at 0.86 vdd, X above 0.32 V at ss_cold} 560 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 620 60 0 0 {name=RB2 w=0.5e-6 l=90e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {46 kOhm, G at 0.87 vdd, X above 0.32 V at ss_cold} 560 110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 90 0 0 {name=l14 lab=vss}
 N 590 0 620 0 {}
 N 620 0 680 0 {}

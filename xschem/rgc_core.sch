@@ -30,19 +30,19 @@ N 620 20 560 20 {}
 C {lab_pin.sym} 560 20 0 0 {name=l9 lab=vbmb}
 C {sg13g2_pr/cap_cmim.sym} 880 30 0 0 {name=CG model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
 T {0.34 pF, d_ref takes 0.9 of ripple as d_sig does} 760 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 820 30 0 0 {name=CV model=cap_cmim w=15.75e-6 l=15.75e-6 m=1 spiceprefix=X}
-T {0.37 pF, what the pair's Cgd brings d_sig from its cascodes} 700 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 820 30 0 0 {name=CV model=cap_cmim w=15.4e-6 l=15.4e-6 m=1 spiceprefix=X}
+T {0.36 pF, what the pair's Cgd brings d_sig from its cascodes} 700 200 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 60 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 880 60 0 0 {name=l10 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 980 30 0 0 {name=CF model=cap_cmim w=40.66e-6 l=40.66e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 980 30 0 0 {name=CF model=cap_cmim w=40.8e-6 l=40.8e-6 m=1 spiceprefix=X}
 T {2.5 pF, 200 MHz with RD} 1000 20 0 0 0.2 0.2 {}
 N 780 0 820 0 {}
 N 820 0 880 0 {}
 N 880 0 980 0 {}
 N 980 0 1060 0 {}
 C {lab_pin.sym} 1060 0 0 1 {name=l11 lab=d_ref}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 150 0 0 {name=MR l=1u w=460u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {5.3 pF of gate, RR MR tracks RD Cd of d_sig} 1120 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 150 0 0 {name=MR l=1u w=453u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {5.3 pF of gate, so RR MR tracks RD Cd of d_sig} 1120 160 0 0 0.2 0.2 {}
 N 1060 90 1060 150 {}
 N 1100 120 1100 150 {}
 N 1100 150 1100 180 {}
