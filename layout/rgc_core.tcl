@@ -468,9 +468,6 @@ rect metal4 [expr {$vss_inner - 0.7}] $bus(vss) [expr {$vss_inner + 0.7}] $link_
 via_area 4 [expr {$vss_inner - 0.7}] $link_bottom [expr {$vss_inner + 0.7}] $link_top
 rect metal5 [expr {$vss_inner - 0.7}] $link_bottom [expr {$cf_left + 1.0}] $link_top
 
-# vdd: the RR bar rises on Metal4 to a Metal5 tab of CV's bottom plate, right of CV.
-set vdd_tab_top [expr {$link_bottom + 3.0}]
-
 # RR
 # Four wide units stacked right of the ring, the lowest one's head on the vdd bus. Neighbouring
 # units share a strap, vdd on the outer and middle ones and ripple on the other two. A Metal4
@@ -517,6 +514,8 @@ rect metal4 $tab_left $ripple_low [expr {$bar_left + 1.5}] $ripple_high
 rect metal5 $tab_left $ripple_low $cf_left [expr {$cf_top - 4.0}]
 via_area 4 [expr {$tab_left + 0.2}] $ripple_low [expr {$cf_left - 0.3}] $ripple_high
 
+# vdd: the RR bar rises on Metal4 to a Metal5 tab of CV's bottom plate, right of CV.
+set vdd_tab_top [expr {$link_bottom + 3.0}]
 rect metal4 $bar_right $strap_top [expr {$bar_right + 1.5}] $vdd_tab_top
 via_area 4 $bar_right $link_bottom [expr {$bar_right + 1.5}] $vdd_tab_top
 rect metal5 [expr {$cv_right - 1.0}] $link_bottom $side_edge $vdd_tab_top
