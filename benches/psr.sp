@@ -12,7 +12,7 @@ save vdd outp outn
 alter @vsupply[acmag] = 1
 ac dec 40 1e6 5e9
 
-* The ripple is taken at the IP's own pin: the supply network filters the source above 3 GHz.
+* The ripple is taken at the IP's own pin, since the supply network filters the source above 3 GHz.
 * The ratio divides by zero, and stops the run, if the source carries no ripple.
 let psr = db(v(outp,outn) / v(vdd))
 let psr_max_db = vecmax(psr)
