@@ -31,7 +31,7 @@ C {lab_pin.sym} 560 20 0 0 {name=l9 lab=vbmb}
 C {sg13g2_pr/cap_cmim.sym} 880 30 0 0 {name=CG model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
 T {0.34 pF, d_ref takes 0.9 of ripple as d_sig does} 760 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 820 30 0 0 {name=CV model=cap_cmim w=15.4e-6 l=15.4e-6 m=1 spiceprefix=X}
-T {0.36 pF, what the pair's Cgd brings d_sig from its cascodes} 700 200 0 0 0.2 0.2 {}
+T {0.36 pF, what the pair's Cgd brings d_sig from its cascodes} 690 100 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 60 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 880 60 0 0 {name=l10 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 980 30 0 0 {name=CF model=cap_cmim w=40.8e-6 l=40.8e-6 m=1 spiceprefix=X}
