@@ -104,7 +104,7 @@ LAYOUT_CONFIGS := signoff/rgc_core.toml signoff/postamp.toml
 
 layout: build/layout/rgc_core.gds build/layout/postamp.gds
 
-build/layout/rgc_core.gds: layout/rgc_core.tcl layout/extblock.py
+build/layout/rgc_core.gds: layout/rgc_core.tcl layout/draw.tcl layout/extblock.py
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rgc_core.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@grep -q "DRC errors in Magic: 0" build/layout/magic.log || { grep "DRC errors" build/layout/magic.log; exit 1; }

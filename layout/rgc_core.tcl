@@ -1,4 +1,5 @@
 # Lengths are in um.
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
 # SIZES
 # MOS: W and fingers of one half, drawn as equal units. Resistors: W and L of one half,
@@ -62,61 +63,6 @@ proc size {device key} {
     return [dict get $::sizes $device $key]
 }
 
-proc rect {layer x1 y1 x2 y2} {
-    box values [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
-    paint $layer
-}
-
-proc hwire {layer x1 x2 y width} {
-    rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
-}
-
-proc vwire {layer x y1 y2 width} {
-    rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
-}
-
-proc via {level x y} {
-    set lower metal$level
-    set upper metal[expr {$level + 1}]
-    if {$level < 5} {
-        rect $lower [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
-        rect $upper [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
-        rect via$level [expr {$x - 0.11}] [expr {$y - 0.11}] [expr {$x + 0.11}] [expr {$y + 0.11}]
-    } else {
-        rect metal5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
-        rect metal6 [expr {$x - 0.85}] [expr {$y - 0.85}] [expr {$x + 0.85}] [expr {$y + 0.85}]
-        rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
-    }
-}
-
-# Magic cuts a via drawn over an area into an array.
-proc via_area {level x1 y1 x2 y2} {
-    set inset [expr {$level < 5 ? 0.1 : 0.35}]
-    rect metal$level $x1 $y1 $x2 $y2
-    rect metal[expr {$level + 1}] $x1 $y1 $x2 $y2
-    rect via$level [expr {min($x1, $x2) + $inset}] [expr {min($y1, $y2) + $inset}] \
-        [expr {max($x1, $x2) - $inset}] [expr {max($y1, $y2) - $inset}]
-}
-
-proc stack {x y from to} {
-    for {set level $from} {$level < $to} {incr level} {
-        via $level $x $y
-    }
-}
-
-proc place {cell x y} {
-    box values ${x}um ${y}um ${x}um ${y}um
-    getcell $cell child 0 0
-}
-
-proc port_label {name layer x y} {
-    box values [expr {$x - 0.1}]um [expr {$y - 0.1}]um [expr {$x + 0.1}]um [expr {$y + 0.1}]um
-    label $name c $layer
-    select area label
-    port make
-    select clear
-}
-
 proc net {name part} {
     return ${name}_[dict get $::halves $part]
 }
@@ -154,17 +100,6 @@ proc nmos_cell {device finger_width fingers gate_side {via_cover 20}} {
     return [magic::gencell_makecell sg13g2::sg13_lv_nmos w $finger_width l [size $device L] nf $fingers \
         guard 0 topc $top botc [expr {!$top}] conn_gates 1 full_metal 1 viagate 0 \
         viasrc $via_cover viadrn $via_cover doports 0]
-}
-
-# rppd needs bar 0: bar contacts break CntB.h1.
-# Narrow strips get no via1 from the generator, whose Metal2 pads would be under M2.d.
-proc rppd_cell {width length count} {
-    return [magic::gencell_makecell sg13g2::rppd w $width l $length nx $count guard 0 bar 0 doports 0 \
-        vias [expr {$width >= 1.0}]]
-}
-
-proc mim_cell {device} {
-    return [magic::gencell_makecell sg13g2::cap_cmim w [size $device W] l [size $device L] doports 0]
 }
 
 # TOP CELL
@@ -375,7 +310,7 @@ foreach x [list [expr {$array_left + 0.3}] [expr {$array_right - 0.3}]] {
 # MIM CAPACITORS
 # Cb beside the array on each side, Cc below each half.
 proc mim {device part x y} {
-    set cell [mim_cell $device]
+    set cell [mim_cell [size $device W] [size $device L]]
     place $cell $x $y
     lassign [dict get $::plates $device] top bottom
     if {$part ne ""} {
