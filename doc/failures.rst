@@ -369,3 +369,55 @@ F36. First drawing of the post-amplifier
     (as F25). Only a ``make layout`` that passes gives a GDS for LVS.
   - The core's script deletes every GDS in build/layout, so the post-amplifier's cells live in
     build/layout/postamp and ``make`` draws it after the core.
+
+F37. Filtered rail for the drains did not help
+  Referred to the vdd pin, psr was -9.7 dB at ff_cold near 3.7 GHz (design review R4-1). RD, RB,
+  RB1 and RR of both halves were fed from a 2 Ohm, 40 pF rail (a harness on the extracted core
+  of 03ef194), and ff_cold stayed at -9.9 dB. With the post-amplifier on a quiet supply the
+  same deck gave -16 dB, so the residue enters d_sig through the pair's Cgd from the cascodes,
+  whose gates sit on vdd. That led to CV (F38).
+
+F38. A larger MIM return overshoots in the mid band
+  CR at 5.8 pF gave -12.2 dB at ff_cold but -7.8 dB at ss_cold near 1.5 GHz, because the MIM
+  and d_sig's MOS capacitance go to opposite corners. The return is now the gate of MR, an NMOS
+  of 453 um by 1 um (5.3 pF, +5% at ff and -3.6% at ss), which tracks d_sig, and every corner sat
+  at -12.0 to -12.3 dB. CV (0.36 pF from d_ref to vdd) gives d_ref what the pair's Cgd brings
+  d_sig, which took every corner to -17.9 dB or lower with the older post-amplifier
+  (``signoff sim ... psr``, extracted core).
+
+F39. Drains against the pair's saturation
+  ss_hot and ffhl differ only in the MOS corner, so lifting the drains at ffhl by RS and G lifts
+  them at ss_hot by about two thirds as much, and the older post-amplifier's pair kept only
+  7.5 mV of vds - vdsat at ss_hot (-4.9 mV in the worst of 30 samples). The re-sized
+  post-amplifier's cascodes at L 0.16 um give it back: 24.0 mV nominal and 19.8 mV in the worst
+  of 30 samples at ss_hot, both blocks extracted (``signoff sim signoff/didtia.toml op --corner
+  ss_hot`` on 80bc533 with the layouts of the later commits).
+
+F40. Wider M1 for x rejected
+  M1 at 150 um gave x of 5.60 at ss_hot, but the bandwidth fell from 2.331 to 2.215 GHz at
+  ss_hot and from 2.259 to 2.134 GHz at ffhl, and noise rose by 0.3 pA/rtHz (ac, noise,
+  extracted core). RS 17% longer and G 40 mV higher give x of 5.59 at ss_hot with no loss.
+
+F41. Supply rejection tuned on the extracted core
+  The schematic core gives only -13.8 dB at tt and -12.9 dB at ff_cold, because the tune counts
+  on d_sig's extracted wiring. psr is only judged with the core extracted.
+
+F42. MR renumbers the mismatch draws
+  Adding MR changed the order of the mismatch draws of every device after it, so the 30 samples
+  of offset_light before and after are not the same parts (5.1 to 6.9 mV at tt). The
+  headroom-only commit 7a2f6ea, which adds no device, gives 5.11 mV, sample for sample as
+  before. Any added device moves every later draw, so mismatch rows are compared by their
+  statistics, not sample by sample.
+
+F43. Supply rejection short of the -20 dB aim
+  The psr row (at most -12 dB) holds at every corner and crossing, but the aim of -20 dB is
+  missed. Three attempts, each psr on the extracted core:
+
+  - RD, RB, RB1 and RR fed from a filtered rail of 2 Ohm and 40 pF: -9.9 dB at ff_cold (F37).
+  - The ripple return as MR's gate alone: -12.0 to -12.3 dB at every corner (F38).
+  - MR with CV, as built: -17.9 dB worst with the older post-amplifier. With the re-sized
+    post-amplifier drawn, -15.4 dB at sshc and -15.6 dB at ss_hot. An extra 60 to 200 fF
+    beside CV made ss_hot and sshc worse (-14.9 to -11.4 dB), and 60 to 120 fF less made them
+    no better (-15.3 to -15.7 dB), so CV stays at 0.36 pF.
+
+  The residue is split between 1.2 to 1.6 GHz, spread over the corners, and 3 to 5 GHz.
