@@ -418,6 +418,7 @@ F43. Supply rejection short of the -20 dB aim
   - MR with CV, as built: -17.9 dB worst with the older post-amplifier. With the re-sized
     post-amplifier drawn, -15.4 dB at sshc and -15.6 dB at ss_hot. An extra 60 to 200 fF
     beside CV made ss_hot and sshc worse (-14.9 to -11.4 dB), and 60 to 120 fF less made them
-    no better (-15.3 to -15.7 dB), so CV stays at 0.36 pF.
+    no better (-14.6 to -15.7 dB), so CV stays at 0.36 pF (scripts/sim.tcl on a copy of the psr
+    deck with an ideal capacitor beside CV, both blocks extracted).
 
   The residue is split between 1.2 to 1.6 GHz, spread over the corners, and 3 to 5 GHz.
