@@ -79,14 +79,14 @@ is signed off; `SIGNOFF OPEN` means that everything that failed is on `signoff/p
 | Command | What it does |
 |---|---|
 | `make` | netlists the schematics (xschem), synthesises the sequencer (Yosys) and draws the core (Magic) into build/ |
-| `make sim` | runs the ac bench on the whole front end at typical; `CORNER`, `VDD`, `TEMP`, `RES`, `CAP` and `BENCH` override, as in `make sim CORNER=mos_ss VDD=1.08 TEMP=85` |
-| `make eye` | runs the PRBS7 bench and its eye measurement |
+| `make sim` | runs the ac bench on the whole front end at typical, with the drawn blocks (`rgc_core`, `postamp`) extracted as in sign-off; `VIEW=schematic` runs their schematics instead, and `CORNER`, `VDD`, `TEMP`, `RES`, `CAP` and `BENCH` override, as in `make sim CORNER=mos_ss VDD=1.08 TEMP=85`. It prints first whether each block ran extracted or from its schematic |
+| `make eye` | runs the PRBS7 bench and its eye measurement, extracted unless `VIEW=schematic` |
 | `make model` | fits the Verilog-A model to block runs at one signoff corner, compiles it with OpenVAF and compares its bandwidth with the transistors' (`signoff sim ... model`); `CORNER` takes tt, ss_cold, ss_hot or ff_cold, and its default mos_tt reads as tt |
 | `make eye-long` | fits the model at tt and runs PRBS15 at 2.5 Gb/s on it with the eye measurement, beside PRBS7 and a PRBS15 run with the coupling shelf and offset loop held still |
-| `make layout` | draws the core (`layout/rgc_core.tcl`, Magic) into build/layout/rgc_core.gds |
-| `make drc`, `make lvs` | the kit's DRC and the LVS of the drawn core, by `signoff run signoff/rgc_core.toml --only drc` or `--only lvs` |
-| `make pex` | extracts the drawn core (`signoff extract`) and runs the ac bench of the whole front end on it at typical |
-| `make layout-png` | redraws doc/rgc_core.png from the GDS with KLayout's Python module |
+| `make layout` | draws the core (`layout/rgc_core.tcl`) and the post-amplifier (`layout/postamp.tcl`) with Magic into build/layout |
+| `make drc`, `make lvs` | the kit's DRC and the LVS of both drawn blocks, by `signoff run signoff/rgc_core.toml` and `signoff/postamp.toml` with `--only drc` or `--only lvs` |
+| `make pex` | extracts both drawn blocks (`signoff extract`) into build/extracted and runs the ac bench of the whole front end on them at typical |
+| `make layout-png` | redraws doc/rgc_core.png and doc/postamp.png from the GDS with KLayout's Python module |
 | `make testmode` | runs the Icarus testbench of the sequencer's RTL (`tb/sequencer_tb.sv`) |
 | `make flow` | places and routes the sequencer through the kit's stock OpenROAD flow at the slow and fast corners in build/flow, and prints its violations and worst slacks (`flow/`, `doc/logic.rst`) |
 | `make datasheet` | runs ac and psr at the four corners and noise and eye at tt through `signoff sim` (extracted core) into build/datasheet, and draws the plots of doc/datasheet.rst with gnuplot (it installs gnuplot-nox where gnuplot is missing) |
@@ -99,7 +99,7 @@ CI runs `.ci/run`, which installs what is missing and calls `make test`.
 | Folder | Contents |
 |---|---|
 | xschem/ | one schematic for each block, with the reason for each size beside the device |
-| layout/ | the Magic script that draws the core, and the GDS and picture helpers |
+| layout/ | the Magic scripts that draw the core and the post-amplifier, their shared procs, and the GDS and picture helpers |
 | spice/ | the top level `didtia`, which only connects the blocks |
 | model/ | the Verilog-A model of the front end, which `scripts/model.tcl` fits to the blocks |
 | benches/ | ngspice decks, one for each row of the specification and each review check |
