@@ -396,13 +396,13 @@ Planted fault
 -------------
 
 ``tests/faults/half_rl.patch`` draws the post-amplifier's loads RL1 and RL2 at half their
-length, a slip in ``xschem/postamp.sch`` that halves the post-amplifier's gain. The entry
-half_rl in ``signoff/didtia.toml`` rebuilds the netlists and expects row model_zt (the
-model's transimpedance at 100 MHz, at least the specification's 56 dBOhm) to fail. On a copy
-with the patch (commit c5c3dcf), ``signoff sim signoff/didtia.toml model --corner tt`` gave
-52.18 dBOhm for the model and 52.13 dBOhm on transistors, with bw_error_pct -0.72, so the fit
-follows the slip and the row catches it. ``signoff run`` of a small configuration of the model bench, its two rows
-and this fault alone, at tt, gave "caught by spec:model_zt: 52.1815 dBOhm".
+length, in ``xschem/postamp.sch`` and in ``layout/postamp.tcl`` alike, since the fit simulates
+the drawn block extracted. The entry half_rl in ``signoff/didtia.toml`` rebuilds the netlists
+and the layout and expects row model_zt (the model's transimpedance at 100 MHz, at least the
+specification's 56 dBOhm) to fail. On a copy with the patch and the drawn post-amplifier
+(commit 041a826), ``signoff sim signoff/didtia.toml model --corner tt`` gave 51.24 dBOhm
+against 57.06 without it. Before the block was drawn, the schematic alone gave 52.18 dBOhm
+(commit c5c3dcf).
 
 What the model leaves out
 -------------------------
