@@ -368,7 +368,10 @@ unless another run is named.
        MOS capacitance over the corners, and CV (0.36 pF, d_ref to vdd) matches what the
        pair's Cgd brings d_sig from the cascodes (F37, F38). Worst -15.4 dB at sshc, -15.6
        at ss_hot and -16.0 at tt. The -20 dB aim is missed (F43). With a 5 mV peak sine at
-       the pin at tt's worst frequency the PRBS7 eye keeps a ratio given in F43's note below.
+       the pin, outside CI, the PRBS7 eye at tt keeps a ratio of 0.944 at 3.74 GHz (tt's worst
+       psr frequency) and 0.943 at 3.97 GHz (sshc's), with no bit errors, against 0.983 at
+       ss_hot without ripple (copies of the eye deck with the sine on the bench supply, sized
+       for 4.99 mV at the pin, ``signoff sim ... --corner tt`` on e3c4423).
      - ``psr`` bench at every corner and at both crossings, row psr (at most -12 dB). The
        planted fault ``tests/faults/cv_missing.patch`` (CV left out of schematic and layout)
        reads -11.3 to -11.6 dB and fails the row.
