@@ -369,9 +369,10 @@ unless another run is named.
        pair's Cgd brings d_sig from the cascodes (F37, F38). Worst -15.4 dB at sshc, -15.6
        at ss_hot and -16.0 at tt. The -20 dB aim is missed (F43). With a 5 mV peak sine at
        the pin, outside CI, the PRBS7 eye at tt keeps a ratio of 0.944 at 3.74 GHz (tt's worst
-       psr frequency) and 0.943 at 3.97 GHz (sshc's), with no bit errors, against 0.983 at
-       ss_hot without ripple (copies of the eye deck with the sine on the bench supply, sized
-       for 4.99 mV at the pin, ``signoff sim ... --corner tt`` on e3c4423).
+       psr frequency) and 0.943 at 3.97 GHz (sshc's), with no bit errors, against 0.988 at tt
+       without ripple (copies of the eye deck with the sine on the bench supply, sized for
+       4.99 mV at the pin, ``signoff sim ... --corner tt`` on e3c4423, and ``make datasheet``
+       on 0448c48).
      - ``psr`` bench at every corner and at both crossings, row psr (at most -12 dB). The
        planted fault ``tests/faults/cv_missing.patch`` (CV left out of schematic and layout)
        reads -11.3 to -11.6 dB and fails the row.
@@ -445,3 +446,26 @@ The op rows were checked once against the slip of moving only one of G and RS, o
 the netlists with every block schematic (``scripts/sim.tcl op`` on e3c4423). With RB2 back at
 66 um, X at ss_cold fell from 0.341 to 0.312 V, under op_vx's 0.32 V. With RS back at 5 um,
 the lower drain at ffhl fell from 0.776 to 0.734 V, under op_drain's 0.77 V and under 0.75 V.
+
+Findings while joining the blocks
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - J1
+     - The quieter post-amplifier has a lower RL, and with both blocks extracted the
+       transimpedance at ff_cold is 56.67 dBOhm (57.08 at tt), 0.67 dB above the limit where
+       the plan kept about 1 dB (``make datasheet`` on 0448c48).
+     - Degrades the zt margin
+     - None yet. Longer loads (RL at 3.1 um gives about 0.6 dB more) cost the output common
+       mode's margin at ffhl (0.776 V against 0.77 V) and bandwidth, which the second range
+       and the limiting amplifier's load will also draw on.
+     - Row zt_100m at every corner and at both crossings; rows post_gain_100m and
+       post_gain_100m_fast on the block alone.
