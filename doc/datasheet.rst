@@ -112,7 +112,7 @@ Operating conditions
      - -20 to 85 C
    * - Photodiode
      - 0.3 pF behind 50 Ohm, anode at ground and cathode at inp. Its reverse bias is the
-       voltage of inp, 0.30 to 0.52 V over the corners.
+       voltage of inp, 0.34 to 0.57 V over the corners.
    * - Photocurrent
      - 50 uA peak for the eye rows. The offset loop corrects up to 50 uA of average current
        and the front end's mismatch (a range of +-80 mV at the output).
@@ -584,7 +584,7 @@ Plots
 -----
 
 The four plots were drawn by ``make datasheet`` (``doc/datasheet.gp``, gnuplot) from run DS,
-with the extracted core. Each carries the commit of its run in its lower right corner. In the
+with both drawn blocks extracted. Each carries the commit of its run in its lower right corner. In the
 transimpedance and supply plots the dashed lines are the limits.
 
 .. figure:: transimpedance.png
@@ -603,22 +603,55 @@ transimpedance and supply plots the dashed lines are the limits.
 
 .. figure:: supply_rejection.png
 
-   Supply to differential output gain at the four corners, psr bench (``make datasheet``,
-   run DS).
+   Gain from the ripple at the vdd pin to the differential output at the four corners, psr
+   bench (``make datasheet``, run DS).
 
 .. figure:: rgc_core.png
 
-   The drawn core, 105 um by 152 um, by ``make layout-png`` (``layout/png.py``, KLayout) from
+   The drawn core, 105 um by 149 um, by ``make layout-png`` (``layout/png.py``, KLayout) from
    the GDS, which ``make datasheet`` calls too. ``layout.rst`` describes it.
+
+.. figure:: postamp.png
+
+   The drawn post-amplifier, 87 um by 87 um, by ``make layout-png`` from the GDS.
+
+Drawn post-amplifier
+--------------------
+
+The post-amplifier is drawn like the core and every bench simulates it extracted. Its wiring
+adds the capacitances below (``signoff extract signoff/postamp.toml postamp`` on 3ad8c1b,
+capacitance only), which come on top of the devices' own. About 7 fF of each output's figure
+is the coupling between outp and outn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring capacitance
+   * - outp, outn
+     - 34.7 fF, 34.9 fF
+   * - dsig, dref (the pair's gates)
+     - 5.7 fF, 6.4 fF
+   * - tail
+     - 150 fF
+
+Drawn, the block takes the front end's bandwidth at tt from 2.80 GHz with its schematic to
+2.64 GHz (``make pex`` on 3ad8c1b). Its own gain at 100 MHz, from dsig - dref to outp - outn
+into the limiting amplifier's input, is 8.43 dB at ss_hot and 9.42 dB at ff_cold, against
+8.2 and 9.0 dB, which the core's figure at the same corner needs for 56 dBOhm
+(``signoff/postamp.toml``).
 
 Supply rejection
 ----------------
 
-The supply-to-output row comes from the review of the front end as built (R3-1, R3-2) and is
-the project's own, at most -12 dB from 1 MHz to 5 GHz with no light. The gain stays below
--26 dB up to 100 MHz and below -19 dB up to 1 GHz, and peaks between 3 and 3.5 GHz, where the
-RGC's own loop makes d_sig fall faster than one pole and the split reference filter no longer
-follows it (F10). The figures are from run DS:
+The supply-to-output row is the project's own, at most -12 dB from 1 MHz to 5 GHz with no
+light, and the ripple is taken at the IP's own vdd pin, since the supply network in front of it
+filters the source above 3 GHz (design review R4-1). The gain stays below -28 dB up to 100 MHz
+and below -23 dB up to 1 GHz, and peaks between 3 and 4.5 GHz. The reference filter makes
+d_ref take the supply as d_sig does: its ripple node returns to the gate of an NMOS, whose
+capacitance follows d_sig's over the corners, and a 0.36 pF MIM from d_ref to vdd matches what
+the post-amplifier pair's Cgd brings d_sig from its cascodes. The figures are from run DS, and
+the crossings from the psr bench of ``signoff/crossings.toml`` on commit 1bdfe69:
 
 .. list-table::
    :header-rows: 1
@@ -628,26 +661,34 @@ follows it (F10). The figures are from run DS:
      - At
      - At 1 MHz
    * - tt
-     - -15.4 dB
-     - 3.53 GHz
-     - -35.5 dB
-   * - ss_cold
-     - -16.5 dB
-     - 3.53 GHz
-     - -36.6 dB
-   * - ss_hot
      - -16.0 dB
-     - 3.53 GHz
-     - -37.6 dB
+     - 3.74 GHz
+     - -37.1 dB
+   * - ss_cold
+     - -16.4 dB
+     - 3.33 GHz
+     - -38.1 dB
+   * - ss_hot
+     - -15.6 dB
+     - 2.97 GHz
+     - -39.1 dB
    * - ff_cold
-     - -13.3 dB
-     - 3.15 GHz
-     - -33.8 dB
+     - -16.3 dB
+     - 4.45 GHz
+     - -35.4 dB
+   * - ffhl (crossing)
+     - -16.4 dB
+     - 3.33 GHz
+     - -38.5 dB
+   * - sshc (crossing)
+     - -15.4 dB
+     - 3.97 GHz
+     - -35.5 dB
 
-At the crossings the worst is -14.1 dB (sshc, CI). Every corner meets the row, and none meets
-the -20 dB that the design aimed for. With a 5 mV peak sine on the supply at the worst
-frequency, the PRBS7 eye ratio at tt fell from 0.989 to 0.956, with no bit errors (F10 in
-``failures.rst``, schematic core, a copy of the eye bench outside the project).
+Every corner meets the row, and none meets the -20 dB that the design aimed for (F43). With a
+5 mV peak sine at the vdd pin at 3.74 GHz (tt's worst frequency) the PRBS7 eye ratio at tt is
+0.944, and 0.943 at 3.97 GHz, against 0.988 without ripple, with no bit errors (copies of the
+eye bench outside CI, design review R4-1).
 
 Overload recovery
 -----------------
