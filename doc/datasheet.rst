@@ -636,7 +636,8 @@ is the coupling between outp and outn.
      - 150 fF
 
 Drawn, the block takes the front end's bandwidth at tt from 2.80 GHz with its schematic to
-2.64 GHz (``make pex`` on 3ad8c1b). Its own gain at 100 MHz, from dsig - dref to outp - outn
+2.64 GHz (``make pex``, and ``scripts/sim.tcl ac`` with only the core extracted, on
+3ad8c1b). Its own gain at 100 MHz, from dsig - dref to outp - outn
 into the limiting amplifier's input, is 8.43 dB at ss_hot and 9.42 dB at ff_cold, against
 8.2 and 9.0 dB, which the core's figure at the same corner needs for 56 dBOhm
 (``signoff/postamp.toml``).
