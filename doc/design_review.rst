@@ -385,8 +385,9 @@ unless another run is named.
        ss_hot and 17.07 at ffhl. ``design.rst`` gives the sum by term.
      - Row noise_margin (at most 18 pA/rtHz) at every corner and both crossings, stretch row
        noise_aim (17.5). The planted fault ``tests/faults/bleed_undegenerated.patch``
-       (degeneration left out of schematic and layout) read 18.31 pA/rtHz at ss_hot with the
-       degeneration at 1.0 um.
+       (degeneration left out of schematic and layout) read 18.31 pA/rtHz at ss_hot before
+       the core's longer RS, and 17.86 after it, so row noise_margin no longer catches it.
+       The miss is listed on ``signoff/pending`` (F44).
    * - R4-3
      - X was 0.3015 V at ss_cold (4 of 30 samples under 0.30 V), the lower drain 0.756 V at
        ffhl, the least saturation margin 20 mV at ss_hot, and dc_zt -1.33 dB at 3 sigma.

@@ -422,3 +422,14 @@ F43. Supply rejection short of the -20 dB aim
     deck with an ideal capacitor beside CV, both blocks extracted).
 
   The residue is split between 1.2 to 1.6 GHz, spread over the corners, and 3 to 5 GHz.
+
+F44. Undegenerated bleeds no longer caught (fault listed as a miss)
+  The planted fault ``tests/faults/bleed_undegenerated.patch`` leaves the bleeds' degeneration
+  out of the schematic and the layout. With the older core it read 18.31 pA/rtHz at ss_hot
+  against row noise_margin's 18 and was caught. The core's longer RS (R4-3) took 0.4 pA/rtHz
+  off every figure, and the same patch now reads 17.86 pA/rtHz (``signoff sim
+  signoff/didtia.toml noise --corner ss_hot`` on a patched copy of 47f840b), so the row passes
+  it. The first CI run with the fault also showed that the patch left the bleed_p and bleed_n
+  labels on a wire that it joins to vdd, which xschem refused as a short (exit 10), so the
+  build failed instead of the row. The patch now removes the labels too. The fault stays in
+  and is listed on ``signoff/pending``, since the design is not made noisier to catch it.

@@ -246,7 +246,7 @@ Planted faults
 ``tests/faults/bleed_undegenerated.patch`` (the bleeds' degeneration left out) change the
 schematic and ``layout/postamp.tcl`` alike, since the benches simulate the extracted block.
 They are faults of ``signoff/didtia.toml`` (rows model_zt and noise_margin) with the build
-``make netlists layout``.
+``make netlists layout``. The second is not caught at present (``failures.rst``, F44).
 
 Not done yet
 ~~~~~~~~~~~~
