@@ -725,8 +725,8 @@ Crossings
 
 The crossings are corners that the specification's ranges allow but the four corners do not
 cover: ffhl (fast MOS, 1.08 V, 85 C, wcs passives) and sshc (slow MOS, 1.32 V, -20 C, bcs
-passives). ``signoff/crossings.toml`` runs the front end's short benches there with the
-extracted core.
+passives). ``signoff/crossings.toml`` runs the front end's short benches there with both
+drawn blocks extracted.
 
 .. list-table::
    :header-rows: 1
@@ -738,83 +738,95 @@ extracted core.
      - Run
    * - zt_100m
      - at least 56 dBOhm
-     - 57.7 (sshc)
+     - 56.8 (sshc)
      - CI
    * - bw
      - at least 2.0 GHz
-     - 2.26 (ffhl)
-     - CI
-   * - bw_stretch (stretch)
-     - at least 2.5 GHz
-     - 2.26 (ffhl), missed
-     - CI
-   * - peaking (stretch)
-     - at most 1 dB
-     - 0.07
+     - 2.34 (ffhl)
      - CI
    * - noise
      - at most 20 pA/rtHz
-     - 19.1 (ffhl)
+     - 17.1 (ffhl)
      - CI
    * - loop_pm
      - at least 60 deg
-     - 76.0 (sshc)
+     - 77.9 (sshc)
      - CI
-   * - startup, startup_leg
-     - at most 5 us, at most 1 us
-     - 0.21 (ffhl)
+   * - startup
+     - at most 5 us, ramp_us 1 and 100
+     - 0.208 (ffhl ramp_us=1)
      - CI
    * - dc_zt
      - within +-1.5 dB
-     - -1.15 (ffhl)
+     - -1.03 (ffhl)
      - CI
    * - psr
      - at most -12 dB
-     - -14.1 (sshc)
+     - -15.4 (sshc)
      - CI
    * - overload
      - at most 5 mV
-     - 12.7 (sshc), missed
+     - 10.4 (sshc), missed, on signoff/pending
+     - CI
+   * - startup_leg
+     - at most 1 us, ramp_us 1 and 100
+     - 0.208 (ffhl ramp_us=1)
      - CI
    * - op_vx
-     - 0.30 to 0.60 V
-     - 0.420 (ffhl), 0.446 (sshc)
+     - 0.32 to 0.58 V
+     - 0.493 (sshc)
      - CI
    * - op_vg_headroom
-     - at least 0.05 V
-     - 0.172 (ffhl)
+     - at least 0.07 V
+     - 0.132 (ffhl)
      - CI
    * - op_va_headroom
-     - at least 0.1 V
+     - at least 0.12 V
      - 0.164 (ffhl)
      - CI
    * - op_drain
-     - at least 0.75 V
-     - 0.756 (ffhl)
+     - at least 0.77 V
+     - 0.777 (ffhl)
      - CI
    * - op_output_cm
-     - at least 0.75 V
-     - 0.781 (ffhl)
+     - at least 0.77 V
+     - 0.776 (ffhl)
+     - CI
+   * - op_output_headroom
+     - at least 0.2 V
+     - 0.299 (ffhl)
      - CI
    * - op_saturation
-     - at least 0 V
-     - 0.053 (ffhl)
+     - at least 0.02 V
+     - 0.0485 (ffhl)
+     - CI
+   * - op_bleed_saturation
+     - at least 0.02 V
+     - 0.0043 (ffhl), missed, on signoff/pending
+     - CI
+   * - noise_margin
+     - at most 18 pA/rtHz
+     - 17.1 (ffhl)
+     - CI
+   * - op_drain_mismatch
+     - at least 0.75 V in each of 30 samples at ffhl
+     - 0.773 (ffhl, sample 7)
      - CI
    * - steer_gain
      - at least 0.3 V/V
-     - 0.587 (ffhl)
+     - 0.502 (ffhl)
      - CI
    * - corr_window
      - at least 0 V
-     - 0.172 (ffhl)
+     - 0.148 (ffhl)
      - CI
    * - hold_drift_mismatch
-     - at most 0.5 mV, mean and 3 sigma of 30 samples
-     - 0.288 (ffhl)
+     - at most 0.5 mV, mean and 3 sigma of 30 samples at ffhl
+     - 0.238 (ffhl)
      - CI
 
-ffhl is the hardest case for the band and for the drains. Note that d_sig and d_ref sit only
-6 mV above their 0.75 V budget there.
+ffhl is the hardest case for the band and for the drains. The drains sit 27 mV above their
+0.75 V budget there, and the output common mode 26 mV above its own.
 
 Mismatch
 --------
