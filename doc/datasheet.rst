@@ -170,7 +170,7 @@ Normal mode
 
 In normal mode rst_n or test_en is low, so the sequencer holds code, dac_on and hold low and
 needs no clock. The test DAC and its replica are off, the offset loop runs, and the supply
-current is 8.71 mA at tt. The loop crosses over at 130 to 270 kHz with at least 76 degrees of
+current is 9.52 mA at tt. The loop crosses over at 130 to 270 kHz with at least 77 degrees of
 phase margin, so the output offset settles within a few microseconds of power-up or of a change
 in average light. The bias starts within 0.21 us after the supply ramp.
 
@@ -197,9 +197,9 @@ Lowering test_en at any time clears every flop at once, which releases hold with
 sense filters.
 
 Each unit of the DAC is nominally 8 uA, but the unit current follows the beta multiplier over
-the corners, which is why the tester reads it at itest. In run R2 the replica gave 8.45 uA at
-code 1 and 50.68 uA at code 6 at tt, and 7.29 and 43.72 uA at ss_cold. The DC transimpedance
-at tt was 57.01 dBOhm, 1.12 dB under the 100 MHz gain of 58.13 dBOhm. It sits under the
+the corners, which is why the tester reads it at itest. In run CI the replica gave 8.46 uA at
+code 1 and 50.72 uA at code 6 at tt, and 7.31 and 43.76 uA at ss_cold. The DC transimpedance
+at tt was 56.07 dBOhm, 1.01 dB under the 100 MHz gain of 57.08 dBOhm. It sits under the
 100 MHz gain because the common-gate stage has a DC current gain of x/(1+x), with x near 6
 (row op_x). The limit is within +-1.5 dB of the 100 MHz gain.
 
@@ -212,11 +212,11 @@ than ready allows, and still meets the dc_zt row.
 Results
 -------
 
-Every figure below comes from ngspice with ``rgc_core`` drawn and extracted (capacitance only,
-as in sign-off) and the other analog blocks from their schematics. Where the sequencer takes
-part, its gate netlist runs on transistors. Worst is over tt, ss_cold, ss_hot and ff_cold
-unless the row sits at fewer corners, and figures are in the unit of the limit. For a row
-judged on 30 mismatch samples, typical is the mean of the samples and worst is the judged
+Every figure below comes from ngspice with ``rgc_core`` and ``postamp`` drawn and extracted
+(capacitance only, as in sign-off) and the other analog blocks from their schematics. Where the
+sequencer takes part, its gate netlist runs on transistors. Worst is over tt, ss_cold, ss_hot
+and ff_cold unless the row sits at fewer corners, and figures are in the unit of the limit. For
+a row judged on 30 mismatch samples, typical is the mean of the samples and worst is the judged
 figure (mean and 3 sigma, or the worst sample). The runs are:
 
 .. list-table::
@@ -226,34 +226,14 @@ figure (mean and 3 sigma, or the worst sample). The runs are:
    * - Run
      - What was run
    * - CI
-     - ``.ci/run`` on a clean clone of commit 0475147 on 2026-12-23, which runs ``signoff run``
-       on every configuration in ``signoff/`` (18.7 minutes on 8 cores). It ended SIGNOFF OPEN
-       for didtia and crossings, with only the rows of ``signoff/pending`` open, and SIGNOFF
-       PASS for rgc_core. The README's results table is from this run.
+     - ``.ci/run`` on a clean clone of commit 57ee365 on 2026-12-23 with an empty HOME, which
+       runs ``signoff run`` on every configuration in ``signoff/`` (1315 s on 8 cores, 131 CPU
+       minutes). It ended SIGNOFF OPEN for didtia and crossings, with only the items of
+       ``signoff/pending`` open, and SIGNOFF PASS for rgc_core and postamp. The tables of rows
+       and the README's results table are from this run.
    * - DS
-     - ``make datasheet`` on commit 19cb574: ``signoff sim signoff/didtia.toml`` ac and psr at
-       the four corners, noise and eye at tt.
-   * - R1
-     - ``signoff sim signoff/didtia.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold --samples 0``
-       on commit e671c41, for op, steer, loop, startup, overload and noise, with supply at tt
-       and eye at ss_cold, ss_hot and ff_cold.
-   * - R2
-     - ``signoff sim signoff/didtia.toml testmode --samples 0`` on commit e671c41: tt and
-       ss_cold in a run with ``--corner tt,ss_cold,ss_hot,ff_cold`` that was stopped after
-       them, and ff_cold and ss_hot in runs of their own.
-   * - R3
-     - ``signoff sim signoff/didtia.toml BENCH --corner C --samples 30`` on commit e671c41, for
-       offset at tt, op, dczt and hold at ss_hot, and hold at tt.
-   * - R4
-     - ``signoff sim signoff/crossings.toml`` on commit e671c41, op and steer at ffhl and sshc,
-       hold at ffhl with 30 samples.
-
-Runs R1 to R4 were made on commit e671c41, ahead of the model, the logic benches, the noise
-bench's linear sweep (design review M1) and the burst clock of the testmode bench (F29). Where
-CI prints a row, its typical and worst figures are CI's. R1 to R4 give the means of the
-mismatch runs, the overload at each corner and the crossings' operating points. Their figures
-agree with CI's within the last digit shown, except noise (16.7 pA/rtHz at tt in R1, read
-short of 2.5 GHz).
+     - ``make datasheet`` on commit 0448c48, whose circuit is that of 57ee365:
+       ``signoff sim signoff/didtia.toml`` ac and psr at the four corners, noise and eye at tt.
 
 Rows of the specification:
 
@@ -267,131 +247,119 @@ Rows of the specification:
      - Worst (corner)
      - Source, runs
      - State
-   * - zt_100m, transimpedance at 100 MHz
+   * - zt_100m, differential transimpedance at 100 MHz, extracted core
      - at least 56 dBOhm
-     - 58.1
-     - 57.7 (ff_cold)
-     - extracted core, DS, CI
+     - 57.1
+     - 56.7 (ff_cold)
+     - both blocks extracted, CI
      - met
-   * - bw, -3 dB bandwidth with 0.3 pF
+   * - bw, -3 dB bandwidth with 0.3 pF, extracted core
      - at least 2.0 GHz
-     - 2.53
-     - 2.33 (ss_hot)
-     - extracted core, DS, CI
+     - 2.64
+     - 2.38 (ss_hot)
+     - both blocks extracted, CI
      - met
-   * - noise, input-referred, 10 MHz to 2.5 GHz
+   * - noise, input-referred noise, 10 MHz to 2.5 GHz, averaged
      - at most 20 pA/rtHz
-     - 17.7
-     - 19.4 (ss_hot)
-     - extracted core, DS, CI
+     - 15.9
+     - 17.3 (ss_hot)
+     - both blocks extracted, CI
      - met
-   * - offset, differential output offset
+   * - offset, differential output offset, loop settled, no trim, mean and 3 sigma
      - within +-10 mV, mean and 3 sigma of 30 samples at tt
-     - 0.59 (mean)
-     - 5.1 (tt)
-     - extracted core, schematic mismatch, R3, CI
+     - 0.290 (mean)
+     - 5.96 (tt)
+     - both blocks extracted, schematic mismatch, CI
      - met
-   * - eye, vertical opening over the 100 MHz gain times 50 uA
+   * - eye, vertical eye opening, PRBS7 at 2.5 Gb/s, over 100 MHz gain times 50 uA
      - at least 0.6
      - 0.988
-     - 0.986 (ss_hot)
-     - extracted core, DS, CI
+     - 0.982 (ss_cold)
+     - both blocks extracted, CI
      - met
-   * - dc_zt, DC transimpedance from codes 1 and 6 against the 100 MHz gain
+   * - dc_zt, DC transimpedance from two test-current codes, loop held, against the 100 MHz gain
      - within +-1.5 dB
-     - -1.12
-     - -1.22 (ss_hot)
-     - extracted core, gate netlist, CI
+     - -1.01
+     - -1.09 (ss_hot)
+     - both blocks extracted, gate netlist, CI
      - met
-   * - idd, supply current in normal mode
+   * - idd, supply current in normal mode, test DAC off
      - at most 14 mA at tt
-     - 8.71
-     - 8.71 (tt only)
-     - extracted core, CI
+     - 9.52
+     - 9.52 (tt)
+     - both blocks extracted, CI
      - met
-   * - peaking (stretch)
-     - at most 1 dB
-     - 0.06
-     - 0.36 (ss_cold)
-     - extracted core, DS, CI
+   * - function_tt, whole circuit recovers PRBS7 at 2.5 Gb/s, typical
+     - at most 0 at tt
+     - 0
+     - 0 (tt)
+     - both blocks extracted, CI
      - met
-   * - bw_stretch (stretch)
-     - at least 2.5 GHz
-     - 2.53
-     - 2.33 (ss_hot)
-     - extracted core, DS, CI
-     - missed, gates nothing
-   * - function_tt, PRBS7 bit errors at tt
+   * - function, whole circuit recovers PRBS7 at 2.5 Gb/s
+     - at most 0
      - 0
-     - 0
-     - 0 (tt only)
-     - extracted core, DS, CI
+     - 0 (tt)
+     - both blocks extracted, CI
      - met
-   * - function, PRBS7 bit errors
-     - 0
-     - 0
-     - 0 (every corner)
-     - extracted core, CI
-     - met
-   * - loop_pm, offset loop phase margin
+   * - loop_pm, offset-cancellation loop phase margin
      - at least 60 deg
-     - 77.4
-     - 76.2 (ff_cold)
-     - extracted core, CI
+     - 79.1
+     - 78.1 (ff_cold)
+     - both blocks extracted, CI
      - met
-   * - startup, bias start-up after a 1 or 100 us ramp
-     - at most 5 us
-     - 0.18
-     - 0.21 (ss_hot, 100 us)
-     - extracted core, CI
+   * - startup, bias start-up after the supply ramp ends
+     - at most 5 us, ramp_us 1 and 100
+     - 
+     - 0.218 (ss_hot ramp_us=1)
+     - both blocks extracted, CI
      - met
-   * - model_bw, model against transistors on bandwidth
-     - within +-10%
-     - -1.09
-     - -3.05 (ff_cold)
-     - model against extracted core, CI
+   * - model_bw, model against transistors on -3 dB bandwidth
+     - within +-10 %
+     - -0.837
+     - -2.53 (ff_cold)
+     - model fitted to the blocks, CI
      - met
-   * - logic_bench, failures of the sequencer bench
+   * - logic_bench, sequencer self-checking bench in ngspice, failures
+     - at most 0 at tt
      - 0
-     - 0
-     - 0 (tt only)
+     - 0 (tt)
      - model with the Verilated sequencer, CI
      - met
-   * - logic_checks, checks made by that bench
-     - at least 8
-     - 35
-     - 35 (tt only)
+   * - logic_checks, sequencer self-checking bench in ngspice, checks made
+     - at least 8 at tt
+     - 35.0
+     - 35.0 (tt)
      - model with the Verilated sequencer, CI
      - met
    * - logic_reset, unknown output bits after reset
+     - at most 0 at tt
      - 0
+     - 0 (tt)
+     - gate netlist or flow, CI
+     - met
+   * - logic_reset_bits, output bits checked after reset
+     - at least 5 at tt
+     - 6.00
+     - 6.00 (tt)
+     - gate netlist or flow, CI
+     - met
+   * - flow_violations, routing, antenna and unrouted-net violations of the sequencer
+     - at most 0 at tt
      - 0
-     - 0 (no corner)
-     - gate netlist in Icarus, CI
+     - 0 (tt)
+     - gate netlist or flow, CI
      - met
-   * - logic_reset_bits, output bits checked
-     - at least 5
-     - 6
-     - 6 (no corner)
-     - gate netlist in Icarus, CI
+   * - flow_setup, worst setup slack, slow and fast, 5% derate
+     - at least 0 ns at tt
+     - 6.14
+     - 6.14 (tt)
+     - gate netlist or flow, CI
      - met
-   * - flow_violations, routing of the sequencer
-     - 0
-     - 0
-     - 0 (slow and fast)
-     - OpenROAD flow, CI
-     - met
-   * - flow_setup, worst setup slack, 5% derate
-     - at least 0 ns
-     - 6.13
-     - 6.13 (slow)
-     - OpenROAD flow, CI
-     - met
-   * - flow_hold, worst hold slack, 5% derate
-     - at least 0 ns
-     - 0.115
-     - 0.115 (fast)
-     - OpenROAD flow, CI
+   * - flow_hold, worst hold slack, slow and fast, 5% derate
+     - at least 0 ns at tt
+     - 0.123
+     - 0.123 (tt)
+     - gate netlist or flow, CI
      - met
 
 Rows of the project's own (``signoff/didtia.toml``):
@@ -406,173 +374,203 @@ Rows of the project's own (``signoff/didtia.toml``):
      - Worst (corner)
      - Source, runs
      - State
-   * - op_vx, input node X
-     - 0.30 to 0.60 V
-     - 0.430
-     - 0.301 (ss_cold), 0.523 (ff_cold)
-     - extracted core, CI
+   * - op_vx, input node X of the signal half, 20 mV inside 0.30 to 0.60 V
+     - 0.32 to 0.58 V
+     - 0.473
+     - 0.571 (ff_cold)
+     - both blocks extracted, CI
      - met
-   * - op_vg_headroom, vdd less G
-     - at least 0.05 V
-     - 0.192
-     - 0.172 (ss_hot)
-     - extracted core, CI
+   * - op_vg_headroom, supply less the common-gate device's gate G, 20 mV above 0.05 V
+     - at least 0.07 V
+     - 0.148
+     - 0.132 (ss_hot)
+     - both blocks extracted, CI
      - met
-   * - op_va_headroom, A less VDSAT of MB
-     - at least 0.1 V
-     - 0.282
+   * - op_va_headroom, auxiliary drain A less VDSAT of MB, 20 mV above 0.1 V
+     - at least 0.12 V
+     - 0.281
      - 0.159 (ss_hot)
-     - extracted core, CI
+     - both blocks extracted, CI
      - met
-   * - op_drain, lower of d_sig and d_ref
-     - at least 0.75 V
-     - 0.868
-     - 0.815 (ss_hot)
-     - extracted core, CI
+   * - op_drain, lower of d_sig and d_ref, 20 mV above 0.75 V
+     - at least 0.77 V
+     - 0.887
+     - 0.828 (ss_hot)
+     - both blocks extracted, CI
      - met
-   * - op_output_cm, output common mode
-     - at least 0.75 V
-     - 0.905
-     - 0.795 (ss_hot)
-     - extracted core, CI
+   * - op_output_cm, output common mode for the limiting amplifier's NMOS input, 20 mV above 0.75 V
+     - at least 0.77 V
+     - 0.899
+     - 0.789 (ss_hot)
+     - both blocks extracted, CI
      - met
-   * - op_output_headroom, vdd less output common mode
-     - at least 0.18 V
-     - 0.290
-     - 0.242 (ss_cold)
-     - extracted core, CI
+   * - op_output_headroom, supply less the output common mode, which the offset OTA's input pair needs, 20 mV above 0.18 V
+     - at least 0.2 V
+     - 0.296
+     - 0.246 (ss_cold)
+     - both blocks extracted, CI
      - met
-   * - op_x, x of M1
+   * - op_x, x = VX (gm/ID)(1 + gmb/gm) of the common-gate device
      - at least 10
-     - 5.9
-     - 5.0 (ss_hot)
-     - extracted core, CI
-     - missed after three attempts (F1, F2), on signoff/pending
-   * - op_saturation, least vds - vdsat
-     - at least 0 V
-     - 0.082
-     - 0.020 (ss_hot)
-     - extracted core, CI
+     - 6.63
+     - 5.59 (ss_hot)
+     - both blocks extracted, CI
+     - missed, on signoff/pending
+   * - op_saturation, least vds - vdsat of M1, MB, the post-amplifier pair and its tail, 20 mV above 0
+     - at least 0.02 V
+     - 0.0823
+     - 0.0240 (ss_hot)
+     - both blocks extracted, CI
      - met
-   * - offset_light, output offset at 50 uA DC
+   * - offset_light, output offset at 50 uA of DC photocurrent, loop settled, mean and 3 sigma
      - within +-10 mV, mean and 3 sigma of 30 samples at tt
-     - 0.63 (mean)
-     - 5.1 (tt)
-     - extracted core, schematic mismatch, R3
+     - 0.332 (mean)
+     - 6.00 (tt)
+     - both blocks extracted, schematic mismatch, CI
      - met
-   * - eye_start_offset, output offset at the start of the pattern
+   * - eye_start_offset, magnitude of the output offset at the start of the pattern
      - at most 1 mV
-     - 0.063
-     - 0.122 (ss_cold)
-     - extracted core, DS, CI
+     - 0.0672
+     - 0.125 (ss_cold)
+     - both blocks extracted, CI
      - met
-   * - eye_corr_drift, drift of corr over the pattern
+   * - eye_corr_drift, magnitude of the drift of corr over the pattern
      - at most 0.2 mV
-     - 0.031
-     - 0.068 (ff_cold)
-     - extracted core, DS, CI
+     - 0.0238
+     - 0.0567 (ff_cold)
+     - both blocks extracted, CI
      - met
-   * - hold_drift, output drift over 2 ms of hold
+   * - hold_drift, output drift over 2 ms of hold at code 6, clock stopped
      - at most 0.5 mV
      - 0.0012
-     - 0.0055 (ff_cold)
-     - extracted core, gate netlist, CI
+     - 0.0043 (ff_cold)
+     - both blocks extracted, gate netlist, CI
      - met
-   * - release_kick, step of corr - cref at release
+   * - release_kick, largest step of corr - cref within 300 ns of hold falling after RELEASE
      - at most 1 mV
-     - 0.29
-     - 0.36 (ss_cold)
-     - extracted core, gate netlist, CI
+     - 0.254
+     - 0.307 (ss_cold)
+     - both blocks extracted, gate netlist, CI
      - met
-   * - release_sequence, fall of hold across RELEASE
+   * - release_sequence, fall of hold across RELEASE, which the release kick depends on
      - at least 0.9 V
      - 1.20
      - 1.08 (ss_hot)
-     - extracted core, gate netlist, CI
+     - both blocks extracted, gate netlist, CI
      - met
-   * - test_exit, output 10 us after test_en falls
+   * - test_exit, output 10 us after test_en falls, against its dark value before test mode
      - at most 1 mV
-     - 0.0028
-     - 0.011 (ss_hot)
-     - extracted core, gate netlist, CI
+     - 0.0055
+     - 0.0168 (ss_hot)
+     - both blocks extracted, gate netlist, CI
      - met
-   * - steer_gain, output offset against corr
+   * - steer_gain, magnitude of the output offset's slope against corr
      - at least 0.3 V/V
-     - 0.592
-     - 0.572 (ss_cold)
-     - extracted core, CI
+     - 0.511
+     - 0.497 (ss_hot)
+     - both blocks extracted, CI
      - met
-   * - corr_window, margin of the corr range
+   * - corr_window, margin of the corr range for +-80 mV of correction inside the OTA's swing
      - at least 0 V
-     - 0.212
-     - 0.165 (ss_cold)
-     - extracted core, CI
+     - 0.190
+     - 0.143 (ss_cold)
+     - both blocks extracted, CI
      - met
-   * - hold_drift_mismatch, drift over 2 ms of hold
+   * - op_bleed_saturation, least |vds| - |vdsat| of the post-amplifier's bleeds MPP and MPN, 20 mV above 0
+     - at least 0.02 V
+     - 0.0256
+     - 0.0042 (ss_hot)
+     - both blocks extracted, CI
+     - missed, on signoff/pending
+   * - noise_margin, input-referred noise, 10 MHz to 2.5 GHz, averaged, 10% under the specification's limit
+     - at most 18 pA/rtHz
+     - 15.9
+     - 17.3 (ss_hot)
+     - both blocks extracted, CI
+     - met
+   * - hold_drift_mismatch, output drift over 2 ms of hold at code 6, mean and 3 sigma
      - at most 0.5 mV, mean and 3 sigma of 30 samples at ss_hot
-     - 0.012 (mean)
-     - 0.035 (ss_hot)
-     - extracted core, schematic mismatch, R3
+     - 0.0094 (mean)
+     - 0.0262 (ss_hot)
+     - both blocks extracted, schematic mismatch, CI
      - met
-   * - release_kick_mismatch, step of corr - cref at release
+   * - release_kick_mismatch, largest step of corr - cref within 300 ns of hold falling, mean and 3 sigma
      - at most 1 mV, mean and 3 sigma of 30 samples at tt
-     - 3.35 (mean)
-     - 10.6 (tt)
-     - extracted core, schematic mismatch, R3, CI
-     - missed after three attempts (F17), on signoff/pending
-   * - startup_final, bias current 20 us after release
-     - 0.9 to 1.1 of its operating point
-     - 1.000
-     - 1.000 (every corner)
-     - extracted core, CI
+     - 2.31 (mean)
+     - 6.47 (tt)
+     - both blocks extracted, schematic mismatch, CI
+     - missed, on signoff/pending
+   * - startup_final, bias current 20 us after release from the zero-current state, over its operating point
+     - 0.9 to 1.1, ramp_us 1 and 100
+     - 
+     - 1.000 (ss_cold ramp_us=1)
+     - both blocks extracted, CI
      - met
-   * - startup_leg, start-up by the start-up leg
-     - at most 1 us
-     - 0.18
-     - 0.21 (ss_hot, 100 us)
-     - extracted core, CI
+   * - startup_leg, start-up from the zero-current state by the start-up leg, ahead of leakage alone (2.2 us at ss_hot)
+     - at most 1 us, ramp_us 1 and 100
+     - 
+     - 0.218 (ss_hot ramp_us=1)
+     - both blocks extracted, CI
      - met
-   * - op_va_headroom_mismatch, A less VDSAT of MB
+   * - op_va_headroom_mismatch, auxiliary drain A less VDSAT of MB, every mismatch sample
      - at least 0.1 V in each of 30 samples at ss_hot
-     - 0.153 (mean)
-     - 0.130 (ss_hot, sample 19)
-     - extracted core, schematic mismatch, R3
+     - 0.151 (mean)
+     - 0.127 (ss_hot, sample 17)
+     - both blocks extracted, schematic mismatch, CI
      - met
-   * - op_output_cm_mismatch, output common mode
-     - at least 0.75 V, mean less 3 sigma of 30 samples at ss_hot
-     - 0.795 (mean)
-     - 0.778 (ss_hot)
-     - extracted core, schematic mismatch, R3
+   * - op_vx_mismatch, input node X of the signal half, every mismatch sample
+     - 0.3 to 0.6 V in each of 30 samples at ss_cold
+     - 0.339 (mean)
+     - 0.337 (ss_cold, sample 23)
+     - both blocks extracted, schematic mismatch, CI
      - met
-   * - dc_zt_mismatch, dczt bench
+   * - op_saturation_mismatch, least vds - vdsat of M1, MB, the post-amplifier pair and its tail, every mismatch sample
+     - at least 0 V in each of 30 samples at ss_hot
+     - 0.0228 (mean)
+     - 0.0198 (ss_hot, sample 2)
+     - both blocks extracted, schematic mismatch, CI
+     - met
+   * - op_output_cm_mismatch, output common mode for the limiting amplifier's NMOS input, mean and 3 sigma
+     - at least 0.75 V, mean and 3 sigma of 30 samples at ss_hot
+     - 0.787 (mean)
+     - 0.771 (ss_hot)
+     - both blocks extracted, schematic mismatch, CI
+     - met
+   * - dc_zt_mismatch, DC transimpedance from codes 1 and 6, loop held, against the 100 MHz gain, mean and 3 sigma
      - within +-1.5 dB, mean and 3 sigma of 30 samples at ss_hot
-     - -1.22 (mean)
-     - -1.33 (ss_hot)
-     - extracted core, schematic mismatch, R3, CI
+     - -1.09 (mean)
+     - -1.18 (ss_hot)
+     - both blocks extracted, schematic mismatch, CI
      - met
-   * - psr, largest supply to output gain, 1 MHz to 5 GHz
+   * - dc_zt_margin, DC transimpedance from codes 1 and 6, loop held, against the 100 MHz gain, mean and 3 sigma, 0.3 dB inside the limit
+     - within +-1.2 dB, mean and 3 sigma of 30 samples at ss_hot
+     - -1.09 (mean)
+     - -1.18 (ss_hot)
+     - both blocks extracted, schematic mismatch, CI
+     - met
+   * - psr, largest gain from the ripple at the IP's vdd pin to the differential output, 1 MHz to 5 GHz, no light
      - at most -12 dB
-     - -15.4
-     - -13.3 (ff_cold)
-     - extracted core, DS, CI
+     - -16.0
+     - -15.6 (ss_hot)
+     - both blocks extracted, CI
      - met
-   * - overload, output error 100 ns to 1 us after a 1 mA pulse of 20 ns
+   * - overload, largest output departure from dark, from 100 ns to 1 us after a 1 mA pulse of 20 ns
      - at most 5 mV
-     - 9.1
-     - 12.5 (ff_cold)
-     - extracted core, CI
-     - missed after three attempts (F12), on signoff/pending
-   * - overload_drive, output swing during the pulse
+     - 7.39
+     - 10.1 (ff_cold)
+     - both blocks extracted, CI
+     - missed, on signoff/pending
+   * - overload_drive, output swing during the 1 mA pulse, which shows that the pulse overloads the front end
      - at least 300 mV
-     - 509
-     - 464 (ss_cold)
-     - extracted core, CI
+     - 465
+     - 418 (ss_cold)
+     - both blocks extracted, CI
      - met
-   * - model_zt, transimpedance at 100 MHz of the fitted model
+   * - model_zt, transimpedance at 100 MHz of the model fitted to the blocks, against the specification's limit
      - at least 56 dBOhm
-     - 58.2
-     - 57.8 (ff_cold)
-     - model fitted to the extracted core and schematic blocks, CI
+     - 57.1
+     - 56.7 (ff_cold)
+     - model fitted to the blocks, CI
      - met
 
 The transimpedance dips 1.0 to 1.4 dB below its 100 MHz figure near 2 to 3 MHz, where the
@@ -695,8 +693,8 @@ Overload recovery
 -----------------
 
 After a 1 mA photocurrent pulse of 20 ns from dark, the output should be back within 5 mV of
-its dark value from 100 ns to 1 us after the pulse. The pulse swings the output by 464 to
-509 mV, so the front end is overloaded. The error is (run R1):
+its dark value from 100 ns to 1 us after the pulse. The pulse swings the output by 418 to
+465 mV, so the front end is overloaded. The error is (run CI):
 
 .. list-table::
    :header-rows: 1
@@ -704,20 +702,22 @@ its dark value from 100 ns to 1 us after the pulse. The pulse swings the output 
    * - Corner
      - Largest error, 100 ns to 1 us after the pulse
    * - tt
-     - 9.1 mV
-   * - ss_cold
-     - 9.5 mV
-   * - ss_hot
      - 7.4 mV
+   * - ss_cold
+     - 8.0 mV
+   * - ss_hot
+     - 6.5 mV
    * - ff_cold
-     - 12.5 mV
-   * - sshc (crossing, CI)
-     - 12.7 mV
+     - 10.1 mV
+   * - ffhl (crossing)
+     - 7.6 mV
+   * - sshc (crossing)
+     - 10.4 mV
 
 The row is missed and stays on ``signoff/pending``. Two stores remain: the ring of the RGC's
 coupling shelf, which a higher x of M1 would shorten (row op_x), and the step of corr after the
 overload fills the loop's sense filters. Three attempts (F12) did not meet 5 mV at ff_cold.
-A receiver should therefore allow up to 12.7 mV of output error from 100 ns to 1 us after such
+A receiver should therefore allow up to 10.4 mV of output error from 100 ns to 1 us after such
 an overload, on top of the offset.
 
 Crossings
@@ -832,23 +832,22 @@ Mismatch
 --------
 
 Mismatch is drawn by signoff with fixed seeds, 30 samples at the corner where each row is
-judged (runs R3 and CI). The figures are in the results table. In short:
+judged (run CI). The figures are in the results table. In short:
 
-* The output offset is 0.59 mV on average with a sigma of 1.51 mV at tt, so mean and 3 sigma
-  reach 5.1 mV against 10 mV. At 50 uA of DC light it is 5.1 mV as well. The loop leaves the
-  offset OTA's own input offset at the output, so its input pair sets most of it.
-* The output common mode at ss_hot has a sigma of 5.8 mV, and mean less 3 sigma is 0.778 V
-  against 0.75 V. A keeps at least 0.130 V over VDSAT of MB in every sample.
-* The DC transimpedance of the test mode, read from the replica DAC at ss_hot, is -1.22 dB on
-  average with a sigma of 0.04 dB, so it holds its +-1.5 dB with mismatch (-1.33 dB at
-  3 sigma).
-* The hold drift stays inside 0.5 mV, with 0.035 mV at 3 sigma at ss_hot and 0.288 mV at the
-  ffhl crossing (R4).
+* The output offset is 0.29 mV on average at tt, and mean and 3 sigma reach 6.0 mV against
+  10 mV, at 50 uA of DC light too. The loop leaves the offset OTA's own input offset at the
+  output, so its input pair sets most of it.
+* X stays at 0.337 V or more at ss_cold, the drains at 0.773 V or more at ffhl, and the least
+  saturation margin at ss_hot is 19.8 mV, in every sample. The output common mode at ss_hot is
+  0.771 V at mean less 3 sigma, and A keeps at least 0.127 V over VDSAT of MB.
+* The DC transimpedance of the test mode, read from the replica DAC at ss_hot, is -1.09 dB on
+  average and -1.18 dB at 3 sigma, 0.32 dB inside its +-1.5 dB.
+* The hold drift stays inside 0.5 mV, with 0.026 mV at 3 sigma at ss_hot and 0.238 mV at the
+  ffhl crossing.
 * The release kick is not met. When hold falls, corr - cref steps by the offsets of the OTA
-  and of its hold buffers, 3.35 mV on average and 10.6 mV at 3 sigma at tt against 1 mV. The
-  loop then takes it out at its own pace (crossover 130 to 270 kHz). Sizing trades the kick
-  against the hold drift, and 1 mV needs an auto-zero of the hold path, which is not built
-  (F17).
+  and of its hold buffers, 6.5 mV at 3 sigma at tt against 1 mV. The loop then takes it out at
+  its own pace. Sizing trades the kick against the hold drift, and 1 mV needs an auto-zero of
+  the hold path, which is not built (F17).
 
 PRBS15 record on the model
 --------------------------
