@@ -28,43 +28,51 @@ reads the current it applied.
 
 ## Results
 
-The figures below are from `signoff run` on commit 0475147, in .ci/run on a clean clone on
-2026-12-23 (18.7 minutes on 8 cores, ending SIGNOFF OPEN for didtia and crossings, with only
-the rows of `signoff/pending` open, and SIGNOFF PASS for rgc_core). The core (`rgc_core`) is
-drawn and simulated extracted, with capacitance only, in every bench; the other blocks are
-simulated from their schematics. The worst column is over tt, ss_cold, ss_hot and ff_cold; the
-crossings (ffhl: ff, 1.08 V, 85 C, wcs; sshc: ss, 1.32 V, -20 C, bcs) are in
-`signoff/crossings.toml`. `doc/datasheet.rst` gives every row with its typical figure.
+The figures below are from `signoff run` on commit 57ee365, in .ci/run on a clean clone with an
+empty HOME on 2026-12-23 (1315 s, or 21.9 minutes, on 8 cores and 131 CPU minutes, ending
+SIGNOFF OPEN for didtia and crossings, with only the items of `signoff/pending` open, and
+SIGNOFF PASS for rgc_core and postamp). Both drawn blocks, the core (`rgc_core`) and the
+post-amplifier (`postamp`), are simulated extracted, with capacitance only, in every bench; the
+other blocks are simulated from their schematics. The worst column is over tt, ss_cold, ss_hot
+and ff_cold; the crossings (ffhl: ff, 1.08 V, 85 C, wcs; sshc: ss, 1.32 V, -20 C, bcs) are in
+`signoff/crossings.toml`. Peaking and the stretch bandwidth are from `make datasheet` on
+0448c48 (same circuit). `doc/datasheet.rst` gives every row with its typical figure.
 
 | Row | Limit | Worst (corner) | Crossings worst | Source | State |
 |---|---|---|---|---|---|
-| Transimpedance at 100 MHz | at least 56 dBOhm | 57.7 (ff_cold) | 57.7 (sshc) | extracted core | met |
-| -3 dB bandwidth, 0.3 pF | at least 2.0 GHz | 2.33 (ss_hot) | 2.26 (ffhl) | extracted core | met |
-| Input noise, 10 MHz to 2.5 GHz | at most 20 pA/rtHz | 19.4 (ss_hot) | 19.1 (ffhl) | extracted core | met |
-| Output offset, 30 samples | within +-10 mV (mean and 3 sigma) | 5.1 (tt) | | schematic mismatch, extracted core | met |
-| Eye opening over 100 MHz gain times 50 uA | at least 0.6 | 0.986 (ss_hot) | | extracted core | met |
-| PRBS7 bit errors (function) | 0 | 0 | | extracted core | met |
-| DC transimpedance from codes 1 and 6 | within +-1.5 dB | -1.22 (ss_hot); -1.33 with 30 samples | -1.15 (ffhl) | extracted core, sequencer gates | met |
-| Supply current, normal mode | at most 14 mA (tt) | 8.71 | | extracted core | met |
-| Loop phase margin | at least 60 deg | 76.2 (ff_cold) | 76.0 (sshc) | extracted core | met |
-| Bias start-up after the ramp | at most 5 us | 0.21 (ss_hot) | 0.21 (ffhl) | extracted core | met |
-| Model against transistors on bandwidth | within +-10% | -3.05 (ff_cold) | | model against extracted core | met |
+| Transimpedance at 100 MHz | at least 56 dBOhm | 56.7 (ff_cold) | 56.8 (sshc) | both blocks extracted | met |
+| -3 dB bandwidth, 0.3 pF | at least 2.0 GHz | 2.38 (ss_hot) | 2.34 (ffhl) | both blocks extracted | met |
+| Input noise, 10 MHz to 2.5 GHz | at most 20 pA/rtHz | 17.3 (ss_hot) | 17.1 (ffhl) | both blocks extracted | met |
+| Output offset, 30 samples | within +-10 mV (mean and 3 sigma) | 6.0 (tt) | | schematic mismatch, both blocks extracted | met |
+| Eye opening over 100 MHz gain times 50 uA | at least 0.6 | 0.982 (ss_cold) | | both blocks extracted | met |
+| PRBS7 bit errors (function) | 0 | 0 | | both blocks extracted | met |
+| DC transimpedance from codes 1 and 6 | within +-1.5 dB | -1.09 (ss_hot); -1.18 with 30 samples | -1.03 (ffhl) | both blocks extracted, sequencer gates | met |
+| Supply current, normal mode | at most 14 mA (tt) | 9.52 | | both blocks extracted | met |
+| Loop phase margin | at least 60 deg | 78.1 (ff_cold) | 77.9 (sshc) | both blocks extracted | met |
+| Bias start-up after the ramp | at most 5 us | 0.22 (ss_hot) | 0.21 (ffhl) | both blocks extracted | met |
+| Model against transistors on bandwidth | within +-10% | -2.53 (ff_cold) | | model against both blocks extracted | met |
 | Sequencer bench on the model, failures and checks | 0, at least 8 | 0 failures, 35 checks | | model with the Verilated sequencer | met |
 | Unknown output bits after reset, bits checked | 0, at least 5 | 0 of 6 | | gate netlist in Icarus | met |
-| Flow violations, setup and hold slack (5% derate) | 0, at least 0 ns | 0; 6.13 ns (slow); 0.115 ns (fast) | | OpenROAD flow | met |
-| Peaking (stretch) | at most 1 dB | 0.36 (ss_cold) | 0.07 | extracted core | met |
-| Bandwidth (stretch) | at least 2.5 GHz | 2.33 (ss_hot) | 2.26 (ffhl) | extracted core | missed |
-| Supply to output, 1 MHz to 5 GHz (own row) | at most -12 dB | -13.3 (ff_cold) | -14.1 (sshc) | extracted core | met |
-| Overload recovery (own row) | at most 5 mV | 12.5 (ff_cold) | 12.7 (sshc) | extracted core | missed, on `signoff/pending` |
-| Release kick with mismatch (own row) | at most 1 mV | 10.6 (tt) | | extracted core | missed, on `signoff/pending` |
+| Flow violations, setup and hold slack (5% derate) | 0, at least 0 ns | 0; 6.14 ns (slow); 0.123 ns (fast) | | OpenROAD flow | met |
+| Peaking (stretch) | at most 1 dB | 0.73 (ss_cold) | | both blocks extracted | met |
+| Bandwidth (stretch) | at least 2.5 GHz | 2.38 (ss_hot) | 2.34 (ffhl) | both blocks extracted | missed |
+| Supply to output, referred to the vdd pin, 1 MHz to 5 GHz (own row) | at most -12 dB | -15.6 (ss_hot) | -15.4 (sshc) | both blocks extracted | met |
+| Noise margin (own row) | at most 18 pA/rtHz | 17.3 (ss_hot) | 17.1 (ffhl) | both blocks extracted | met |
+| DC transimpedance margin, 30 samples (own row) | within +-1.2 dB | -1.18 (ss_hot) | | both blocks extracted | met |
+| Overload recovery (own row) | at most 5 mV | 10.1 (ff_cold) | 10.4 (sshc) | both blocks extracted | missed, on `signoff/pending` |
+| Release kick with mismatch (own row) | at most 1 mV | 6.5 (tt) | | both blocks extracted | missed, on `signoff/pending` |
+| Bleed saturation with 20 mV of margin (own row) | at least 20 mV | 4.2 (ss_hot) | 4.3 (ffhl) | both blocks extracted | missed, on `signoff/pending` |
 
-The other rows of the project's own (headroom, mismatch of A and of the output common mode,
-hold drift, start-up leg, the model's transimpedance of 57.8 dBOhm at ff_cold) are met, except
-x of M1 (4.95 at ss_hot against 10). The drawn core has zero DRC errors and matches its
-schematic. The four planted faults (no start-up leg, M1's gate off its strap in the layout,
-the post-amplifier's loads at half length, hold without its asynchronous clear) are caught in
-the same run. PRBS15 on the model (`make eye-long`) gives an eye ratio of 0.945 with no bit
-errors (`doc/model.rst`).
+The other rows of the project's own (headroom with 20 mV of margin at every corner and crossing,
+X, the drains, saturation, A and the output common mode under mismatch, hold drift, start-up
+leg, the model's transimpedance of 56.7 dBOhm at ff_cold) are met, except x of M1 (5.59 at
+ss_hot against 10). Both drawn blocks have zero DRC errors and match their schematics; the
+post-amplifier alone gives 8.43 dB at ss_hot against its row's 8.2 dB. Of the six planted faults
+(no start-up leg, M1's gate off its strap in the layout, the post-amplifier's loads at half
+length, CV left out of the reference filter, hold without its asynchronous clear, the bleeds
+without their degeneration), five are caught in the same run; the last is not, and is listed
+on `signoff/pending`. PRBS15 on the model (`make eye-long`) gave an eye ratio of 0.945 with no
+bit errors on an earlier circuit (`doc/model.rst`).
 
 ## Using it
 
