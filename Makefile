@@ -123,8 +123,7 @@ drc: all layout
 lvs: all layout
 	for config in $(LAYOUT_CONFIGS); do signoff run $$config --only lvs || exit 1; done
 
-pex: all layout
-	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+pex: all layout $(DRAWN:%=build/extracted/%.spice)
 	DIDTIA_EXTRACTED="$(DRAWN)" DIDTIA_RUNS=build/pex/sim tclsh scripts/sim.tcl ac mos_tt 1.2 27 res_typ cap_typ
 
 layout-png: doc/rgc_core.png doc/postamp.png
