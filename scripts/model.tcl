@@ -5,6 +5,8 @@
 # bench and fit run under signoff's command bench, or with SIGNOFF_HEADER, SIGNOFF_NETLIST and
 # SIGNOFF_DIR set alike. bench fits the model, compiles it, and compares its bandwidth with the whole
 # front end on transistors. eye-long runs long patterns on the model that a bench run left in FIT_FOLDER.
+package require math::complexnumbers
+package require math::optimize
 source [file join [file dirname [file normalize [info script]]] files.tcl]
 source [file join [file dirname [file normalize [info script]]] eye.tcl]
 
@@ -32,26 +34,20 @@ proc model::read_lines {path} {
 }
 
 # COMPLEX NUMBERS
-# A complex number is the list {re im}.
-proc model::cadd {a b} {list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]}
-proc model::csub {a b} {list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]}
-proc model::cscale {a k} {list [expr {[lindex $a 0] * $k}] [expr {[lindex $a 1] * $k}]}
-proc model::cmul {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
-}
+# A complex number is tcllib's list {re im}. Constants such as {1 0} are integers, which tcllib
+# divides as integers, so the dividend is made double first.
+proc model::cadd {a b} {::math::complexnumbers::+ $a $b}
+proc model::csub {a b} {::math::complexnumbers::- $a $b}
+proc model::cscale {a k} {::math::complexnumbers::* $a [list $k 0.0]}
+proc model::cmul {a b} {::math::complexnumbers::* $a $b}
 proc model::cdiv {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    set norm [expr {$br * $br + $bi * $bi}]
-    if {$norm == 0} {fail "division by a zero complex value"}
-    list [expr {($ar * $br + $ai * $bi) / $norm}] [expr {($ai * $br - $ar * $bi) / $norm}]
+    if {[cabs $b] == 0} {fail "division by a zero complex value"}
+    ::math::complexnumbers::/ [lmap part $a {expr {double($part)}}] $b
 }
-proc model::cabs {a} {expr {hypot([lindex $a 0], [lindex $a 1])}}
-proc model::cphase {a} {expr {atan2([lindex $a 1], [lindex $a 0]) * 180 / acos(-1)}}
-proc model::re {a} {lindex $a 0}
-proc model::im {a} {lindex $a 1}
+proc model::cabs {a} {::math::complexnumbers::mod $a}
+proc model::cphase {a} {expr {[::math::complexnumbers::arg $a] * 180 / acos(-1)}}
+proc model::re {a} {::math::complexnumbers::real $a}
+proc model::im {a} {::math::complexnumbers::imag $a}
 proc model::jw {f} {list 0.0 [expr {2 * acos(-1) * $f}]}
 
 # TABLES
@@ -206,20 +202,13 @@ proc model::fit_core {input drain} {
         cin $cin fc $fc faux $faux rd $rd cd $cd gain_dc $gain_dc gain_hf $gain_hf input_error $error]
 }
 
-# Golden-section minimum of the error that command returns for a frequency (its last argument),
-# within a factor exp(width) either side of guess.
+# Minimum of the error that command returns for a frequency (its last argument), within a factor
+# exp(width) either side of guess, searched in log frequency.
 proc model::refine {guess width command args} {
-    set low [expr {log($guess) - $width}]
-    set high [expr {log($guess) + $width}]
-    set golden [expr {(sqrt(5) - 1) / 2}]
-    for {set step 0} {$step < 40} {incr step} {
-        set left [expr {$high - $golden * ($high - $low)}]
-        set right [expr {$low + $golden * ($high - $low)}]
-        set e_left [{*}$command {*}$args [expr {exp($left)}]]
-        set e_right [{*}$command {*}$args [expr {exp($right)}]]
-        if {$e_left < $e_right} {set high $right} else {set low $left}
-    }
-    return [expr {exp(($low + $high) / 2)}]
+    set error_of {{command arguments u} {{*}$command {*}$arguments [expr {exp($u)}]}}
+    set best [::math::optimize::minimum [expr {log($guess) - $width}] [expr {log($guess) + $width}] \
+        [list apply $error_of $command $args] 1e-9]
+    return [expr {exp($best)}]
 }
 
 # high pass of the couplings times the auxiliary pole, at f

@@ -79,7 +79,7 @@ bit errors on an earlier circuit (`doc/model.rst`).
 The project needs, on PATH: ngspice 45, OpenVAF, Verilator with a C++ compiler (for ngspice's
 vlnggen), xschem, Yosys (with read_slang), Icarus Verilog 13, Magic, netgen, KLayout (and its
 Python module in `$PYTHON_EXE`), OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`
-(default /opt/orfs/flow), tclsh and make, the IHP SG13G2 kit under `$PDK_ROOT` (default
+(default /opt/orfs/flow), tclsh with tcllib and make, the IHP SG13G2 kit under `$PDK_ROOT` (default
 /opt/pdk), and `signoff`, the sign-off command of this machine. `make datasheet` also needs
 gnuplot, which it installs. Only a last line of `SIGNOFF PASS` from `signoff run`
 is signed off; `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`.
