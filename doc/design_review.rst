@@ -30,8 +30,8 @@ covers it; a row of the project's own configuration (``signoff/didtia.toml``) st
      - Degrades zt_100m at ff_cold
      - Removed by the fix of 1, since MB's current is a mirror copy. A is budgeted at ff_cold
        and at ff with wcs resistors.
-     - Row op_va_headroom at every corner. The crossings run outside CI (ff at 1.08 V and
-       85 C, ss at 1.32 V and -20 C) is not made yet on the whole front end.
+     - Row op_va_headroom at every corner, and at the crossings ffhl (ff, 1.08 V, 85 C, wcs)
+       and sshc (ss, 1.32 V, -20 C, bcs), which CI runs through ``signoff/crossings.toml``.
    * - 3
      - A steering gain of 0.12 V/V needs +-0.67 V of corr for +-80 mV, beyond a two-stage
        OTA's swing at 1.08 V, so the loop rails under 50 uA of light plus mismatch.
