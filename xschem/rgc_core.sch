@@ -10,6 +10,7 @@ C {iopin.sym} 0 -320 0 0 {name=p3 lab=inp}
 C {opin.sym} 0 -280 0 0 {name=p4 lab=d_sig}
 C {opin.sym} 0 -240 0 0 {name=p5 lab=d_ref}
 C {ipin.sym} 0 -200 0 0 {name=p6 lab=vbmb}
+C {ipin.sym} 0 -160 0 0 {name=p7 lab=range}
 C {rgc.sym} 300 0 0 0 {name=XSIG}
 T {signal half on the photodiode} 240 110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 300 -80 0 0 {name=l1 lab=vdd}
