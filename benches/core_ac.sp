@@ -1,12 +1,14 @@
 core_ac: transimpedance of rgc_core alone, 1 MHz to 20 GHz
-Xdut vdd vss inp d_sig d_ref vbmb rgc_core
+.include range.inc
+Xdut vdd vss inp d_sig d_ref vbmb range rgc_core
 
 Vsupply vdd 0 {vdd}
 Vground vss 0 0
 
 * PHOTODIODE
 Ipd pd 0 DC 0 AC 1
-Cpd pd 0 0.3p
+.param cpd=0.3p
+Cpd pd 0 {cpd}
 Rpd pd inp 50
 
 * MB BIAS

@@ -1,11 +1,12 @@
 dac_settle: settling of the test DAC's output current after dac_on rises, from off and after RELEASE and a new HOLD
 .include supply.inc
 .include fixture.inc
+.include range.inc
 
 * FRONT END
 * The blocks are wired as in the top level, with a sense source between the DAC's output and inp.
 Ipd pd 0 DC 0
-xcore vdd vss inp d_sig d_ref vbmb rgc_core
+xcore vdd vss inp d_sig d_ref vbmb range rgc_core
 xpost vdd vss d_sig d_ref outp outn corr cref ib_post postamp
 xloop vdd vss outp outn corr cref hold ib_ota offset_loop
 xdac vdd vss dac_out itest code0 code1 code2 dac_on ib_dac test_dac

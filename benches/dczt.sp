@@ -2,9 +2,10 @@ dczt: DC transimpedance from codes 1 and 6 with hold forced high, against the 10
 .include ../spice/didtia.spice
 .include supply.inc
 .include fixture.inc
+.include range.inc
 
 Ipd pd 0 DC 0 AC 1
-Xdut vdd vss inp outp outn code0 code1 code2 dac_on hold itest didtia
+Xdut vdd vss inp outp outn code0 code1 code2 dac_on hold itest range didtia
 
 * TESTER
 * The tester holds itest at the operating X voltage and reads the replica DAC's current there.

@@ -3,9 +3,10 @@ eye: PRBS7 at 2.5 Gb/s through the whole front end, from the operating point at 
 .include supply.inc
 .include fixture.inc
 .include normal.inc
+.include range.inc
 .include prbs7.inc
 
-Xdut vdd vss inp outp outn code0 code1 code2 dac_on hold itest didtia
+Xdut vdd vss inp outp outn code0 code1 code2 dac_on hold itest range didtia
 
 .option method=gear
 .control

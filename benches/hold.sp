@@ -2,9 +2,10 @@ hold: output drift over 2 ms of hold at code 6 and the kick of corr at release, 
 .include ../spice/didtia.spice
 .include supply.inc
 .include fixture.inc
+.include range.inc
 
 Ipd pd 0 DC 0
-Xdut vdd vss inp outp outn code0 code1 code2 dac_on hold itest didtia
+Xdut vdd vss inp outp outn code0 code1 code2 dac_on hold itest range didtia
 Vitest itest 0 DC 0.45
 
 * TESTER SEQUENCE

@@ -3,8 +3,9 @@ model_core: input admittance, current gain and drain impedance of the core alone
 Vdd vdd 0 {vdd}
 Vddb vddb 0 {vdd}
 Vground vss 0 0
-Xcore vdd vss inp d_sig d_ref vbmb rgc_core
+Xcore vdd vss inp d_sig d_ref vbmb range rgc_core
 Xbias vddb vss vbmb ib_post ib_ota ib_dac bias
+.include range.inc
 
 Iin 0 inp DC 0 AC 1
 Idrain 0 d_sig DC 0 AC 0

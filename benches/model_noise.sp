@@ -1,11 +1,12 @@
 model_noise: input-referred noise and transimpedance to the drains of the core alone, from the photodiode
 .include fixture.inc
+.include range.inc
 * The limiting amplifier of the fixture has no front end to drive it here, so its inputs are held.
 Voutp outp 0 DC {vdd - 0.3}
 Voutn outn 0 DC {vdd - 0.3}
 Vdd vdd 0 {vdd}
 Vddb vddb 0 {vdd}
-Xcore vdd vss inp d_sig d_ref vbmb rgc_core
+Xcore vdd vss inp d_sig d_ref vbmb range rgc_core
 Xbias vddb vss vbmb ib_post ib_ota ib_dac bias
 
 Ipd pd 0 DC 0 AC 1

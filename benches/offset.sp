@@ -3,9 +3,10 @@ offset: differential output offset with the loop settled, dark and at 50 uA DC
 .include supply.inc
 .include fixture.inc
 .include normal.inc
+.include range.inc
 
 Ipd pd 0 DC 0
-Xdut vdd vss inp outp outn code0 code1 code2 dac_on hold itest didtia
+Xdut vdd vss inp outp outn code0 code1 code2 dac_on hold itest range didtia
 
 .control
 save outp outn xdut.corr xdut.cref

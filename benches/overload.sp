@@ -3,12 +3,13 @@ overload: recovery from a 1 mA photocurrent pulse of 20 ns, from dark
 .include supply.inc
 .include fixture.inc
 .include normal.inc
+.include range.inc
 
 .param pulse_start=10n pulse_width=20n edge=100p
 .csparam check_start={pulse_start + 2 * edge + pulse_width + 100n}
 .csparam check_end={pulse_start + 2 * edge + pulse_width + 1u}
 Ipd pd 0 DC 0 PULSE(0 1m {pulse_start} {edge} {edge} {pulse_width} 1)
-Xdut vdd vss inp outp outn code0 code1 code2 dac_on hold itest didtia
+Xdut vdd vss inp outp outn code0 code1 code2 dac_on hold itest range didtia
 
 .option method=gear
 .control

@@ -3,9 +3,10 @@ psr: supply ripple at the IP's vdd pin to differential output, 1 MHz to 5 GHz, n
 .include supply.inc
 .include fixture.inc
 .include normal.inc
+.include range.inc
 
 Ipd pd 0 DC 0
-Xdut vdd vss inp outp outn code0 code1 code2 dac_on hold itest didtia
+Xdut vdd vss inp outp outn code0 code1 code2 dac_on hold itest range didtia
 
 .control
 save vdd outp outn

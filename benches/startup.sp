@@ -2,6 +2,7 @@ startup: bias start-up from its zero-current state after a supply ramp
 .include ../spice/didtia.spice
 .include fixture.inc
 .include normal.inc
+.include range.inc
 
 .param ramp_us=1
 .param release={ramp_us * 1u}
@@ -9,7 +10,7 @@ Vsupply supply 0 DC {vdd} PWL(0 0 {release} {vdd})
 Rsupply supply vdd 0.5
 Cdecouple vdd 0 100p
 Ipd pd 0 DC 0
-Xdut vdd vss inp outp outn code0 code1 code2 dac_on hold itest didtia
+Xdut vdd vss inp outp outn code0 code1 code2 dac_on hold itest range didtia
 
 * CORE HELD OFF
 * A ramp under uic starts the beta multiplier by itself, so the bench holds the core's gates in

@@ -2,11 +2,12 @@ steer: offset correction against corr, and the OTA output swing that must contai
 .include supply.inc
 .include fixture.inc
 .include normal.inc
+.include range.inc
 
 Ipd pd 0 DC 0
 
 * FRONT END WITH CORR FROM THE BENCH
-Xcore vdd vss inp d_sig d_ref vbmb rgc_core
+Xcore vdd vss inp d_sig d_ref vbmb range rgc_core
 Xpost vdd vss d_sig d_ref outp outn corr cref ib_post postamp
 Xloop vdd vss outp outn corr_loop cref hold ib_ota offset_loop
 Xdac vdd vss inp itest code0 code1 code2 dac_on ib_dac test_dac

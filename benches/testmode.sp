@@ -3,10 +3,11 @@ testmode: sequencer gates drive the front end through codes 1 and 6, RELEASE, a 
 .include ../build/logic/sequencer.spice
 .include supply.inc
 .include fixture.inc
+.include range.inc
 
 .param texit=2.0131m
 Ipd pd 0 DC 0 AC 1
-Xdut vdd vss inp outp outn code0 code1 code2 dac_on hold itest didtia
+Xdut vdd vss inp outp outn code0 code1 code2 dac_on hold itest range didtia
 Xsequencer clk rst_n test_en cmd_valid cmd_0 cmd_1 code0 code1 code2 dac_on hold ready vdd vss sequencer
 
 * TESTER
