@@ -5,7 +5,7 @@ ac: transimpedance of the whole front end, 1 MHz to 20 GHz
 .include normal.inc
 
 Ipd pd 0 DC 0 AC 1
-Xdut vdd vss inp outp outn code0 code1 code2 dac_on hold itest didtia
+Xdut vdd vss inp outp outn code0 code1 code2 dac_on hold itest range didtia
 
 .control
 * The core is simulated extracted, where the signal half's node a is the flat net xsig_a.

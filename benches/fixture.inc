@@ -2,7 +2,8 @@
 Vground vss 0 0
 
 * PHOTODIODE
-Cpd pd 0 0.3p
+.param cpd=0.3p
+Cpd pd 0 {cpd}
 Rpd pd inp 50
 
 * LIMITING AMPLIFIER INPUT AND WIRE

@@ -5,7 +5,7 @@ noise: input-referred noise of the whole front end, 10 MHz to 2.5 GHz
 .include normal.inc
 
 Ipd pd 0 DC 0 AC 1
-Xdut vdd vss inp outp outn code0 code1 code2 dac_on hold itest didtia
+Xdut vdd vss inp outp outn code0 code1 code2 dac_on hold itest range didtia
 
 .control
 * A logarithmic sweep ends on its last grid point below the stop (2.24 GHz at 20 a decade), which

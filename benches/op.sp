@@ -5,7 +5,7 @@ op: operating point of the front end in the dark, normal mode
 .include normal.inc
 
 Ipd pd 0 DC 0
-Xdut vdd vss inp outp outn code0 code1 code2 dac_on hold itest didtia
+Xdut vdd vss inp outp outn code0 code1 code2 dac_on hold itest range didtia
 
 * PROBE COPIES OF M1 AND MB
 * The core's devices are renumbered once it is drawn, so M1 and MB are read from copies whose

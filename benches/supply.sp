@@ -5,7 +5,7 @@ supply: supply current in normal mode, no light, test DAC off
 .include normal.inc
 
 Ipd pd 0 DC 0
-Xdut vdd vss inp outp outn code0 code1 code2 dac_on hold itest didtia
+Xdut vdd vss inp outp outn code0 code1 code2 dac_on hold itest range didtia
 
 .option method=gear
 .control

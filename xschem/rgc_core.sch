@@ -10,10 +10,14 @@ C {iopin.sym} 0 -320 0 0 {name=p3 lab=inp}
 C {opin.sym} 0 -280 0 0 {name=p4 lab=d_sig}
 C {opin.sym} 0 -240 0 0 {name=p5 lab=d_ref}
 C {ipin.sym} 0 -200 0 0 {name=p6 lab=vbmb}
+C {ipin.sym} 0 -160 0 0 {name=p7 lab=range}
 C {rgc.sym} 300 0 0 0 {name=XSIG}
 T {signal half on the photodiode} 240 110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 300 -80 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 300 80 0 0 {name=l2 lab=vss}
+C {lab_pin.sym} 340 -80 0 1 {name=l16 lab=vdd}
+C {lab_pin.sym} 260 80 0 0 {name=l17 lab=range}
+C {lab_pin.sym} 340 80 0 1 {name=l18 lab=range_n}
 N 220 -20 140 -20 {}
 C {lab_pin.sym} 140 -20 0 0 {name=l3 lab=inp}
 N 220 20 140 20 {}
@@ -24,6 +28,9 @@ C {rgc.sym} 700 0 0 0 {name=XDUM}
 T {matched dummy, own X node} 640 110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 700 -80 0 0 {name=l6 lab=vdd}
 C {lab_pin.sym} 700 80 0 0 {name=l7 lab=vss}
+C {lab_pin.sym} 740 -80 0 1 {name=l19 lab=vdd}
+C {lab_pin.sym} 660 80 0 0 {name=l20 lab=range}
+C {lab_pin.sym} 740 80 0 1 {name=l21 lab=range_n}
 N 620 -20 560 -20 {}
 C {lab_wire.sym} 560 -20 0 0 {name=l8 sig_type=std_logic lab=xref}
 N 620 20 560 20 {}
@@ -54,3 +61,23 @@ N 980 60 980 90 {}
 N 980 90 1060 90 {}
 N 1060 90 1160 90 {}
 C {lab_wire.sym} 1020 90 0 0 {name=l14 sig_type=std_logic lab=ripple}
+T {vq ties to vdd until the quiet rail lands} 240 -130 0 0 0.2 0.2 {}
+T {RANGE INVERTER} 1300 -340 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -250 0 0 {name=MIP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {static, drives two MPR gates} 1440 -260 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1420 -280 0 1 {name=l22 lab=vdd}
+C {lab_pin.sym} 1420 -250 0 1 {name=l23 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -150 0 0 {name=MIN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {static} 1440 -160 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1420 -150 0 1 {name=l24 lab=vss}
+C {lab_pin.sym} 1420 -120 0 1 {name=l25 lab=vss}
+N 1420 -220 1420 -200 {}
+N 1420 -200 1420 -180 {}
+N 1420 -200 1500 -200 {}
+C {lab_pin.sym} 1500 -200 0 1 {name=l26 lab=range_n}
+N 1380 -250 1340 -250 {}
+N 1340 -250 1340 -200 {}
+N 1340 -200 1340 -150 {}
+N 1340 -150 1380 -150 {}
+N 1340 -200 1280 -200 {}
+C {lab_pin.sym} 1280 -200 0 0 {name=l27 lab=range}
