@@ -8,7 +8,3 @@ Rdac_on low dac_on 200
 Rhold low hold 200
 Ritest itest vss 1meg
 
-* PHOTODIODE RANGE
-.param range=0
-Vrange range_drive 0 {range*vdd}
-Rrange range_drive range 200

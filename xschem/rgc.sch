@@ -76,13 +76,13 @@ C {lab_pin.sym} 1320 -160 0 1 {name=l21 lab=vq}
 C {lab_pin.sym} 1280 -160 0 0 {name=l22 lab=range_n}
 N 1320 -130 1320 -90 {}
 C {lab_wire.sym} 1320 -110 0 0 {name=l37 sig_type=std_logic lab=leg}
-C {sg13g2_pr/rppd.sym} 1320 -60 0 0 {name=RBR w=1.3e-6 l=2.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {0.46 kOhm, lifts A by MDR's drop} 1340 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1320 -60 0 0 {name=RBR w=1.3e-6 l=2.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {0.54 kOhm, lifts A by MDR's drop} 1340 -70 0 0 0.2 0.2 {}
 N 1320 -30 1320 120 {}
 N 520 120 1220 120 {}
 N 1220 120 1320 120 {}
 N 1220 120 1220 150 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 180 0 0 {name=MDR l=0.13u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 180 0 0 {name=MDR l=0.13u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {takes dr off A, 80 mV at ss_hot} 1000 170 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1180 180 0 0 {name=l23 lab=range}
 C {lab_pin.sym} 1220 180 0 1 {name=l24 lab=vss}
@@ -94,8 +94,8 @@ C {lab_pin.sym} 1420 230 0 1 {name=l26 lab=vdd}
 C {lab_pin.sym} 1420 260 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 1380 260 0 0 {name=l28 lab=range}
 N 1420 290 1220 290 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 320 0 0 {name=MBR l=0.13u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {24 MB fingers, doubles gm} 1240 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 320 0 0 {name=MBR l=0.13u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {20 MB fingers, 18 fF at X when off} 1240 330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 320 0 1 {name=l29 lab=vss}
 N 480 320 480 420 {}
 N 480 420 1180 420 {}
@@ -109,7 +109,7 @@ C {lab_pin.sym} 1420 400 0 1 {name=l32 lab=vdd}
 C {lab_pin.sym} 1380 400 0 0 {name=l33 lab=range}
 N 1420 430 1420 450 {}
 N 1420 450 1220 450 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 480 0 0 {name=MSR l=0.13u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 480 0 0 {name=MSR l=0.13u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {16 mV, small junction on sr} 1240 490 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1180 480 0 0 {name=l34 lab=range}
 C {lab_pin.sym} 1220 480 0 1 {name=l35 lab=vss}
