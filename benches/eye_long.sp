@@ -1,9 +1,10 @@
 eye_long: PRBS at 2.5 Gb/s through the model, from the operating point at the pattern mean
 .include supply.inc
 .include fixture.inc
+.include range.inc
 .include normal.inc
 
-N1 vdd vss inp outp outn code0 code1 code2 dac_on hold itest didtia_model
+N1 vdd vss inp outp outn code0 code1 code2 dac_on hold itest range didtia_model
 
 .option method=gear
 .csparam stop_time = {stop_time}

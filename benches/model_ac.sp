@@ -1,10 +1,11 @@
 model_ac: transimpedance of the model, with the photodiode and load of the ac bench
 .include supply.inc
 .include fixture.inc
+.include range.inc
 .include normal.inc
 
 Ipd pd 0 DC 0 AC 1
-N1 vdd vss inp outp outn code0 code1 code2 dac_on hold itest didtia_model
+N1 vdd vss inp outp outn code0 code1 code2 dac_on hold itest range didtia_model
 
 .control
 save outp outn inp

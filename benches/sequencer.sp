@@ -1,10 +1,11 @@
 sequencer: the Verilated sequencer drives the front end's model through d_cosim on tester commands
 .include supply.inc
 .include fixture.inc
+.include range.inc
 .include commands.inc
 
 * FRONT END
-N1 vdd vss inp outp outn code0 code1 code2 dac_on hold itest didtia_model
+N1 vdd vss inp outp outn code0 code1 code2 dac_on hold itest range didtia_model
 
 * TESTER
 * The tester holds itest at the operating X voltage and reads the replica DAC's current there.

@@ -2,10 +2,10 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module didtia(vdd, vss, inp, outp, outn, code0, code1, code2, dac_on, hold, itest);
+module didtia(vdd, vss, inp, outp, outn, code0, code1, code2, dac_on, hold, itest, range);
     inout vdd, vss, inp, outp, outn, itest;
-    input code0, code1, code2, dac_on, hold;
-    electrical vdd, vss, inp, outp, outn, code0, code1, code2, dac_on, hold, itest;
+    input code0, code1, code2, dac_on, hold, range;
+    electrical vdd, vss, inp, outp, outn, code0, code1, code2, dac_on, hold, itest, range;
     electrical shelf, aux, dsig, pair, sense, corr, dacbias;
 
     // INPUT STAGE
@@ -18,6 +18,12 @@ module didtia(vdd, vss, inp, outp, outn, code0, code1, code2, dac_on, hold, ites
     parameter real faux = 0.8546e9 from (0:inf);    // auxiliary pole
     parameter real rd = 256.0 from (0:inf);         // drain resistance of the signal half
     parameter real cd = 245.5e-15 from (0:inf);     // drain capacitance with the post-amplifier's input
+
+    // INPUT STAGE IN RANGE HIGH
+    parameter real rin_high = 17.67 from (0:inf);
+    parameter real cin_high = 123.9e-15 from [0:inf);
+    parameter real fc_high = 12.41e6 from (0:inf);
+    parameter real faux_high = 0.8546e9 from (0:inf);
 
     // POST-AMPLIFIER
     parameter real apost = 3.314 from (0:inf);      // differential gain, outputs open
@@ -42,9 +48,11 @@ module didtia(vdd, vss, inp, outp, outn, code0, code1, code2, dac_on, hold, ites
     // NOISE AND SUPPLY
     parameter real inoise = 17.19e-12 from [0:inf); // input-referred noise density, A/rtHz
     parameter real idd = 8.743e-3 from [0:inf);     // supply current in normal mode
+    parameter real inoise_high = 17.19e-12 from [0:inf); // range high, at its largest photodiode
+    parameter real idd_high = 8.743e-3 from [0:inf);
     parameter real vlogic = 0.03 from (0:inf);      // width of the digital inputs' transition
 
-    real vth, held, on, code, v, gm1, aaux, im1, gpost, gsteer, idac, vod;
+    real vth, held, on, code, high, rin_now, cin_now, fc_now, faux_now, v, gm1, aaux, im1, gpost, gsteer, idac, vod;
 
     analog begin
         // DIGITAL INPUTS
@@ -55,16 +63,24 @@ module didtia(vdd, vss, inp, outp, outn, code0, code1, code2, dac_on, hold, ites
              + 1.0 * (1 + tanh((V(code1, vss) - vth) / vlogic))
              + 2.0 * (1 + tanh((V(code2, vss) - vth) / vlogic));
 
+        // RANGE
+        // The range units add gm to the auxiliary amplifier, which moves the input stage's figures.
+        high = 0.5 * (1 + tanh((V(range, vss) - vth) / vlogic));
+        rin_now = rin + high * (rin_high - rin);
+        cin_now = cin + high * (cin_high - cin);
+        fc_now = fc + high * (fc_high - fc);
+        faux_now = faux + high * (faux_high - faux);
+
         // INPUT STAGE
         // M1 alone below the couplings; MB multiplies its gm by 1 + aaux above them.
         gm1 = x / rs;
-        aaux = (1 / rin - 1 / rs) / gm1 - 1;
+        aaux = (1 / rin_now - 1 / rs) / gm1 - 1;
         v = V(inp, vss) - vx;
-        I(shelf) <+ 1e-3 * (V(shelf) - v + ddt(V(shelf)) / (`M_TWO_PI * fc));
-        I(aux) <+ 1e-3 * (V(aux) - (v - V(shelf)) + ddt(V(aux)) / (`M_TWO_PI * faux));
+        I(shelf) <+ 1e-3 * (V(shelf) - v + ddt(V(shelf)) / (`M_TWO_PI * fc_now));
+        I(aux) <+ 1e-3 * (V(aux) - (v - V(shelf)) + ddt(V(aux)) / (`M_TWO_PI * faux_now));
         im1 = gm1 * (v + aaux * V(aux));
-        I(inp, vss) <+ v / rs + im1 + cin * ddt(V(inp, vss));
-        I(inp, vss) <+ white_noise(inoise * inoise, "input");
+        I(inp, vss) <+ v / rs + im1 + cin_now * ddt(V(inp, vss));
+        I(inp, vss) <+ white_noise(inoise * inoise + high * (inoise_high * inoise_high - inoise * inoise), "input");
 
         // DRAIN
         // V(dsig) is d_sig less d_ref, and falls with light.
@@ -94,6 +110,6 @@ module didtia(vdd, vss, inp, outp, outn, code0, code1, code2, dac_on, hold, ites
         I(itest, vss) <+ idac * tanh(V(itest, vss) / vcomply);
 
         // SUPPLY
-        I(vdd, vss) <+ idd * tanh(V(vdd, vss) / 0.1);
+        I(vdd, vss) <+ (idd + high * (idd_high - idd)) * tanh(V(vdd, vss) / 0.1);
     end
 endmodule

@@ -20,6 +20,7 @@ namespace eval model {
     variable output_band {0.3e9 10e9}
     variable cap_hz 2.5e9         ;# where the small loads at inp and the outputs are read
     variable noise_band {10e6 2.5e9}
+    variable range_cpd 1.0p       ;# photodiode of range high at which the model is judged
     variable fit_limit 0.15       ;# relative rms error of the admittance fits (ff_cold input: 0.08)
 }
 
@@ -504,6 +505,17 @@ proc model::fit {card} {
     set core_noise [read_table $folder/core_noise.txt 1 0]
     set transimpedance [read_table $folder/core_transimpedance.txt 1]
 
+    # RANGE HIGH
+    # The range units change the input stage alone. Its noise is fitted at the range's largest
+    # photodiode, where the noise row of range high is judged.
+    variable range_cpd
+    lassign [simulate model_core.sp {range 1}] folder figures
+    set idd_core_high_ma [figure $figures idd_core_ma core]
+    set core_high [fit_core [read_table $folder/core_input.txt 2] [read_table $folder/core_drain.txt 1]]
+    lassign [simulate model_noise.sp [dict create range 1 cpd $range_cpd]] folder figures
+    set core_noise_high [read_table $folder/core_noise.txt 1 0]
+    set transimpedance_high [read_table $folder/core_transimpedance.txt 1]
+
     # The post-amplifier needs cref from the loop, and the loop needs the output common mode from
     # the post-amplifier, so the loop runs once at a guess and again at the fitted level.
     lassign [simulate model_loop.sp [dict create vcm [expr {$vd_sig_v}]]] folder figures
@@ -535,9 +547,13 @@ proc model::fit {card} {
         gx [dict get $post gx] fx [dict get $post fx] vcm $vcm_v steer [dict get $post steer] \
         fota [dict get $loop fota] aota [dict get $loop aota] fsense [dict get $loop fsense] \
         iunit [dict get $dac iunit] tdac [dict get $dac tdac] \
-        inoise [fit_noise $core_noise $post_noise $transimpedance] idd $idd]
+        inoise [fit_noise $core_noise $post_noise $transimpedance] idd $idd \
+        rin_high [dict get $core_high rin] cin_high [expr {[dict get $core_high cin] + [dict get $dac dac_cap]}] \
+        fc_high [dict get $core_high fc] faux_high [dict get $core_high faux] \
+        inoise_high [fit_noise $core_noise_high $post_noise $transimpedance_high] \
+        idd_high [expr {$idd + 1e-3 * ($idd_core_high_ma - $idd_core_ma)}]]
     write_card $card $params
-    return [dict create params $params core $core post $post loop $loop dac $dac]
+    return [dict create params $params core $core core_high $core_high post $post loop $loop dac $dac]
 }
 
 proc model::write_card {path params} {
@@ -579,6 +595,12 @@ proc model::bench {} {
     lassign [simulate ac.sp {}] - transistors
     set bw [figure $model bw_ghz model_ac]
     set bw_transistors [figure $transistors bw_ghz ac]
+    variable range_cpd
+    set high [dict create range 1 cpd $range_cpd]
+    lassign [simulate model_ac.sp $high [list ".include $card"] $osdi 0] - model_high
+    lassign [simulate ac.sp $high] - transistors_high
+    set bw_high [figure $model_high bw_ghz model_ac]
+    set bw_high_transistors [figure $transistors_high bw_ghz ac]
     set params [dict get $fitted params]
     set results [dict create \
         bw_error_pct [error_pct $bw $bw_transistors] \
@@ -587,6 +609,11 @@ proc model::bench {} {
         peaking_db [figure $model peaking_db model_ac] \
         transistor_bw_ghz $bw_transistors \
         transistor_zt_100m_dbohm [figure $transistors zt_100m_dbohm ac] \
+        range_bw_error_pct [error_pct $bw_high $bw_high_transistors] \
+        range_bw_ghz $bw_high \
+        range_zt_100m_dbohm [figure $model_high zt_100m_dbohm model_ac] \
+        range_transistor_bw_ghz $bw_high_transistors \
+        range_inoise_pa [expr {[dict get $params inoise_high] * 1e12}] \
         x [dict get $params x] \
         dc_gain_db [expr {20 * log10([dict get $fitted core gain_dc] / [dict get $fitted core gain_hf])}] \
         faux_ghz [expr {[dict get $params faux] / 1e9}] \
