@@ -9,8 +9,8 @@ Input stage
 
 Each RGC half (``rgc``) has the common-gate device M1 (120 um, 0.13 um, about 1.25 mA at tt),
 the auxiliary device MB (24 replica fingers of 2 um, about 1.2 mA) with RB of about 0.6 kOhm,
-RD of about 260 Ohm and RS of about 400 Ohm. The rppd divider RB1 and RB2 (6.3 and 46 kOhm)
-sets G at about 0.87 of the supply, Cc (3.75 pF, bottom plate on G) couples A to G, and Cb
+RD of about 260 Ohm and RS of about 400 Ohm. The rppd divider RB1 and RB2 (5.7 and 46 kOhm, from vq)
+sets G at about 0.87 of the rail, Cc (3.75 pF, bottom plate on G) couples A to G, and Cb
 (1 pF) couples X to MB's gate, which an rppd of 29 kOhm biases from a replica of 16 of MB's
 fingers in ``bias``. The couplings sit near 8 and 5.5 MHz, so the shelf settles within about
 0.3 us.
@@ -22,19 +22,95 @@ X is 0.339 V at ss_cold and the lower drain 0.777 V at ffhl, and x = VX (gm/ID)(
 5.59 at ss_hot, not the 10 of the plan (``signoff sim signoff/didtia.toml op``, and
 ``signoff/crossings.toml`` for ffhl, both blocks extracted, on commit 1bdfe69). See F1 and F40 in ``failures.rst``.
 
-``rgc_core`` holds the signal half, the dummy half and the reference filter. The filter makes
-d_ref take the supply as d_sig does:
+``rgc_core`` holds the signal half, the dummy half, a quiet rail vq for both halves and the
+reference filter.
 
-- CG (0.34 pF) from d_ref to vss and CF (2.5 pF) from d_ref to the node ripple set the
-  reference's 200 MHz pole with RD;
-- RR (about 10 Ohm, drawn at RD's length) feeds ripple from vdd, and the gate of MR (an NMOS of
-  453 um by 1 um, 5.3 pF) holds it to vss, so ripple rolls off with RD and d_sig's own MOS
+RB and RB1 of both halves hang from vq, which RQ (about 5 Ohm of rppd) feeds from vdd and the
+gate of MQ (an NMOS of 3950 um by 2 um, about 90 pF) holds to vss. The rail's pole sits near
+0.35 GHz, so A and G no longer follow the supply in the band. Without it, X carried about
+-17 dB of the pin's ripple from 20 MHz to 1 GHz in both halves, and the signal half drew it
+through the photodiode into d_sig, so psr depended on the photodiode (design review R6-1). X
+now carries -28 to -31 dB at 1 GHz. One rail serves both halves, because a rail for each half
+gave the same psr within 0.01 dB and would let the two ripples differ by the rails' own
+mismatch. vq drops 11 to 12.5 mV at 2.45 mA, which takes about 8 mV off A's headroom. RB1 is
+shorter (5.7 kOhm) so that G, X and the drains sit where they did on vdd. In range high the
+rail will carry about 4.8 mA, and RQ will drop about 24 mV.
+
+The filter makes d_ref take the supply as d_sig does:
+
+- CG (0.35 pF, bottom plate on d_ref) in series with RG (1.2 kOhm) to vss, and CF (4.1 pF)
+  from d_ref to the node ripple set the reference's pole near 130 MHz with RD. With a quiet X,
+  d_sig keeps more of the ripple above the rail's pole, and RG lets CG drop out of d_ref
+  there, so the reference's share of the ripple rises with d_sig's;
+- RR (about 7 Ohm, drawn at RD's length) feeds ripple from vdd, and the gate of MR (an NMOS of
+  515 um by 1 um, about 6 pF) holds it to vss, so ripple rolls off with RD and d_sig's own MOS
   capacitance and follows it over the corners, where a MIM would go the other way (F38);
-- CV (0.36 pF) from d_ref to vdd gives d_ref what the post-amplifier pair's Cgd brings d_sig
+- CV (0.43 pF) from d_ref to vdd gives d_ref what the post-amplifier pair's Cgd brings d_sig
   from the cascodes, whose gates sit on vdd (F37).
 
-Referred to the vdd pin, the largest gain from supply to output is -15.4 dB (sshc) against the
--12 dB row, and the -20 dB aim is missed (F43, psr on commit 1bdfe69). The core is drawn in common centroid
+CG, RG, CV, CF, RR and MR were fitted together at ss_hot, sshc and ff_cold with photodiodes of
+0.3 and 1.0 pF, with the schematic core. Referred to the vdd pin, psr is then -17.4 dB or lower
+at 0.3 pF at every corner and crossing, and -12.7 dB or lower at 1.0 pF:
+
+.. list-table:: psr in dB, schematic core, before and after the rail
+   :header-rows: 1
+
+   * - Corner
+     - 0.3 pF before
+     - 0.3 pF after
+     - 0.6 pF before
+     - 0.6 pF after
+     - 1.0 pF before
+     - 1.0 pF after
+   * - tt
+     - -17.3
+     - -19.9
+     - -7.9
+     - -17.6
+     - -2.9
+     - -14.0
+   * - ss_cold
+     - -16.3
+     - -18.5
+     - -8.1
+     - -18.7
+     - -2.9
+     - -15.4
+   * - ss_hot
+     - -17.5
+     - -23.4
+     - -8.0
+     - -16.9
+     - -3.1
+     - -13.8
+   * - ff_cold
+     - -16.3
+     - -17.7
+     - -8.0
+     - -18.3
+     - -3.1
+     - -14.6
+   * - ffhl
+     - -17.7
+     - -24.0
+     - -8.1
+     - -16.3
+     - -3.0
+     - -12.7
+   * - sshc
+     - -16.5
+     - -17.4
+     - -7.8
+     - -18.7
+     - -2.9
+     - -15.5
+
+The figures are from the psr bench with its photodiode's capacitance made a parameter on a
+copy of the deck (``signoff sim ... --schematic``, commit 6a6b52c before, the rail's commit
+after). The schematic carries no wire load, and the tune still counts on d_sig's wiring (F41).
+With the drawn core's wire loads added by hand (35 fF on d_sig, 57 fF on d_ref, 150 fF on
+ripple), psr is -13.5 to -15.2 dB at 0.3 pF and -9.1 to -9.6 dB at 1.0 pF, so the filter is
+tuned again on the redrawn core's extracted netlist. The core is drawn in common centroid
 (``layout.rst``), and every signoff bench simulates it extracted.
 
 Post-amplifier

@@ -9,6 +9,7 @@ C {iopin.sym} 0 -360 0 0 {name=p2 lab=vss}
 C {iopin.sym} 0 -320 0 0 {name=p3 lab=x}
 C {opin.sym} 0 -280 0 0 {name=p4 lab=d}
 C {ipin.sym} 0 -240 0 0 {name=p5 lab=vbmb}
+C {iopin.sym} 0 -200 0 0 {name=p6 lab=vq}
 C {sg13g2_pr/sg13_lv_nmos.sym} 760 0 0 0 {name=M1 l=0.13u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {x near 6 at Cgd limit of d pole} 800 10 0 0 0.2 0.2 {}
 C {lab_pin.sym} 780 0 0 1 {name=l1 lab=vss}
@@ -43,16 +44,16 @@ N 340 320 200 320 {}
 C {lab_pin.sym} 200 320 0 0 {name=l10 lab=vbmb}
 C {sg13g2_pr/rppd.sym} 520 -90 0 0 {name=RB w=1e-6 l=2.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {0.6 kOhm, doubles auxiliary bandwidth} 360 -150 0 0 0.2 0.2 {}
-C {lab_pin.sym} 520 -120 0 0 {name=l11 lab=vdd}
+C {lab_pin.sym} 520 -120 0 0 {name=l11 lab=vq}
 N 520 -60 520 0 {}
 N 520 0 520 30 {}
 N 520 30 520 290 {}
 C {sg13g2_pr/cap_cmim.sym} 560 0 3 0 {name=CC model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
 T {3.7 pF, 8 MHz with the divider, bottom plate on g} 500 -50 0 0 0.2 0.2 {}
 N 520 0 530 0 {}
-C {sg13g2_pr/rppd.sym} 620 -60 0 0 {name=RB1 w=0.5e-6 l=12.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {6.3 kOhm, ten RB, couplings near 8 MHz} 560 -130 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 -90 0 0 {name=l13 lab=vdd}
+C {sg13g2_pr/rppd.sym} 620 -60 0 0 {name=RB1 w=0.5e-6 l=11.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {5.7 kOhm from vq, G where it sat on vdd, couplings near 8 MHz} 560 -130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 -90 0 0 {name=l13 lab=vq}
 C {sg13g2_pr/rppd.sym} 620 60 0 0 {name=RB2 w=0.5e-6 l=90e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {46 kOhm, G at 0.87 vdd, X above 0.32 V at ss_cold} 560 110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 90 0 0 {name=l14 lab=vss}

@@ -13,6 +13,7 @@ C {ipin.sym} 0 -200 0 0 {name=p6 lab=vbmb}
 C {rgc.sym} 300 0 0 0 {name=XSIG}
 T {signal half on the photodiode} 240 110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 300 -80 0 0 {name=l1 lab=vdd}
+N 340 -80 340 -160 {}
 C {lab_pin.sym} 300 80 0 0 {name=l2 lab=vss}
 N 220 -20 140 -20 {}
 C {lab_pin.sym} 140 -20 0 0 {name=l3 lab=inp}
@@ -23,34 +24,50 @@ C {lab_pin.sym} 480 0 0 1 {name=l5 lab=d_sig}
 C {rgc.sym} 700 0 0 0 {name=XDUM}
 T {matched dummy, own X node} 640 110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 700 -80 0 0 {name=l6 lab=vdd}
+N 740 -80 740 -160 {}
 C {lab_pin.sym} 700 80 0 0 {name=l7 lab=vss}
 N 620 -20 560 -20 {}
 C {lab_wire.sym} 560 -20 0 0 {name=l8 sig_type=std_logic lab=xref}
 N 620 20 560 20 {}
 C {lab_pin.sym} 560 20 0 0 {name=l9 lab=vbmb}
-C {sg13g2_pr/cap_cmim.sym} 880 30 0 0 {name=CG model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
-T {0.34 pF, d_ref takes 0.9 of ripple as d_sig does} 760 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 820 30 0 0 {name=CV model=cap_cmim w=15.4e-6 l=15.4e-6 m=1 spiceprefix=X}
-T {0.36 pF, what the pair's Cgd brings d_sig from its cascodes} 690 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 880 30 2 0 {name=CG model=cap_cmim w=15.2e-6 l=15.2e-6 m=1 spiceprefix=X}
+T {0.35 pF, bottom plate on d_ref} 760 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 880 90 0 0 {name=RG w=1e-6 l=4.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {1.2 kOhm, CG leaves d_ref above 0.3 GHz as X quiets} 760 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 820 30 0 0 {name=CV model=cap_cmim w=16.9e-6 l=16.9e-6 m=1 spiceprefix=X}
+T {0.43 pF, what the pair's Cgd brings d_sig from its cascodes} 690 100 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 60 0 0 {name=l15 lab=vdd}
-C {lab_pin.sym} 880 60 0 0 {name=l10 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 980 30 0 0 {name=CF model=cap_cmim w=40.8e-6 l=40.8e-6 m=1 spiceprefix=X}
-T {2.5 pF, 200 MHz with RD} 1000 20 0 0 0.2 0.2 {}
+C {lab_pin.sym} 880 120 0 0 {name=l10 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 980 30 0 0 {name=CF model=cap_cmim w=52.5e-6 l=52.5e-6 m=1 spiceprefix=X}
+T {4.1 pF, 130 MHz with RD} 1000 20 0 0 0.2 0.2 {}
 N 780 0 820 0 {}
 N 820 0 880 0 {}
 N 880 0 980 0 {}
 N 980 0 1060 0 {}
 C {lab_pin.sym} 1060 0 0 1 {name=l11 lab=d_ref}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 150 0 0 {name=MR l=1u w=453u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {5.3 pF of gate, so RR MR tracks RD Cd of d_sig} 1120 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 150 0 0 {name=MR l=1u w=515u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {6 pF of gate, so RR MR tracks RD Cd of d_sig} 1120 160 0 0 0.2 0.2 {}
 N 1060 90 1060 150 {}
 N 1100 120 1100 150 {}
 N 1100 150 1100 180 {}
 C {lab_pin.sym} 1100 180 0 0 {name=l12 lab=vss}
-C {sg13g2_pr/rppd.sym} 1160 60 0 0 {name=RR w=104e-6 l=3.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {10 Ohm, RD over 26, so it tracks RD} 1180 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1160 60 0 0 {name=RR w=146e-6 l=3.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {7 Ohm, RD over 37, so it tracks RD} 1180 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1160 30 0 0 {name=l13 lab=vdd}
 N 980 60 980 90 {}
 N 980 90 1060 90 {}
 N 1060 90 1160 90 {}
 C {lab_wire.sym} 1020 90 0 0 {name=l14 sig_type=std_logic lab=ripple}
+C {sg13g2_pr/rppd.sym} 460 -190 0 0 {name=RQ w=196e-6 l=3.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {5 Ohm, 12 mV at 2.4 mA, drawn at RD's length} 280 -260 0 0 0.2 0.2 {}
+C {lab_pin.sym} 460 -220 0 0 {name=l16 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -90 0 0 {name=MQ l=2u w=3950u ng=395 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {about 90 pF of gate, 0.35 GHz with RQ, quiets A and G of both halves} 600 -240 0 0 0.2 0.2 {}
+N 580 -120 580 -90 {}
+N 580 -90 580 -60 {}
+C {lab_pin.sym} 580 -60 0 0 {name=l17 lab=vss}
+N 340 -160 460 -160 {}
+N 460 -160 540 -160 {}
+N 540 -160 740 -160 {}
+N 540 -160 540 -90 {}
+C {lab_wire.sym} 660 -160 0 0 {name=l18 sig_type=std_logic lab=vq}
