@@ -54,9 +54,9 @@ N 520 120 520 290 {}
 C {sg13g2_pr/cap_cmim.sym} 560 0 3 0 {name=CC model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
 T {3.7 pF, 8 MHz with the divider, bottom plate on g} 500 -50 0 0 0.2 0.2 {}
 N 520 0 530 0 {}
-C {sg13g2_pr/rppd.sym} 620 -60 0 0 {name=RB1 w=0.5e-6 l=12.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {6.3 kOhm, ten RB, couplings near 8 MHz} 560 -130 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 -90 0 0 {name=l13 lab=vdd}
+C {sg13g2_pr/rppd.sym} 620 -60 0 0 {name=RB1 w=0.5e-6 l=11.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {5.7 kOhm from vq, G where it sat on vdd, couplings near 8 MHz} 560 -130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 -90 0 0 {name=l13 lab=vq}
 C {sg13g2_pr/rppd.sym} 620 60 0 0 {name=RB2 w=0.5e-6 l=90e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {46 kOhm, G at 0.87 vdd, X above 0.32 V at ss_cold} 560 110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 90 0 0 {name=l14 lab=vss}
