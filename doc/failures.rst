@@ -433,3 +433,55 @@ F44. Undegenerated bleeds no longer caught (fault listed as a miss)
   labels on a wire that it joins to vdd, which xschem refused as a short (exit 10), so the
   build failed instead of the row. The patch now removes the labels too. The fault stays in
   and is listed on ``signoff/pending``, since the design is not made noisier to catch it.
+
+F45. Quiet rail alone against the old reference filter
+  RB and RB1 of both halves moved to a rail vq, filtered from vdd by RQ and the gate of MQ.
+  With 2.4 Ohm and 67 pF, psr at 0.3 pF read -7.2 dB at ss_hot and -5.2 dB at sshc; with 5 Ohm
+  and about 90 pF, -5.9 and -4.1 dB (schematic core, extracted post-amplifier, copies of the
+  psr deck with the photodiode as a parameter). The old filter had been balanced against the
+  flat -17 dB of ripple at X and the photodiode's path, which the rail removed. Fixed by
+  re-deriving the filter (F47).
+
+F46. Retuning CG alone
+  A smaller CG gave -9.8 dB (ss_hot) and -7.5 dB (sshc) at 0.3 pF, and no CG -11.3 and -9.3 dB.
+  d_ref took too much ripple near 0.4 to 0.7 GHz and too little near 2 GHz. Left for F47.
+
+F47. Reference filter without RG
+  Refitting CG, CV, CF, RR and MR together reached -16.1 dB at 0.3 pF at best, limited near
+  0.2 GHz, where d_ref carried more ripple than d_sig. With X quiet, d_sig's share of the
+  ripple rises from about 0.91 to 1 above the rail's pole, and fixed capacitances to vss, vdd
+  and ripple cannot follow that rise. RG (1.2 kOhm) in series with CG takes CG out of d_ref
+  above about 0.3 GHz. With it, psr at 0.3 pF is -17.4 dB or lower at every corner and
+  crossing on the schematic core, and the spread from 0.3 to 1.0 pF shrank from about 14 dB to
+  3 to 11 dB (the runs are named in ``design.rst``).
+
+F48. Fault cv_missing on the schematic core
+  With the new filter, CV left out reads -12.2 to -15.6 dB at the four corners on the schematic
+  core, so row psr would pass it there. Whether the row fails is judged on the redrawn core
+  (``signoff/didtia.toml``, fault cv_missing).
+
+F49. Range units switched at the gate
+  A transmission gate from b to MBR's gate, with a shunt to vss, would add about 7 fF at X, but
+  b sits near 0.62 V, where both devices of the gate are weak at ss_cold, and the gate's
+  resistance adds its thermal noise through MBR's gm. Keeping that under MBR's own noise asks
+  for about 60 Ohm, and switches of that size load b more through their junctions than MBR
+  does. Dropped by analysis.
+
+F50. Range units with a coupling capacitor of their own
+  MBR's gate fed by its own capacitor from X (or from b) and held at vss in range low leaves
+  nearly the whole off-state gate capacitance (about 0.8 fF/um) at X in series with the
+  coupling capacitor, which is worse than MBR directly on b. Dropped.
+
+F51. Strong pull-ups on the range units
+  Pull-ups of 0.5 um at 0.13 um held MBR's source and drain hard at vdd in range low and gave
+  38 fF at b for an 80 um MBR. Weak pull-ups (0.15 um by 2 um) only turn the channel off and
+  leave both nodes floating, and b then sees about 0.55 fF/um. Kept.
+
+F52. Wider range units
+  MBR of 56 um with 60 um switches gave 32 fF at b and 23.12 pA/rtHz at 1.0 pF (ss_hot), and
+  MBR of 96 um with 100 um switches 54 fF at b, 11.6 mA at ss_hot and only 22.94 pA/rtHz: MBR's
+  own gate capacitance in range high weakens Cb's coupling and loads X, which cancels most of
+  the added gm. MBR of 48 um (24 of MB's fingers) then added 27.1 fF at b, about 20 fF at X,
+  at the edge of the 20 fF allowed in the normal range, and 20 fingers (40 um) were kept:
+  22.8 fF at b, about 17 fF at X, and 23.3 pA/rtHz at 1.0 pF at ss_hot (schematic core,
+  extracted post-amplifier, ``scripts/sim.tcl noise`` on 14ed101 with range=1 and cpd=1.0p).
