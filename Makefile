@@ -138,8 +138,10 @@ doc/postamp.png: build/layout/postamp.gds layout/png.py
 DATASHEET_RUNS := build/datasheet
 DATASHEET_CORNERS := tt ss_cold ss_hot ff_cold
 # eye first, since it is the longest run
-DATASHEET_BENCHES := eye_tt noise_tt $(DATASHEET_CORNERS:%=ac_%) $(DATASHEET_CORNERS:%=psr_%)
-DATASHEET_PLOTS := doc/transimpedance.png doc/noise.png doc/eye.png doc/supply_rejection.png
+# A run named BENCH-CPD_CORNER is in range high with that photodiode (ac-1p0_tt: 1.0 pF).
+DATASHEET_RANGE := $(foreach cpd,0p6 1p0,$(DATASHEET_CORNERS:%=ac-$(cpd)_%) $(DATASHEET_CORNERS:%=psr-$(cpd)_%))
+DATASHEET_BENCHES := eye_tt noise_tt $(DATASHEET_CORNERS:%=ac_%) $(DATASHEET_CORNERS:%=psr_%) $(DATASHEET_RANGE)
+DATASHEET_PLOTS := doc/transimpedance.png doc/transimpedance_range.png doc/noise.png doc/eye.png doc/supply_rejection.png
 DATASHEET_COMMIT := $(or $(shell git rev-parse --short HEAD 2>/dev/null),no commit)$(shell git diff --quiet HEAD -- benches spice xschem layout rtl scripts signoff 2>/dev/null || echo ' with local changes')
 
 .PHONY: datasheet datasheet-runs
@@ -147,7 +149,7 @@ DATASHEET_COMMIT := $(or $(shell git rev-parse --short HEAD 2>/dev/null),no comm
 datasheet: all
 	command -v gnuplot >/dev/null || { apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q --no-install-recommends gnuplot-nox; }
 	rm -rf $(DATASHEET_RUNS)
-	$(MAKE) -j2 datasheet-runs
+	$(MAKE) -j4 datasheet-runs
 	@for run in $(DATASHEET_BENCHES); do tail -n +2 $(DATASHEET_RUNS)/$$run/spec/values.csv; done
 	gnuplot -e "runs='$(DATASHEET_RUNS)'; run='make datasheet, signoff sim on $(DATASHEET_COMMIT)'" doc/datasheet.gp
 	$(MAKE) layout-png
@@ -158,6 +160,8 @@ datasheet-runs: $(DATASHEET_BENCHES:%=$(DATASHEET_RUNS)/%/done)
 # Each run has its own --out, because two runs of one bench at once would share a folder.
 $(DATASHEET_RUNS)/%/done:
 	@mkdir -p $(DATASHEET_RUNS)
-	run=$*; signoff sim signoff/didtia.toml $${run%%_*} --corner $${run#*_} --out $(@D) -j 1 > $(@D).log 2>&1 || { cat $(@D).log; exit 1; }
+	run=$*; head=$${run%%_*}; range=; \
+	case $$head in *-*) range="--at range=1 --at cpd=$$(echo $${head#*-} | tr p .)p";; esac; \
+	signoff sim signoff/didtia.toml $${head%%-*} --corner $${run#*_} $$range --out $(@D) -j 1 > $(@D).log 2>&1 || { cat $(@D).log; exit 1; }
 	@cat $(@D).log
 	touch $@

@@ -10,6 +10,11 @@ corners = "tt ss_cold ss_hot ff_cold"
 curve(bench, corner, name) = sprintf("%s/%s_%s/spec/%s/%s/%s", runs, bench, corner, bench, corner, name)
 zt_file(corner) = curve("ac", corner, "zt_curve.txt")
 psr_file(corner) = curve("psr", corner, "psr_curve.txt")
+# range high, with the photodiode's capacitance cpd as in a run's name (0p6, 1p0)
+high(bench, cpd, corner, name) = sprintf("%s/%s-%s_%s/spec/%s/%s_cpd_%s_range_1.0/%s", runs, bench, cpd, corner, \
+    bench, corner, cpd[1:1].".".cpd[3:3]."p", name)
+zt_high(cpd, corner) = high("ac", cpd, corner, "zt_curve.txt")
+psr_high(cpd, corner) = high("psr", cpd, corner, "psr_curve.txt")
 noise_file = curve("noise", "tt", "noise_curve.txt")
 eye_folder = sprintf("%s/eye_tt/spec/eye/tt", runs)
 eye_file = eye_folder."/eye_wave.txt"
@@ -20,7 +25,10 @@ figure(file, name) = system(sprintf("sed -n 's/^ *%s *= *\\([-+0-9.eE]*\\) *$/\\
 # CHECK THE CURVES
 # stats leaves no STATS_records when a file is missing, so every file is counted before it is drawn.
 files = ""
-do for [corner in corners] { files = files." ".zt_file(corner)." ".psr_file(corner) }
+do for [corner in corners] {
+    files = files." ".zt_file(corner)." ".psr_file(corner)
+    do for [cpd in "0p6 1p0"] { files = files." ".zt_high(cpd, corner)." ".psr_high(cpd, corner) }
+}
 files = files." ".noise_file." ".eye_file
 do for [file in files] {
     undefine STATS_*
@@ -69,16 +77,32 @@ unset arrow
 unset label 1
 unset label 2
 
+# TRANSIMPEDANCE IN RANGE HIGH
+# 1.0 pF solid, 0.6 pF dashed
+set output "doc/transimpedance_range.png"
+set title "Transimpedance in range high, 0.6 pF (dashed) and 1.0 pF, extracted core"
+set arrow 1 from 1e6, 56 to 20e9, 56 nohead ls 9
+set arrow 2 from 1.75e9, 40 to 1.75e9, 62 nohead ls 9
+set label 1 "56 dBOhm" at 1.3e6, 55.2 font "sans,8"
+set label 2 "1.75 GHz" at 1.9e9, 60.5 font "sans,8"
+plot for [index=1:4] zt_high("1p0", word(corners, index)) using 1:2 with lines ls index title word(corners, index), \
+    for [index=1:4] zt_high("0p6", word(corners, index)) using 1:2 with lines ls index dt 2 notitle
+unset arrow
+unset label 1
+unset label 2
+
 # SUPPLY TO OUTPUT
+# normal range at 0.3 pF solid, range high at 1.0 pF dashed
 set output "doc/supply_rejection.png"
 set xrange [1e6:5e9]
 set yrange [-50:-5]
 set ylabel "Ripple at the vdd pin to differential output (dB)"
-set title "Supply to output gain, referred to the vdd pin, no light, extracted blocks"
+set title "Supply to output gain at the vdd pin, no light, 0.3 pF and range high at 1.0 pF (dashed)"
 set key bottom left horizontal
 set arrow 1 from 1e6, -12 to 5e9, -12 nohead ls 9
 set label 1 "-12 dB" at 1.3e6, -11 font "sans,8"
-plot for [index=1:4] psr_file(word(corners, index)) using 1:2 with lines ls index title word(corners, index)
+plot for [index=1:4] psr_file(word(corners, index)) using 1:2 with lines ls index title word(corners, index), \
+    for [index=1:4] psr_high("1p0", word(corners, index)) using 1:2 with lines ls index dt 2 notitle
 unset arrow
 unset label 1
 
