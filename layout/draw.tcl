@@ -99,6 +99,7 @@ set extra_taps {}
 set jumper_columns {}
 set near_nets {}
 set bus_widths {vdd 0.8 vss 0.8}
+set jumper_widths {}
 
 proc row {name up} {
     lappend ::rows $name
@@ -127,6 +128,11 @@ proc tie {row type height net} {
     lappend ::row_units($row) [dict create kind tie type $type h $height net $net]
 }
 
+# Room for devices that the script draws and wires itself
+proc space {row width height} {
+    lappend ::row_units($row) [dict create kind space w $width h $height]
+}
+
 proc unit_width {unit} {
     switch [dict get $unit kind] {
         mos - dummy {
@@ -134,6 +140,7 @@ proc unit_width {unit} {
         }
         res {return [expr {[dict get $unit w] + 0.4}]}
         tie {return 0.3}
+        space {return [dict get $unit w]}
     }
 }
 
@@ -151,7 +158,7 @@ proc unit_reach {unit} {
             set half [expr {[dict get $unit l] / 2.0 + 0.5}]
             return [list $half $half]
         }
-        tie {
+        tie - space {
             set half [expr {[dict get $unit h] / 2.0}]
             return [list $half $half]
         }
@@ -231,6 +238,7 @@ proc collect_taps {} {
                 lappend ::taps [list [bus_key [dict get $unit bottom] $row down] $x res_bottom $row $unit]
                 continue
             }
+            if {$kind eq "space"} continue
             if {$kind eq "tie"} {
                 set net [dict get $unit net]
                 set direction [expr {$net in $::row_up($row) ? "up" : "down"}]
@@ -307,6 +315,7 @@ proc plan_jumpers {} {
     dict for {net keys} $nets {
         set keys [lsort -command {apply {{a b} {expr {[group_rank $a] - [group_rank $b]}}}} $keys]
         set width [expr {[bus_width $net] > 0.5 ? 0.8 : 0.4}]
+        if {[dict exists $::jumper_widths $net]} {set width [dict get $::jumper_widths $net]}
         for {set index 1} {$index < [llength $keys]} {incr index} {
             set lower [lindex $keys [expr {$index - 1}]]
             set upper [lindex $keys $index]
@@ -321,10 +330,11 @@ proc plan_jumpers {} {
                 set found [claim_jumper $x $first $last $width]
             }
             if {!$found} {error "no Metal4 column for a $net jumper near x = $start"}
-            extend $lower [expr {$x - 0.4}]
-            extend $lower [expr {$x + 0.4}]
-            extend $upper [expr {$x - 0.4}]
-            extend $upper [expr {$x + 0.4}]
+            set reach [expr {max(0.4, $width / 2.0)}]
+            extend $lower [expr {$x - $reach}]
+            extend $lower [expr {$x + $reach}]
+            extend $upper [expr {$x - $reach}]
+            extend $upper [expr {$x + $reach}]
             lappend ::jumpers [list $net $x $lower $upper $width]
         }
     }
@@ -485,6 +495,7 @@ proc draw_tap {tap} {
         res_top - res_bottom {
             set sign [expr {$kind eq "res_top" ? 1 : -1}]
             set pad [expr {$y + $sign * ([dict get $unit l] / 2.0 + 0.24)}]
+            if {[dict get $unit w] < 1.0} {via 1 $x $pad}
             vwire metal2 $x $pad $target 0.36
             via 2 $x $target
         }
@@ -511,12 +522,20 @@ proc draw_rows {} {
         vwire metal4 $x $y1 $y2 $width
         foreach y [list $y1 $y2] {
             if {$width > 0.5} {
-                via_area 3 [expr {$x - 0.4}] [expr {$y - 0.3}] [expr {$x + 0.4}] [expr {$y + 0.3}]
+                via_area 3 [expr {$x - $width / 2.0}] [expr {$y - 0.3}] [expr {$x + $width / 2.0}] [expr {$y + 0.3}]
             } else {
                 via 3 $x $y
             }
         }
     }
+}
+
+# A port label in the middle of a net's bus
+proc bus_label {name channel group {label ""}} {
+    set key [list $channel $group $name]
+    lassign $::span($key) low high
+    if {$label eq ""} {set label $name}
+    port_label $label metal3 [expr {($low + $high) / 2.0}] $::bus_y($key)
 }
 
 proc row_bottom {row} {return [expr {$::row_y($row) - $::row_below($row)}]}

@@ -279,12 +279,6 @@ stack $cx_bottom_x $bottom_y 3 5
 hwire metal5 $cx_bottom_x [expr {$cx_x - $cx_half}] $bottom_y 1.0
 
 # PORTS
-proc bus_label {name channel group} {
-    set key [list $channel $group $name]
-    lassign $::span($key) low high
-    port_label $name metal3 [expr {($low + $high) / 2.0}] $::bus_y($key)
-}
-
 set output_channel [expr {[lsearch $rows output] + 1}]
 set input_gates [lsearch $rows input]
 bus_label vdd $top_channel low

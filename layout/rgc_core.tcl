@@ -2,56 +2,58 @@
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
 # SIZES
-# MOS: W and fingers of one half, drawn as equal units. Resistors: W and L of one half,
-# as parallel units or series segments. RR, MR and the MIMs are single devices of the core.
+# MOS: W, L and fingers of one half (of the core for MQ, MR, MIP and MIN), drawn as equal
+# units. Resistors: W and L of one half (of the core for RQ, RR and RG), as parallel units or
+# series strips.
 set sizes {
     M1  {W 120  L 0.13 fingers 24 units 4}
-    MB  {W 48   L 0.13 fingers 24 units 4}
+    MB  {W 48   L 0.13 fingers 24 units 2}
+    MBR {W 40   L 0.13 fingers 20 units 2}
+    MDR {W 40   L 0.13 fingers 10}
+    MSR {W 40   L 0.13 fingers 10}
+    MPR {W 40   L 0.13 fingers 8}
+    MPD {W 0.15 L 2}
+    MPS {W 0.15 L 2}
+    MIP {W 2    L 0.13 fingers 1}
+    MIN {W 1    L 0.13 fingers 1}
+    MQ  {W 3950 L 2    fingers 395 unit 11}
+    MR  {W 515  L 1    fingers 24 units 2}
     RD  {W 4    L 3.75 units 2}
     RS  {W 4    L 5.9  units 2}
-    RB  {W 1    L 2.2  units 1}
-    RB1 {W 0.5  L 12.2 segments 2}
-    RB2 {W 0.5  L 90   segments 2}
-    RBB {W 0.5  L 56   segments 2}
-    RR  {W 104  L 3.75 units 4}
-    MR  {W 453  L 1    fingers 24 units 2}
+    RB  {W 1    L 2.2}
+    RBR {W 1.3  L 2.6}
+    RB1 {W 0.5  L 11.1 segments 1}
+    RB2 {W 0.5  L 90   segments 8}
+    RBB {W 0.5  L 56   segments 9}
+    RG  {W 1    L 4.4}
+    RQ  {W 196  L 3.75 units 14}
+    RR  {W 146  L 3.75 units 10}
     CC  {W 50   L 50}
     CB  {W 26   L 26}
-    CG  {W 15   L 15}
-    CV  {W 15.4 L 15.4}
-    CF  {W 40.8 L 40.8}
+    CG  {W 15.2 L 15.2}
+    CV  {W 16.9 L 16.9}
+    CF  {W 52.5 L 52.5}
 }
 
 # ORDER AND NETS
-# A is the signal half, B the dummy half.
-set mos_order {A B A B B A B A}
-set res_order {A B B A}
+# A is the signal half, B the dummy half. MB (M) and MBR (R) share one row.
 set halves {A sig B ref}
+set m1_order {A B A B B A B A}
+set aux_order {M A R A M B R B R B M B R A M A}
+set res_order {A B B A}
 
 # Top plate first, as LVS reads the first terminal.
 set plates {
     CC {a g}
     CB {x b}
-    CG {d_ref vss}
+    CG {cg d_ref}
     CV {d_ref vdd}
     CF {d_ref ripple}
 }
 
-# Floorplan, bottom to top: bus rows (net and width) and device rows (height)
-set floorplan {
-    buses {a_sig 0.5 a_ref 0.5 b_sig 0.5 b_ref 0.5}
-    row {MB 3.4}
-    buses {vss 0.8}
-    row {RS 7.3}
-    buses {x_ref 0.8 x_sig 0.8}
-    row {M1 6.4}
-    buses {g_sig 0.5 g_ref 0.5 d_ref 0.8 d_sig 0.8}
-    row {RD 5.0}
-    buses {vdd 0.8}
-}
-
-# Resistor units sit between MOS units, on these slot boundaries.
-set res_slots {-2 -1 1 2}
+set bus_widths {vdd 0.8 vss 0.8 vq 1.2 ripple 0.8}
+set jumper_widths {vq 1.6 vdd 1.6}
+set near_nets {x_sig d_sig}
 
 set out [file normalize [file join [file dirname [info script]] .. build layout]]
 file mkdir $out
@@ -67,454 +69,471 @@ proc net {name part} {
     return ${name}_[dict get $::halves $part]
 }
 
-# Metal4 columns are claimed once, so that no two vertical wires meet. A pair sits at
-# the same distance either side of the centre, the nearest free one at or beyond offset.
-proc free {x} {
-    foreach used $::columns {
-        if {abs($used - $x) < 0.9} {return 0}
+proc finger_width {device} {
+    return [expr {double([size $device W]) / [size $device fingers]}]
+}
+
+# Sources on even columns, drains on odd ones
+proc columns {fingers source drain} {
+    set columns {}
+    for {set column 0} {$column <= $fingers} {incr column} {
+        lappend columns [expr {$column % 2 ? $drain : $source}]
     }
-    return 1
+    return $columns
 }
 
-proc claim {x} {
-    if {![free $x]} {error "metal4 column at $x is taken"}
-    lappend ::columns $x
-    return $x
+proc device {row device type fingers source drain gate side} {
+    mos $row $type [finger_width $device] [size $device L] [columns $fingers $source $drain] $gate $side
 }
 
-proc claim_pair {offset} {
-    while {![free [expr {$::center - $offset}]] || ![free [expr {$::center + $offset}]]} {
-        set offset [expr {$offset + 0.1}]
+# Series strips from start to end, joined alternately above and below the row. side is
+# where start leaves the strip.
+proc strips {row device part start end side} {
+    set count [size $device segments]
+    set length [expr {double([size $device L]) / $count}]
+    set previous $start
+    for {set strip 1} {$strip <= $count} {incr strip} {
+        set next [expr {$strip == $count ? $end : "[string tolower $device]_${part}_$strip"}]
+        if {$side eq "up"} {
+            res $row [size $device W] $length $previous $next
+            set side down
+        } else {
+            res $row [size $device W] $length $next $previous
+            set side up
+        }
+        if {$strip < $count && $side eq "up"} {lappend ::row_up($row) $next}
+        set previous $next
     }
-    claim [expr {$::center - $offset}]
-    claim [expr {$::center + $offset}]
-    return $offset
 }
-set columns {}
 
-# DEVICE CELLS
-# Via1 covers only the middle of each source and drain column, so drain and source Metal2
-# do not run side by side along the fingers (x to d coupling).
-proc nmos_cell {device finger_width fingers gate_side {via_cover 20}} {
-    set top [expr {$gate_side eq "top"}]
-    return [magic::gencell_makecell sg13g2::sg13_lv_nmos w $finger_width l [size $device L] nf $fingers \
-        guard 0 topc $top botc [expr {!$top}] conn_gates 1 full_metal 1 viagate 0 \
-        viasrc $via_cover viadrn $via_cover doports 0]
+# Rail capacitor units, handed out row by row
+set mq_left [size MQ fingers]
+proc mq_units {row count} {
+    set pitch [size MQ unit]
+    for {set unit 0} {$unit < $count} {incr unit} {
+        set fingers [expr {min($pitch, $::mq_left)}]
+        if {$fingers <= 0} return
+        if {$unit > 0} {tie $row p 9.0 vss}
+        device $row MQ nmos $fingers vss vss vq top
+        set ::mq_left [expr {$::mq_left - $fingers}]
+    }
 }
+
+# ROWS
+# Bottom to top: the load legs and RBB, MB with MBR and the range switches, RS, M1, RD, the
+# bias dividers, then the quiet rail (MQ with RQ) and the reference filter's RR and MR.
+row load {a_sig a_ref b_sig b_ref range_n}
+strips load RBB A vbmb b_sig down
+res load [size RB W] [size RB L] a_sig vq
+res load [size RBR W] [size RBR L] a_sig leg_sig
+tie load n 4.0 vq
+device load MPR pmos [size MPR fingers] vq leg_sig range_n top
+device load MPR pmos [size MPR fingers] vq leg_ref range_n top
+tie load n 4.0 vq
+res load [size RBR W] [size RBR L] a_ref leg_ref
+res load [size RB W] [size RB L] a_ref vq
+strips load RBB B b_ref vbmb up
+
+# MPD and MPS of each half sit in the spaces, drawn by hand below.
+set island_width 6.6
+row aux {vss vdd dr_sig dr_ref range}
+tie aux p 3.0 vss
+device aux MIN nmos 1 vss range_n range top
+tie aux n 1.6 vdd
+device aux MIP pmos 1 vdd range_n range top
+space aux $island_width 2.2
+device aux MSR nmos [size MSR fingers] vss sr_sig range top
+device aux MDR nmos [size MDR fingers] dr_sig a_sig range top
+tie aux p 3.0 vss
+dummy aux nmos [finger_width MB] [size MB L] bottom vss
+set index 0
+foreach {kind part} $aux_order {
+    if {$index == 4} {tie aux p 3.0 vss}
+    if {$kind eq "M"} {
+        device aux MB nmos [expr {[size MB fingers] / [size MB units]}] vss [net a $part] [net b $part] bottom
+    } else {
+        device aux MBR nmos [expr {[size MBR fingers] / [size MBR units]}] [net sr $part] [net dr $part] \
+            [net b $part] bottom
+    }
+    incr index
+}
+dummy aux nmos [finger_width MB] [size MB L] bottom vss
+tie aux p 3.0 vss
+device aux MDR nmos [size MDR fingers] dr_ref a_ref range top
+device aux MSR nmos [size MSR fingers] vss sr_ref range top
+space aux $island_width 2.2
+tie aux n 1.6 vdd
+tie aux p 3.0 vss
+
+row rs {x_sig x_ref}
+set rs_width [expr {double([size RS W]) / [size RS units]}]
+foreach part $res_order {
+    res rs $rs_width [size RS L] [net x $part] vss
+}
+
+row m1 {d_sig d_ref g_sig g_ref}
+set m1_fingers [expr {[size M1 fingers] / [size M1 units]}]
+tie m1 p 4.0 vss
+dummy m1 nmos [finger_width M1] [size M1 L] top vss
+foreach part $m1_order {
+    device m1 M1 nmos $m1_fingers [net x $part] [net d $part] [net g $part] top
+}
+dummy m1 nmos [finger_width M1] [size M1 L] top vss
+tie m1 p 4.0 vss
+
+row rd {vdd}
+set rd_width [expr {double([size RD W]) / [size RD units]}]
+foreach part $res_order {
+    res rd $rd_width [size RD L] vdd [net d $part]
+}
+
+row bias {vq cg}
+strips bias RB2 A vss g_sig down
+res bias [size RB1 W] [size RB1 L] vq g_sig
+res bias [size RB1 W] [size RB1 L] vq g_ref
+strips bias RB2 B g_ref vss down
+res bias [size RG W] [size RG L] cg vss
+
+row mr {vq ripple}
+set mr_fingers [expr {[size MR fingers] / [size MR units]}]
+mq_units mr 2
+tie mr p 20.0 vss
+for {set unit 0} {$unit < [size MR units]} {incr unit} {
+    device mr MR nmos $mr_fingers vss vss ripple top
+}
+tie mr p 20.0 vss
+mq_units mr 2
+
+row rr {vdd}
+set rr_width [expr {double([size RR W]) / [size RR units]}]
+for {set unit 0} {$unit < [size RR units]} {incr unit} {
+    res rr $rr_width [size RR L] vdd ripple
+}
+
+set rq_width [expr {double([size RQ W]) / [size RQ units]}]
+row rq_low {vq}
+mq_units rq_low 1
+for {set unit 0} {$unit < [size RQ units] / 2} {incr unit} {
+    res rq_low $rq_width [size RQ L] vq vdd
+}
+mq_units rq_low 1
+
+row rq_high {vdd}
+for {set unit 0} {$unit < [size RQ units] / 2} {incr unit} {
+    res rq_high $rq_width [size RQ L] vdd vq
+}
+
+set mq_rows 0
+while {$mq_left > 0} {
+    row mq$mq_rows {vq}
+    mq_units mq$mq_rows 6
+    incr mq_rows
+}
+
+place_rows
+
+# CHANNELS
+proc channel_of {row} {return [lsearch $::rows $row]}
+set top_channel [llength $rows]
+set a_channel [channel_of aux]
+set x_channel [channel_of m1]
+set g_channel [channel_of rd]
+set bias_channel [expr {[channel_of bias] + 1}]
+set ripple_channel [channel_of rr]
+set rail_vdd_channel [channel_of rq_low]
+
+# EXTENTS
+set array_left 0
+set array_right 0
+foreach row {load aux rs m1 rd} {
+    set array_left [expr {min($array_left, $row_left($row))}]
+    set array_right [expr {max($array_right, $row_right($row))}]
+}
+set rows_left 0
+set rows_right 0
+foreach row $rows {
+    set rows_left [expr {min($rows_left, $row_left($row))}]
+    set rows_right [expr {max($rows_right, $row_right($row))}]
+}
+
+# Metal4 taken by stacks, kept from the jumpers
+proc hold {x channel} {
+    lappend ::jumper_columns [list $x $channel $channel 0.6]
+}
+
+# CB LANES
+# Cb of each half beside the array: x on TopMetal1 from the lane next to the array, b on
+# Metal5 from the outer one.
+set x_lane_offset 1.5
+set b_lane_offset 3.7
+foreach part {A B} side {-1 1} {
+    set edge [expr {$side < 0 ? $array_left : $array_right}]
+    set x_lane($part) [expr {$edge + $side * $x_lane_offset}]
+    set b_lane($part) [expr {$edge + $side * $b_lane_offset}]
+    tap [net x $part] $x_lane($part) $x_channel high
+    tap [net b $part] $b_lane($part) $a_channel high
+    hold $x_lane($part) $x_channel
+    hold $b_lane($part) $a_channel
+}
+set cb_half [expr {[size CB W] / 2.0}]
+set cb_offset [expr {$b_lane_offset + 1.6 + $cb_half}]
+
+# CC RISERS
+# a drops to Cc's top plate on TopMetal1, g crosses the array on TopMetal1 to a Metal5 tab of
+# the bottom plate below the ring.
+set cc_a 10.0
+set cc_g 6.0
+foreach part {A B} side {-1 1} {
+    tap [net a $part] [expr {$side * $cc_a}] $a_channel high
+    tap [net g $part] [expr {$side * $cc_g}] $g_channel low
+    hold [expr {$side * $cc_a}] $a_channel
+    hold [expr {$side * $cc_g}] $g_channel
+}
+
+# ISLANDS
+# MPD and MPS are 0.15 um wide, too narrow for the generator's gate strap, so each gets a
+# contact of its own in the middle of its 2 um gate.
+set islands {}
+foreach unit $row_units(aux) {
+    if {[dict get $unit kind] eq "space"} {lappend islands [dict get $unit x]}
+}
+set weak_offset 1.6
+set weak_contact 1.22
+proc weak_pins {part center} {
+    # device center, then source, gate and drain columns
+    set sign [expr {$part eq "A" ? 1 : -1}]
+    set pins {}
+    foreach {device drain} [list MPD [net dr $part] MPS [net sr $part]] offset [list -$::weak_offset $::weak_offset] {
+        set x [expr {$center + $sign * $offset}]
+        lappend pins $device $x $drain [expr {$x - $sign * $::weak_contact}] [expr {$x + $sign * $::weak_contact}]
+    }
+    return $pins
+}
+foreach part {A B} center $islands {
+    foreach {device x drain source_x drain_x} [weak_pins $part $center] {
+        tap vdd $source_x [expr {$a_channel + 1}] low
+        tap range $x [expr {$a_channel + 1}] low
+        if {$device eq "MPD"} {
+            tap $drain $drain_x [expr {$a_channel + 1}] low
+        } else {
+            tap $drain $drain_x $a_channel high
+        }
+    }
+}
+
+# REFERENCE FILTER PLACES
+# CG, CF and CV side by side over the rail rows, CF in the middle. d_ref runs under them on
+# TopMetal1, ripple reaches CF from a lane between CG and CF, vdd reaches CV from a lane on its
+# right, and cg reaches CG from a lane on its left.
+set cf_half [expr {[size CF W] / 2.0}]
+set cg_half [expr {[size CG W] / 2.0}]
+set cv_half [expr {[size CV W] / 2.0}]
+set cf_x 0.0
+set cg_x [expr {$cf_x - $cf_half - 3.6 - $cg_half}]
+set cv_x [expr {$cf_x + $cf_half + 3.6 + $cv_half}]
+set ripple_lane [expr {$cf_x - $cf_half - 1.8}]
+set cg_lane [expr {$cg_x - $cg_half - 2.5}]
+set cv_lane [expr {$cv_x + $cv_half + 2.0}]
+set dref_x [expr {$cf_x + 14.0}]
+tap ripple $ripple_lane $ripple_channel low
+tap cg $cg_lane $bias_channel low
+tap vdd $cv_lane $rail_vdd_channel high
+tap d_ref $dref_x $g_channel low
+hold $ripple_lane $ripple_channel
+hold $cg_lane $bias_channel
+hold $cv_lane $rail_vdd_channel
+hold $dref_x $g_channel
+
+# RING TIES
+set ring_left [expr {min($rows_left - 3.0, $array_left - $cb_offset - $cb_half - 1.5)}]
+set ring_right [expr {max($rows_right + 3.0, $array_right + $cb_offset + $cb_half + 1.5)}]
+set mq_first [channel_of mq0]
+tap vss $ring_left $mq_first high
+tap vss $ring_right $mq_first high
+
+route
 
 # TOP CELL
 load rgc_core -silent
 box values 0 0 0 0
-
-# ROWS
-set y 0
-foreach {kind items} $floorplan {
-    foreach {name width} $items {
-        if {$kind eq "row"} {
-            set row_start($name) $y
-            set y [expr {$y + $width}]
-        } else {
-            set bus($name) [expr {$y + $width / 2.0}]
-            set bus_width($name) $width
-            set y [expr {$y + $width + 0.4}]
-        }
-    }
-}
-
-# COLUMN GRID
-set pitch 0.51
-set gap 0.84
-set unit_fingers [expr {[size M1 fingers] / [size M1 units]}]
-set unit_half [expr {$unit_fingers * $pitch / 2.0 + 0.15}]
-set slot [expr {2 * $unit_half + $gap}]
-set dummy_offset [expr {$unit_half + $gap + $pitch + 0.15}]
-set center 0.0
-proc slot_x {index count spacing} {
-    return [expr {$::center + ($index - ($count - 1) / 2.0) * $spacing}]
-}
-set array_left [expr {[slot_x 0 8 $slot] - $dummy_offset - $pitch - 1.0}]
-set array_right [expr {-$array_left}]
-set ring_left [expr {$array_left - 0.6}]
-set ring_right [expr {$array_right + 0.6}]
-
-# MOS ROWS
-# Odd columns are drains and even ones sources. The gate strap is tapped at columns 2 and 4,
-# whose sources leave on the far side, so gate and drain columns never cross.
-proc mos_row {device y gate_side drain gate source} {
-    set fingers [expr {[size $device fingers] / [size $device units]}]
-    set finger_width [expr {double([size $device W]) / [size $device fingers]}]
-    set cell [nmos_cell $device $finger_width $fingers $gate_side]
-    set sign [expr {$gate_side eq "top" ? 1 : -1}]
-    set strap [expr {$y + $sign * ($finger_width / 2.0 + 0.125)}]
-    set gate_y [expr {$y + $sign * ($finger_width / 2.0 + 0.4)}]
-    set count [llength $::mos_order]
-    set index 0
-    foreach part $::mos_order {
-        set x [slot_x $index $count $::slot]
-        place $cell $x $y
-        for {set column 0} {$column <= $fingers} {incr column} {
-            set cx [expr {$x + ($column - $fingers / 2.0) * $::pitch}]
-            set name [net [expr {$column % 2 ? $drain : $source}] $part]
-            if {$name eq "vss_[dict get $::halves $part]"} {set name vss}
-            vwire metal2 $cx $y $::bus($name) 0.2
-            via 2 $cx $::bus($name)
-        }
-        foreach column {2 4} {
-            set cx [expr {$x + ($column - $fingers / 2.0) * $::pitch}]
-            rect metal1 [expr {$cx - 0.17}] [expr {$strap - $sign * 0.08}] [expr {$cx + 0.17}] [expr {$gate_y + $sign * 0.17}]
-            via 1 $cx $gate_y
-            set name [net $gate $part]
-            vwire metal2 $cx $gate_y $::bus($name) 0.2
-            via 2 $cx $::bus($name)
-        }
-        incr index
-    }
-
-    # End dummies: metal1 over the whole device ties drain, gate and source to the ring.
-    set dummy [nmos_cell $device $finger_width 2 $gate_side 0]
-    set low [expr {$y - $finger_width / 2.0 - 0.1}]
-    set high [expr {$y + $finger_width / 2.0 + 0.21}]
-    if {$sign < 0} {
-        set low [expr {$y - $finger_width / 2.0 - 0.21}]
-        set high [expr {$y + $finger_width / 2.0 + 0.1}]
-    }
-    foreach side {-1 1} {
-        set x [expr {$::center + $side * ([slot_x [expr {$count - 1}] $count $::slot] - $::center + $::dummy_offset)}]
-        place $dummy $x $y
-        rect metal1 [expr {$x - $side * ($::pitch + 0.13)}] $low [expr {$side < 0 ? $::ring_left : $::ring_right}] $high
-    }
-}
-
-set finger_mb [expr {double([size MB W]) / [size MB fingers]}]
-mos_row MB [expr {$row_start(MB) + 0.3 + $finger_mb / 2.0 + 0.58}] bottom a b vss
-set finger_m1 [expr {double([size M1 W]) / [size M1 fingers]}]
-mos_row M1 [expr {$row_start(M1) + 0.3 + $finger_m1 / 2.0 + 0.095}] top d g x
-
-# RESISTOR ROWS
-# Parallel units on the slot boundaries, where their stubs pass between MOS columns
-proc res_row {device top bottom} {
-    set width [expr {double([size $device W]) / [size $device units]}]
-    set length [size $device L]
-    set cell [rppd_cell $width $length 1]
-    set y [expr {$::row_start($device) + $length / 2.0 + 0.63}]
-    set pad [expr {$length / 2.0 + 0.24}]
-    foreach part $::res_order boundary $::res_slots {
-        set x [expr {$::center + $boundary * $::slot}]
-        place $cell $x $y
-        foreach {side name} [list 1 $top -1 $bottom] {
-            if {$name ne "vss" && $name ne "vdd"} {set name [net $name $part]}
-            vwire metal2 $x [expr {$y + $side * $pad}] $::bus($name) 0.36
-            via 2 $x $::bus($name)
-        }
-    }
-    return $y
-}
-
-set y_rs [res_row RS x vss]
-res_row RD vdd d
-
-# BIAS RESISTORS
-# Each resistor is a serpentine of equal strips with its ends at the bottom; the two halves
-# of a pair sit side by side in the same orientation.
-set strip_pitch 0.98
-set block_bottom [expr {$bus(vdd) + 1.6}]
-set x [expr {$array_left + 1.0}]
-set ends {}
-set longest 0
-foreach {device low high} {RB1 vdd g RB2 g vss RBB vbmb b} {
-    set segments [size $device segments]
-    set length [expr {double([size $device L]) / $segments}]
-    set cell [rppd_cell [size $device W] $length $segments]
-    set longest [expr {max($longest, $length)}]
-    foreach part {A B} {
-        set first [expr {$x + $strip_pitch / 2.0}]
-        set middle [expr {$x + $segments * $strip_pitch / 2.0}]
-        set y [expr {$block_bottom + $length / 2.0}]
-        place $cell $middle $y
-        for {set strip 0} {$strip < $segments - 1} {incr strip} {
-            set end [expr {$strip % 2 ? -1 : 1}]
-            set pad_y [expr {$y + $end * ($length / 2.0 + 0.24)}]
-            set left [expr {$first + $strip * $strip_pitch}]
-            hwire metal1 [expr {$left - 0.23}] [expr {$left + $strip_pitch + 0.23}] $pad_y 0.29
-        }
-        set pad_y [expr {$y - $length / 2.0 - 0.24}]
-        lappend ends $low $part $first $pad_y $high $part [expr {$first + ($segments - 1) * $strip_pitch}] $pad_y
-        set x [expr {$x + $segments * $strip_pitch + 0.6}]
-    }
-    set x [expr {$x + 0.6}]
-}
-set block_top [expr {$block_bottom + $longest + 0.5}]
-
-set vbmb_ends {}
-foreach {name part x pad_y} $ends {
-    switch -- $name {
-        vdd {
-            via 1 $x $pad_y
-            vwire metal2 $x $pad_y $bus(vdd) 0.36
-            via 2 $x $bus(vdd)
-        }
-        vbmb {
-            lappend vbmb_ends $x
-            via 1 $x $pad_y
-            vwire metal2 $x $pad_y [expr {$pad_y - 0.65}] 0.36
-        }
-        default {
-            if {$name ne "vss"} {set name [net $name $part]}
-            claim $x
-            stack $x $pad_y 1 4
-            vwire metal4 $x $pad_y $bus($name) 0.4
-            via 3 $x $bus($name)
-        }
-    }
-}
-# The vbmb link passes over RD's vdd vias, with M2.b to spare on both sides.
-set vbmb_y [expr {$pad_y - 0.65}]
-hwire metal2 [lindex $vbmb_ends 0] [lindex $vbmb_ends end] $vbmb_y 0.36
-
-# RB: one unit of each half at the ends of the RS row, mirrored about the centre.
-set rb_cell [rppd_cell [size RB W] [size RB L] 1]
-set rb_pad [expr {[size RB L] / 2.0 + 0.24}]
-set rs_reach [expr {[lindex $res_slots end] * $slot + [size RS W] / [size RS units] / 2.0}]
-set rb_offset [claim_pair [expr {$rs_reach + 2.5}]]
-foreach part {A B} side {-1 1} {
-    set x [expr {$center + $side * $rb_offset}]
-    place $rb_cell $x $y_rs
-    set top [expr {$y_rs + $rb_pad}]
-    set bottom [expr {$y_rs - $rb_pad}]
-    stack $x $top 2 4
-    vwire metal4 $x $top $bus(vdd) 0.4
-    via 3 $x $bus(vdd)
-    stack $x $bottom 2 4
-    vwire metal4 $x $bottom $bus([net a $part]) 0.4
-    via 3 $x $bus([net a $part])
-}
-
-# BUSES
-foreach name [array names bus] {
-    hwire metal3 $array_left $array_right $bus($name) $bus_width($name)
-}
+draw_rows
 
 # SUBSTRATE RING
-set ring_bottom [expr {$bus(a_sig) - 1.6}]
-set ring_top [expr {$block_top + 1.2}]
+# The ring paints pwell over all it surrounds, so it goes before the n-wells.
+set ring_bottom [expr {$channel_bottom(0) - 0.6}]
+set ring_top [expr {$channel_top($top_channel) + 0.6}]
 box values [expr {($ring_left + $ring_right) / 2.0}]um [expr {($ring_bottom + $ring_top) / 2.0}]um \
     [expr {($ring_left + $ring_right) / 2.0}]um [expr {($ring_bottom + $ring_top) / 2.0}]um
 sg13g2::guard_ring [expr {$ring_right - $ring_left}] [expr {$ring_top - $ring_bottom}] \
     [dict merge $sg13g2::ruleset {plus_diff_type psd plus_contact_type psc sub_type psub full_metal 1}]
-foreach x [list [expr {$array_left + 0.3}] [expr {$array_right - 0.3}]] {
-    stack $x $bus(vss) 2 3
-    rect metal1 $x [expr {$bus(vss) - 0.25}] [expr {$x < 0 ? $ring_left : $ring_right}] [expr {$bus(vss) + 0.25}]
-    via 1 $x $bus(vss)
+set vss_y [bus_y vss $mq_first high]
+foreach x [list $ring_left $ring_right] {
+    stack $x $vss_y 1 3
+}
+
+# N-WELLS
+# Each well is painted around its units and left out over the devices' cells, which carry
+# their own: Magic refuses an n-well of the top cell over a device of a subcell.
+proc unit_index {row kind type which} {
+    set found {}
+    set index 0
+    foreach unit $::row_units($row) {
+        if {[dict get $unit kind] eq $kind && (![dict exists $unit type] || [dict get $unit type] eq $type)} {
+            lappend found $index
+        }
+        incr index
+    }
+    return [lindex $found $which]
+}
+
+proc erase_well {x1 y1 x2 y2} {
+    box values [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
+    erase nwell
+}
+
+proc well {row first last half} {
+    set units [lrange $::row_units($row) $first $last]
+    set left [expr {[dict get [lindex $units 0] x] - [unit_width [lindex $units 0]] / 2.0 - 0.4}]
+    set right [expr {[dict get [lindex $units end] x] + [unit_width [lindex $units end]] / 2.0 + 0.4}]
+    set y $::row_y($row)
+    rect nwell $left [expr {$y - $half}] $right [expr {$y + $half}]
+    foreach unit $units {
+        if {[dict get $unit kind] ne "mos"} continue
+        set x [dict get $unit x]
+        set edge [expr {[unit_width $unit] / 2.0 + 0.31}]
+        set fw [dict get $unit fw]
+        set sign [expr {[dict get $unit side] eq "top" ? 1 : -1}]
+        erase_well [expr {$x - $edge}] [expr {$y - $sign * ($fw / 2.0 + 0.31) - 0.095}] \
+            [expr {$x + $edge}] [expr {$y + $sign * ($fw / 2.0 + 0.31) - 0.095}]
+    }
+}
+
+well load [unit_index load tie n 0] [unit_index load tie n 1] 3.0
+well aux [unit_index aux tie n 0] [unit_index aux space {} 0] 1.6
+well aux [unit_index aux space {} 1] [unit_index aux tie n 1] 1.6
+
+# WEAK PULL-UPS
+# Sources and gates rise to vdd and range above the row, MPD's drain to dr above it and MPS's
+# to sr below it.
+set weak_cell [magic::gencell_makecell sg13g2::sg13_lv_pmos w [size MPD W] l [size MPD L] nf 1 guard 0 \
+    topc 0 botc 0 conn_gates 1 full_metal 1 viagate 0 diffcov 100 viasrc 100 viadrn 100 doports 0]
+set y $row_y(aux)
+set upper [expr {$a_channel + 1}]
+foreach part {A B} center $islands {
+    foreach {device x drain source_x drain_x} [weak_pins $part $center] {
+        place $weak_cell $x $y
+        erase_well [expr {$x - 1.68}] [expr {$y - 0.46}] [expr {$x + 1.68}] [expr {$y + 0.46}]
+        rect poly [expr {$x - 0.15}] [expr {$y + 0.2}] [expr {$x + 0.15}] [expr {$y + 0.7}]
+        rect polycont [expr {$x - 0.08}] [expr {$y + 0.47}] [expr {$x + 0.08}] [expr {$y + 0.63}]
+        rect metal1 [expr {$x - 0.15}] [expr {$y + 0.35}] [expr {$x + 0.15}] [expr {$y + 0.8}]
+        via 1 $x [expr {$y + 0.8}]
+        vwire metal2 $x [expr {$y + 0.8}] [bus_y range $upper low] 0.2
+        via 2 $x [bus_y range $upper low]
+        foreach column [list $source_x $drain_x] {
+            rect metal1 [expr {$column - 0.15}] [expr {$y - 0.2}] [expr {$column + 0.15}] [expr {$y + 0.2}]
+        }
+        vwire metal2 $source_x $y [bus_y vdd $upper low] 0.2
+        via 2 $source_x [bus_y vdd $upper low]
+        if {$device eq "MPD"} {
+            set target [bus_y $drain $upper low]
+        } else {
+            set target [bus_y $drain $a_channel high]
+        }
+        vwire metal2 $drain_x $y $target 0.2
+        via 2 $drain_x $target
+    }
 }
 
 # MIM CAPACITORS
-# Cb beside the array on each side, Cc below each half.
-proc mim {device part x y} {
-    set cell [mim_cell [size $device W] [size $device L]]
-    place $cell $x $y
-    lassign [dict get $::plates $device] top bottom
-    if {$part ne ""} {
-        set top [net $top $part]
-        set bottom [net $bottom $part]
-    }
-    return [list $top $bottom]
+proc mim {device x y} {
+    place [mim_cell [size $device W] [size $device L]] $x $y
 }
 
-set stack_lane 2.2
+# Cb beside the array, plates reached from the lanes
 foreach part {A B} side {-1 1} {
-    set edge [expr {$side < 0 ? $ring_left : $ring_right}]
-    set half_width [expr {[size CB W] / 2.0}]
-    set x [expr {$edge + $side * (2 * $stack_lane + 1.0 + $half_width + 0.6)}]
-    set y [expr {$bus(b_sig) - 2.0 + $half_width}]
-    lassign [mim CB $part $x $y] top bottom
-    set top_x [expr {$edge + $side * $stack_lane}]
-    set bottom_x [expr {$edge + $side * (2 * $stack_lane)}]
-    hwire metal3 [expr {$side < 0 ? $array_left : $array_right}] $top_x $bus($top) $bus_width($top)
-    stack $top_x $bus($top) 3 6
-    hwire metal6 $top_x [expr {$x - $side * ($half_width - 1.0)}] $bus($top) 1.7
-    hwire metal3 [expr {$side < 0 ? $array_left : $array_right}] $bottom_x $bus($bottom) $bus_width($bottom)
-    stack $bottom_x $bus($bottom) 3 5
-    hwire metal5 $bottom_x [expr {$x - $side * $half_width}] $bus($bottom) 1.0
-    if {$part eq "A"} {set inp_x [expr {$top_x - $side * 1.2}]}
+    set x_y [bus_y [net x $part] $x_channel high]
+    set b_y [bus_y [net b $part] $a_channel high]
+    set edge [expr {$side < 0 ? $array_left : $array_right}]
+    set cb_x [expr {$edge + $side * $cb_offset}]
+    set cb_y [expr {($x_y + $b_y) / 2.0}]
+    mim CB $cb_x $cb_y
+    stack $x_lane($part) $x_y 3 6
+    hwire metal6 $x_lane($part) [expr {$cb_x - $side * ($cb_half - 1.0)}] $x_y 1.7
+    stack $b_lane($part) $b_y 3 5
+    hwire metal5 $b_lane($part) [expr {$cb_x - $side * $cb_half}] $b_y 1.0
 }
 
-# g crosses the array on TopMetal1 and drops to a Metal5 tab of the bottom plate above the
-# MIM, where its TopMetal1 keeps TM1.b from the top plate.
-set cc_g [claim_pair 6.0]
-set cc_a [claim_pair 10.0]
+# Cc below the ring
+set cc_half [expr {[size CC W] / 2.0}]
 foreach part {A B} side {-1 1} {
-    set half_width [expr {[size CC W] / 2.0}]
-    set x [expr {$center + $side * ($half_width + 1.0)}]
-    set y [expr {$ring_bottom - 1.2 - $half_width - 0.6}]
-    lassign [mim CC $part $x $y] top bottom
-    set top_x [expr {$center + $side * $cc_a}]
-    stack $top_x $bus($top) 3 6
-    vwire metal6 $top_x $bus($top) [expr {$y + $half_width - 1.0}] 1.7
-    set bottom_x [expr {$center + $side * $cc_g}]
-    set bottom_y [expr {$ring_bottom + 0.5}]
-    stack $bottom_x $bus($bottom) 3 6
-    vwire metal6 $bottom_x $bus($bottom) $bottom_y 1.7
-    via 5 $bottom_x $bottom_y
-    vwire metal5 $bottom_x [expr {$y + $half_width}] $bottom_y 1.0
+    set cc_x [expr {$side * ($cc_half + 1.0)}]
+    set cc_y [expr {$ring_bottom - 1.2 - $cc_half - 0.6}]
+    mim CC $cc_x $cc_y
+    set a_x [expr {$side * $cc_a}]
+    set a_y [bus_y [net a $part] $a_channel high]
+    stack $a_x $a_y 3 6
+    vwire metal6 $a_x $a_y [expr {$cc_y + $cc_half - 1.0}] 1.7
+    set g_x [expr {$side * $cc_g}]
+    set g_y [bus_y [net g $part] $g_channel low]
+    set tab_y [expr {$ring_bottom + 0.5}]
+    stack $g_x $g_y 3 6
+    vwire metal6 $g_x $g_y $tab_y 1.7
+    via 5 $g_x $tab_y
+    vwire metal5 $g_x [expr {$cc_y + $cc_half}] $tab_y 1.0
 }
 
-# REFERENCE FILTER
-# CF spans the right of the cell above the vdd bus, over RR, with CG and CV on it. MR sits left
-# of the ring in a substrate ring of its own. Magic keeps Via4 0.81 um clear of a MIM (MIM.i),
-# so Metal4 reaches a bottom plate only through a Metal5 tab outside the MIM.
-set side_edge [expr {$ring_right + 2 * $stack_lane + 2.2 + [size CB W]}]
-set filter_bottom [expr {$bus(vdd) + 1.2}]
+# Reference filter over the rail rows
+set mim_bottom [expr {[row_bottom mr] + 0.5}]
+set bar_y [expr {$mim_bottom - 2.5}]
+mim CF $cf_x [expr {$mim_bottom + $cf_half}]
+set cg_y [expr {$mim_bottom + $cg_half}]
+mim CG $cg_x $cg_y
+set cv_y [expr {$mim_bottom + $cv_half}]
+mim CV $cv_x $cv_y
 
-set cf_right $side_edge
-set cf_left [expr {$cf_right - [size CF W] - 1.2}]
-set cf_top [expr {$filter_bottom + [size CF L] + 1.2}]
-lassign [mim CF "" [expr {($cf_left + $cf_right) / 2.0}] [expr {($filter_bottom + $cf_top) / 2.0}]] top bottom
+set dref_y [bus_y d_ref $g_channel low]
+stack $dref_x $dref_y 3 6
+vwire metal6 $dref_x $dref_y [expr {$mim_bottom + 1.0}] 1.7
+hwire metal6 [expr {$cg_x - 0.85}] [expr {$cv_x + 0.85}] $bar_y 1.7
+vwire metal6 $cv_x $bar_y [expr {$mim_bottom + 1.0}] 1.7
+via 5 $cg_x $bar_y
+vwire metal5 $cg_x $bar_y $mim_bottom 1.0
 
-set cg_bottom [expr {$cf_top + 1.6}]
-set cg_right [expr {$cf_left + [size CG W] + 1.2}]
-set cg_top [expr {$cg_bottom + [size CG L] + 1.2}]
-mim CG "" [expr {($cf_left + $cg_right) / 2.0}] [expr {($cg_bottom + $cg_top) / 2.0}]
+set cg_bus [bus_y cg $bias_channel low]
+stack $cg_lane $cg_bus 3 6
+vwire metal6 $cg_lane $cg_bus $cg_y 1.7
+hwire metal6 [expr {$cg_lane - 0.85}] [expr {$cg_x - $cg_half + 1.0}] $cg_y 1.7
 
-set cv_left [expr {$cg_right + 1.6}]
-set cv_right [expr {$cv_left + [size CV W] + 1.2}]
-set cv_top [expr {$cg_bottom + [size CV L] + 1.2}]
-mim CV "" [expr {($cv_left + $cv_right) / 2.0}] [expr {($cg_bottom + $cv_top) / 2.0}]
+set ripple_y [bus_y ripple $ripple_channel low]
+stack $ripple_lane $ripple_y 3 5
+hwire metal5 $ripple_lane [expr {$cf_x - $cf_half}] $ripple_y 1.0
 
-# d_ref from its bus to the top plates of CF, CG and CV
-set top_x [expr {$ring_right + $stack_lane}]
-hwire metal3 $array_right $top_x $bus($top) $bus_width($top)
-stack $top_x $bus($top) 3 6
-vwire metal6 $top_x $bus($top) [expr {$filter_bottom + 2.0}] 1.7
-foreach {left right} [list $cf_left $cg_right $cv_left $cv_right] {
-    rect metal6 [expr {$left + 2.0}] [expr {$cf_top - 1.2}] [expr {$right - 2.0}] [expr {$cg_bottom + 1.2}]
-}
-
-# vss: two columns beside the ring rise from the vss bus, the inner one to a Metal5 link into
-# CG's bottom plate, the outer one to the source and drain straps of MR.
-set vss_inner [expr {$ring_left - 1.0}]
-set vss_outer [expr {$ring_left - 3.3}]
-set link_bottom [expr {$cg_bottom + 0.5}]
-set link_top [expr {$cg_top - 0.5}]
-hwire metal3 $array_left [expr {$ring_left - 3.8}] $bus(vss) $bus_width(vss)
-foreach {x width} [list $vss_inner 1.4 $vss_outer 1.0] {
-    via_area 3 [expr {$x - $width / 2.0}] [expr {$bus(vss) - 0.4}] [expr {$x + $width / 2.0}] [expr {$bus(vss) + 0.4}]
-}
-rect metal4 [expr {$vss_inner - 0.7}] $bus(vss) [expr {$vss_inner + 0.7}] $link_top
-via_area 4 [expr {$vss_inner - 0.7}] $link_bottom [expr {$vss_inner + 0.7}] $link_top
-rect metal5 [expr {$vss_inner - 0.7}] $link_bottom [expr {$cf_left + 1.0}] $link_top
-
-# RR
-# Four wide units stacked right of the ring, the lowest one's head on the vdd bus. Neighbouring
-# units share a strap, vdd on the outer and middle ones and ripple on the other two. A Metal4
-# bar joins the vdd straps at the right end, and another joins the ripple straps at the left.
-set units [size RR units]
-set rr_width [expr {double([size RR W]) / $units}]
-set rr_half [expr {$rr_width / 2.0}]
-set rr_head [expr {[size RR L] / 2.0 + 0.215}]
-set rr_pitch [expr {[size RR L] + 1.55}]  ;# EXTBlock 0.31 apart
-set rr_x [expr {$ring_right + 3.4 + $rr_half}]
-set rr_y [expr {$bus(vdd) + $rr_head}]
-set rr_cell [rppd_cell $rr_width [size RR L] 1]
-for {set unit 0} {$unit < $units} {incr unit} {
-    place $rr_cell $rr_x [expr {$rr_y + $unit * $rr_pitch}]
-}
-
-set bar_left [expr {$rr_x - $rr_half - 2.0}]
-set bar_right [expr {$rr_x + $rr_half + 0.5}]
-set strap_top [expr {$rr_y + ($units - 1) * $rr_pitch + $rr_head + 0.6}]
-set ripple_straps {}
-hwire metal3 $array_right [expr {$bar_right + 1.5}] $bus(vdd) 1.6
-rect metal4 $bar_right [expr {$bus(vdd) - 0.8}] [expr {$bar_right + 1.5}] $strap_top
-for {set strap 0} {$strap <= $units} {incr strap} {
-    set low [expr {$strap == 0 ? $rr_y - $rr_head - 0.3 : $rr_y + ($strap - 1) * $rr_pitch + $rr_head - 0.2}]
-    set high [expr {$strap == $units ? $strap_top : $rr_y + $strap * $rr_pitch - $rr_head + 0.2}]
-    rect metal2 [expr {$rr_x - $rr_half}] $low [expr {$rr_x + $rr_half}] $high
-    via_area 2 [expr {$rr_x - $rr_half + 0.2}] $low [expr {$rr_x + $rr_half - 0.2}] $high
-    if {$strap % 2} {
-        via_area 3 [expr {$rr_x - $rr_half + 0.5}] $low [expr {$rr_x + $rr_half - 0.5}] $high
-        rect metal4 $bar_left $low [expr {$rr_x + $rr_half - 0.5}] $high
-        lappend ripple_straps $low $high
-    } else {
-        rect metal3 [expr {$rr_x - $rr_half}] $low [expr {$bar_right + 1.5}] $high
-        via_area 3 $bar_right $low [expr {$bar_right + 1.5}] $high
-    }
-}
-
-# ripple: the RR bar runs on Metal4 under CF to a Metal5 tab of CF's bottom plate, and a Metal5
-# strap takes the tab across the ring to MR's gates.
-set tab_left [expr {$cf_left - 4.6}]
-set ripple_low [lindex $ripple_straps 0]
-set ripple_high [lindex $ripple_straps end]
-rect metal4 $tab_left $ripple_low [expr {$bar_left + 1.5}] $ripple_high
-rect metal5 $tab_left $ripple_low $cf_left [expr {$cf_top - 4.0}]
-via_area 4 [expr {$tab_left + 0.2}] $ripple_low [expr {$cf_left - 0.3}] $ripple_high
-
-# vdd: the RR bar rises on Metal4 to a Metal5 tab of CV's bottom plate, right of CV.
-set vdd_tab_top [expr {$link_bottom + 3.0}]
-rect metal4 $bar_right $strap_top [expr {$bar_right + 1.5}] $vdd_tab_top
-via_area 4 $bar_right $link_bottom [expr {$bar_right + 1.5}] $vdd_tab_top
-rect metal5 [expr {$cv_right - 1.0}] $link_bottom $side_edge $vdd_tab_top
-
-# MR
-# Units stacked upwards, gates strapped on top and tapped up to a Metal2 line that runs left to
-# a Metal3 spine. Sources and drains share a Metal2 strap across the middle of each unit, which
-# runs right to the outer vss column and ties the block's substrate ring on its way.
-set units [size MR units]
-set fingers [expr {[size MR fingers] / $units}]
-set finger_width [expr {double([size MR W]) / [size MR fingers]}]
-set mr_cell [nmos_cell MR $finger_width $fingers top]
-set mr_half [expr {$fingers * ([size MR L] + 0.38) / 2.0 + 0.2}]
-set mr_pitch [expr {$finger_width + 2.2}]
-set mr_x [expr {$vss_outer - 2.2 - $mr_half}]
-set mr_ring_left [expr {$mr_x - $mr_half - 1.0}]
-set mr_ring_right [expr {$mr_x + $mr_half + 1.0}]
-set mr_ring_bottom [expr {$filter_bottom + 0.5}]
-set mr_ring_top [expr {$mr_ring_bottom + $units * $mr_pitch + 0.6}]
-set spine [expr {$mr_ring_left - 1.2}]
-for {set unit 0} {$unit < $units} {incr unit} {
-    set y [expr {$mr_ring_bottom + 1.2 + $finger_width / 2.0 + $unit * $mr_pitch}]
-    place $mr_cell $mr_x $y
-    set strap [expr {$y + $finger_width / 2.0 + 0.125}]
-    set gate_y [expr {$y + $finger_width / 2.0 + 0.4}]
-    for {set column 0} {$column < $fingers} {incr column 2} {
-        set cx [expr {$mr_x + ($column + 0.5 - $fingers / 2.0) * ([size MR L] + 0.38)}]
-        rect metal1 [expr {$cx - 0.17}] [expr {$strap - 0.08}] [expr {$cx + 0.17}] [expr {$gate_y + 0.17}]
-        via 1 $cx $gate_y
-    }
-    hwire metal2 $spine [expr {$mr_x + $mr_half}] $gate_y 0.5
-    via 2 $spine $gate_y
-    rect metal2 [expr {$mr_x - $mr_half}] [expr {$y - 1.8}] $vss_outer [expr {$y + 1.6}]
-    via 1 [expr {$mr_ring_right - 0.15}] $y
-    stack $vss_outer $y 2 4
-    set spine_top $gate_y
-}
-rect metal4 [expr {$vss_outer - 0.5}] $bus(vss) [expr {$vss_outer + 0.5}] $y
-set middle [expr {($mr_ring_bottom + $mr_ring_top) / 2.0}]
-box values ${mr_x}um ${middle}um ${mr_x}um ${middle}um
-sg13g2::guard_ring [expr {$mr_ring_right - $mr_ring_left}] [expr {$mr_ring_top - $mr_ring_bottom}] \
-    [dict merge $sg13g2::ruleset {plus_diff_type psd plus_contact_type psc sub_type psub full_metal 1}]
-
-set strap_y [expr {$ripple_low + 1.5}]
-vwire metal3 $spine $strap_y $spine_top 0.6
-stack $spine $strap_y 3 5
-rect metal5 [expr {$spine - 0.5}] $ripple_low $tab_left [expr {$ripple_low + 3.0}]
+set vdd_y [bus_y vdd $rail_vdd_channel high]
+stack $cv_lane $vdd_y 3 5
+vwire metal5 $cv_lane $vdd_y $cv_y 1.0
+hwire metal5 $cv_lane [expr {$cv_x + $cv_half}] $cv_y 1.0
 
 # PORTS
-port_label inp metal3 $inp_x $bus(x_sig)
-port_label vss metal3 [expr {$array_left + 0.5}] $bus(vss)
-port_label vdd metal3 [expr {$array_right - 0.5}] $bus(vdd)
-port_label d_sig metal3 [expr {$array_right - 0.5}] $bus(d_sig)
-port_label d_ref metal3 [expr {$array_right - 0.5}] $bus(d_ref)
-port_label vbmb metal2 [expr {([lindex $vbmb_ends 0] + [lindex $vbmb_ends end]) / 2.0}] $vbmb_y
+bus_label x_sig $x_channel high inp
+bus_label vdd [expr {$g_channel + 1}] low
+bus_label vss $mq_first high
+bus_label d_sig $g_channel low
+bus_label d_ref $g_channel low
+bus_label vbmb 0 high
+bus_label range [expr {$a_channel + 1}] low
 set index 0
-foreach name {vdd vss inp d_sig d_ref vbmb} {
+foreach name {vdd vss inp d_sig d_ref vbmb range} {
     port $name index [incr index]
 }
 
 # OUTPUT
 select top cell
+puts "Size: [expr {$ring_right - $ring_left}] by [expr {$ring_top - ($ring_bottom - 2.4 - 2 * $cc_half)}] um"
+puts "Array: $array_left to $array_right, rows $rows_left to $rows_right"
+foreach row $rows {puts "Row $row: $row_left($row) to $row_right($row), y $row_y($row)"}
 drc catchup
 puts "DRC errors in Magic: [drc listall count total]"
+foreach {why boxes} [drc listall why] {puts "  $why: [llength $boxes] at [lrange [lindex $boxes 0] 0 3]"}
 writeall force
 gds write rgc_core
 quit -noprompt
