@@ -98,6 +98,7 @@ set rows {}
 set extra_taps {}
 set jumper_columns {}
 set near_nets {}
+set near_both_sides 0  ;# near nets also 1.2 um from the track before them
 set bus_widths {vdd 0.8 vss 0.8}
 set jumper_widths {}
 
@@ -381,11 +382,13 @@ proc place_tracks {channel group y} {
     if {![info exists ::tracks($group_key)]} {return $y}
     set order $::tracks($group_key)
     if {$group eq "high"} {set order [lreverse $order]}
+    set index 0
     foreach track $order {
         lassign $track end width near members
         set y [expr {$y + $width / 2.0}]
         foreach key $members {set ::bus_y($key) $y}
-        set y [expr {$y + $width / 2.0 + ($near ? 1.2 : 0.4)}]
+        set next_near [expr {$::near_both_sides && [lindex $order [incr index] 2] eq "1"}]
+        set y [expr {$y + $width / 2.0 + ($near || $next_near ? 1.2 : 0.4)}]
     }
     return $y
 }
