@@ -53,7 +53,8 @@ set plates {
 
 set bus_widths {vdd 0.8 vss 0.8 vq 1.2 ripple 0.8}
 set jumper_widths {vq 1.6 vdd 1.6}
-set near_nets {x_sig d_sig}
+set near_nets {x_sig b_sig a_sig g_sig d_sig}
+set near_both_sides 1
 
 set out [file normalize [file join [file dirname [info script]] .. build layout]]
 file mkdir $out
@@ -455,10 +456,12 @@ foreach part {A B} side {-1 1} {
     set b_y [bus_y [net b $part] $a_channel high]
     set edge [expr {$side < 0 ? $array_left : $array_right}]
     set cb_x [expr {$edge + $side * $cb_offset}]
-    set cb_y [expr {($x_y + $b_y) / 2.0}]
+    set cb_y [expr {$b_y + $cb_half - 1.5}]
+    set entry [expr {min($x_y, $cb_y + $cb_half - 1.5)}]
     mim CB $cb_x $cb_y
     stack $x_lane($part) $x_y 3 6
-    hwire metal6 $x_lane($part) [expr {$cb_x - $side * ($cb_half - 1.0)}] $x_y 1.7
+    vwire metal6 $x_lane($part) [expr {$x_y + 0.85}] [expr {$entry - 0.85}] 1.7
+    hwire metal6 $x_lane($part) [expr {$cb_x - $side * ($cb_half - 1.0)}] $entry 1.7
     stack $b_lane($part) $b_y 3 5
     hwire metal5 $b_lane($part) [expr {$cb_x - $side * $cb_half}] $b_y 1.0
 }
