@@ -2,174 +2,173 @@ Layout
 ======
 
 Two blocks are drawn: the core ``rgc_core`` and the post-amplifier ``postamp``. Both scripts
-source ``layout/draw.tcl``, which holds the shapes, vias, port labels and the device cells
-from the kit's generators. Every signoff bench simulates both blocks extracted, with
+source ``layout/draw.tcl``, which holds the shapes, vias, port labels, the device cells
+from the kit's generators and the rows with their channel router. Every signoff bench simulates both blocks extracted, with
 capacitance only.
 
 rgc_core
 --------
 
-``rgc_core`` is drawn by ``layout/rgc_core.tcl``, a Magic script run in batch with the
-kit's magicrc. Every device comes from the kit's generators (``sg13_lv_nmos``, ``rppd``,
-``cap_cmim``), and the script draws the wires, the substrate ring and the port labels. The
-sizes sit in one dict at the top of the script (W, L, fingers and units for MOS, W, L and
-units or segments for rppd, W and L for each MIM), with the unit order of the matched rows
-and the plate nets below it. ``make layout`` writes ``build/layout/rgc_core.gds``, and
-``layout/extblock.py`` then adds EXTBlock over each rppd, which Magic leaves out of its GDS.
+``rgc_core`` is drawn by ``layout/rgc_core.tcl`` on the row procs of ``draw.tcl``, as the
+post-amplifier is. The sizes sit in one dict at the top of the script, followed by the unit
+order of the matched rows and the plate nets of the MIMs. Rows are listed from the bottom,
+the channel router runs Metal3 buses between them and joins a net's buses with Metal4
+jumpers, and the script draws by hand only what the rows cannot hold: the MIMs and their
+risers, the n-wells and the two weak pull-ups of each half. ``make layout`` writes
+``build/layout/rgc_core.gds``, and ``layout/extblock.py`` then adds EXTBlock over each rppd.
 
 .. image:: rgc_core.png
 
-``doc/rgc_core.png`` is made by ``make layout-png`` (``layout/png.py``, KLayout's Python
-module) from the GDS.
+``doc/rgc_core.png`` is made by ``make layout-png`` (``layout/png.py``) from the GDS.
 
 Floorplan
 ~~~~~~~~~
 
-The array is built in rows with horizontal Metal3 buses between them. Every MOS and
-resistor unit of both halves spans the whole row, so each bus runs the width of the array
-and each unit reaches its own bus with a Metal2 column and a via. Bottom to top:
+The signal rows sit at the bottom of one substrate ring and the quiet rail above them, so
+that MQ and RQ stay away from X, A, G, b and d_sig. Bottom to top:
 
-* buses a_sig, a_ref, b_sig, b_ref
-* MB row, gate strap at the bottom, drains down to a, sources up to vss
-* vss bus
-* RS row (x to vss, 7.3 um high), with the RB pair at its ends
-* buses x_ref, x_sig
-* M1 row, sources down to x, drains and gate up
-* buses g_sig, g_ref, d_ref, d_sig
-* RD row (d to vdd)
-* vdd bus
-* bias resistors RB1, RB2 and RBB, each a serpentine of two strips (6.1, 45 and 28 um)
+* load: RBB of each half as nine strips, RB, RBR, and the two MPR in an n-well on vq
+* aux: MIN, MIP and the pull-ups MPD and MPS of the signal half (n-well on vdd), MSR and
+  MDR of the signal half, MB with MBR, then MDR, MSR and the pull-ups of the dummy half
+* RS, M1 and RD as before, x below M1, g and d above it
+* bias: RB2 as eight strips, RB1, and RG on the right
+* mr: MR (two units of 12 fingers) between four MQ units
+* rr: RR as ten strips of 14.6 um
+* rq_low and rq_high: RQ as fourteen strips of 14 um, with two MQ units beside the lower row
+* five rows of MQ, six units of 11 fingers each (10 in the last unit)
 
-Vertical links from the bias resistors and from RB run on Metal4. A ptap ring tied to vss
-surrounds the array and the bias resistors.
+b leaves MB's row downwards, and RBB's b end is the strip next to it, so b carries no long
+wire. Cb of each half sits beside the aux row on its own side, with x reached on TopMetal1
+from a lane next to the array and b on Metal5 from the lane outside it. The two Cc sit below
+the ring: a drops to the top plate on TopMetal1, and g crosses the array on TopMetal1 to a
+Metal5 tab of the bottom plate. CG, CF and CV sit side by side over the rail rows, CF in the
+middle. d_ref rises on TopMetal1 into CF and runs under the three MIMs to CV's top plate and,
+through a TopVia1, to CG's bottom plate. ripple reaches CF's bottom plate from a lane between
+CG and CF, vdd reaches CV's from a lane on its right, and cg reaches CG from a lane on its
+left.
 
-RR is placed right of the ring, next to RD. Its four 26 um units are stacked upwards from the
-vdd bus, which is widened to 1.6 um outside the ring and carries the lowest unit's head.
-Neighbouring units share a strap with via arrays down to the contacts, vdd on the outer and
-middle straps and ripple on the other two. A Metal4 bar at the right end joins the vdd
-straps, and a Metal4 plane at the left end joins the ripple straps.
+MPD and MPS are 0.15 um wide, too narrow for the generator's gate strap, whose Metal1 then
+sits 0.12 um from the drain contact. The script places them without gate contacts in a space
+of the aux row and draws a poly contact in the middle of the 2 um gate. Both n-wells are
+painted in the top cell around their units and left out over the devices' own cells.
 
-MR, the MOS capacitor of the ripple node, is two units of 12 fingers stacked left of the main
-ring in a ptap ring of its own. Its gates tap up to a Metal3 spine, ripple reaches it on a
-Metal5 strap from CF's bottom-plate tab across the ring, and its source and drain straps
-(Metal2) run to the outer vss column.
+Substrate ties sit between the MQ units, beside MR, at both ends of M1's row and between the
+groups of the aux row, so that every NMOS is within 20 um of a tie (LU.b).
 
-The MIMs sit outside the ring, except where CF covers it:
-
-* Cb of each half beside the ring, on that half's side
-* the two Cc below the ring
-* CF on the right, from just above the vdd bus, so that its ripple plate covers RR
-* CG and CV on top of CF
-
-The cell is 105 um by 149 um.
+The cell is 175 um by 269 um (47 100 um2, against 15 677 um2 before the quiet rail and the
+range devices). MQ and its ties take about 14 000 um2.
 
 Matching
 ~~~~~~~~
 
-* M1 and MB of the two halves are each four units of six fingers, in the order ABAB-BABA,
-  with a two-finger dummy at each end whose terminals are all tied to the ring.
-* RD and RS are each two units of 2 um per half, in the order ABBA on the slot boundaries of
-  the MOS rows, so their stubs pass between MOS columns.
-* RB1, RB2 and RBB are serpentines of two equal strips. The two halves of each pair sit side
-  by side in the same orientation. RB is one unit per half, mirrored about the centre.
-* RR has RD's length and contact heads, so it tracks RD over process.
-* Via1 covers only the middle fifth of each MOS source and drain column, so that drain and
-  source Metal2 do not run side by side along the fingers.
+* M1 of the two halves is four units of six fingers, ABAB-BABA, with a two-finger dummy and a
+  substrate tie at each end.
+* MB and MBR share one row with a dummy at each end: MB as two units of 12 fingers and MBR as
+  two units of 10 fingers a half, in the order MB_sig MBR_sig MB_ref MBR_ref and its mirror, so
+  all four centroids fall on the row's middle.
+* MDR and MSR stand beside the MB row at the end of their own half, and the load legs (RB,
+  RBR, MPR) and RBB of the two halves are drawn as mirror images about the middle.
+* RD and RS are two units of 2 um a half in the order ABBA. RB1 and RB2 of the two halves are
+  mirror images in the bias row.
+* RR and RQ have RD's length, so they track RD over process.
 
 Plates
 ~~~~~~
 
 Each MIM's top plate (TopMetal1) and bottom plate (Metal5) are wired as in the schematic,
-because LVS holds the top plate to the first terminal. The plate nets are one table in the
-script.
+because LVS holds the top plate to the first terminal.
 
-=====  =========  ============  ==========================================================
-MIM    Top plate  Bottom plate  Wiring
-=====  =========  ============  ==========================================================
-Cc     a          g             a on TopMetal1 from its bus, g on TopMetal1 across the
-                                array to a Metal5 tab between the MIM and the ring
-Cb     x          b             from the lane stacks beside the ring
-CG     d_ref      vss           TopMetal1 from CF's top plate, Metal5 link to the inner
-                                vss column
-CV     d_ref      vdd           top plate on the d_ref TopMetal1 bridge, bottom plate on a
-                                Metal5 tab fed from RR's Metal4 vdd bar
-CF     d_ref      ripple        TopMetal1 from a d_ref stack right of the ring
-=====  =========  ============  ==========================================================
+=====  =========  ============
+MIM    Top plate  Bottom plate
+=====  =========  ============
+Cc     a          g
+Cb     x          b
+CG     cg (RG)    d_ref
+CV     d_ref      vdd
+CF     d_ref      ripple
+=====  =========  ============
 
-Cc's bottom plate is on g as the architecture asks, where its parasitic to the substrate
-forms a small divider with Cc, and not on a, whose pole sets the band.
+CF, CG and CV lie over the rail rows. Their bottom plates shield d_ref from the rail's wires,
+and the couplings that remain (ripple to vq 33 fF, d_ref to vq 3 fF) are small against
+MQ's 90 pF and CF's 4.1 pF.
 
-The ripple node is kept short and wide. The ripple plane on Metal4 runs under CF to a Metal5
-tab of CF's bottom plate, where Via4 arrays land and MR's Metal5 strap starts. Note that Magic keeps
-Via4 at least 0.81 um from a MIM (MIM.i), so a bottom plate is never reached by a via under
-the MIM. Every Metal4 link to a bottom plate ends on a Metal5 tab outside it.
+Ports and parasitics
+~~~~~~~~~~~~~~~~~~~~
 
-Ports
-~~~~~
+Every port is labelled on a Metal3 bus in the top cell: vdd (RD's), vss (below the first MQ
+row), inp (x_sig under M1), d_sig and d_ref (above M1), vbmb (RBB's ends) and range (the
+range switches' gates).
 
-Every port is labelled on metal in the top cell.
+The signal half's buses keep 1.2 um from their neighbours on both sides. The extracted
+wiring capacitance of the nodes that set the band, against the layout before the range
+devices (``signoff extract``):
 
-======  =======  =========================================
-Port    Layer    Place
-======  =======  =========================================
-vdd     Metal3   vdd bus, right end
-vss     Metal3   vss bus, left end
-inp     Metal3   x_sig bus, left of the ring, towards Cb
-d_sig   Metal3   d_sig bus, right end
-d_ref   Metal3   d_ref bus, right end
-vbmb    Metal2   link between the two RBB ends
-======  =======  =========================================
+======  =======  ======  =================================================================
+Node    Before   Now     Note
+======  =======  ======  =================================================================
+inp     45.9 fF  45.9    23 fF of it to d_sig, between M1's source and drain columns
+b       37.0     40.8    9.4 fF to a and 7.2 fF to sr inside the shared MB and MBR row
+a       41.3     50.7    7.6 fF to dr, the columns of MBR and MDR
+g       56.6     55.3
+d_sig   41.1     37.5
+d_ref   63.1     76.0    TopMetal1 riser to CF, CG and CV
+======  =======  ======  =================================================================
+
+b's wiring grew by 3.8 fF, which counts as about 2.8 fF at X on top of the range devices' own
+17 fF. RBB's b end now sits next to MB's row, which took back most of what the MBR taps added.
 
 Results
 ~~~~~~~
 
-The figures below are from commit 3ad8c1b, at tt unless named.
+The figures below are from commit ee3cc7a, both drawn blocks extracted, with the offset loop,
+the test DAC and the bias block from their schematics.
 
-=====================================================  ==============  ==============================================
-Figure                                                 Value           Run
-=====================================================  ==============  ==============================================
-DRC (kit KLayout deck)                                 clean           ``signoff run signoff/rgc_core.toml -j 4``
-LVS                                                    match           same run
-Area                                                   15 677 um2      same run (rgc_core.area_um2)
-Extracted wiring capacitance                           587 fF          same run (rgc_core.wiring_fF)
-Core alone, zt at 100 MHz (worst of four corners)      47.04 dBOhm     same run, ff_cold, row core_zt_100m (min 45)
-Core alone, zt at 100 MHz and -3 dB frequency          47.86 dBOhm,    ``signoff sim signoff/rgc_core.toml core_ac``
-                                                       2.46 GHz        ``--corner tt`` (extracted)
-Whole front end, zt at 100 MHz, both blocks extracted  57.08 dBOhm     ``make pex``
-Whole front end, -3 dB frequency, both extracted       2.64 GHz        ``make pex``
-Whole front end, zt at 100 MHz, schematics             57.16 dBOhm     ``make sim VIEW=schematic``
-Whole front end, -3 dB frequency, schematics           3.03 GHz        ``make sim VIEW=schematic``
-=====================================================  ==============  ==============================================
+================================================  =============  ==========================================
+Figure                                            Value          Run
+================================================  =============  ==========================================
+DRC (kit KLayout deck and Magic)                  clean          ``signoff run signoff/rgc_core.toml -j 2``
+LVS                                               match          same run
+Area                                              47 097 um2     same run (rgc_core.area_um2)
+Core alone, zt at 100 MHz, worst corner           47.00 dBOhm    same run, ff_cold, range high, row
+                                                                 core_zt_100m (min 45)
+Front end, -3 dB frequency at 0.3 pF              2.36 GHz       ``signoff sim signoff/didtia.toml ac
+                                                                 --corner ss_hot``
+Range high, -3 dB frequency at 1.0 pF             1.85 GHz       same run
+Range high, -3 dB frequency at 0.6 pF             2.17 GHz       same run
+psr at 0.3 pF                                     -12.5 dB       ``signoff sim signoff/didtia.toml psr
+                                                                 --corner ss_hot``
+Range high, psr at 0.6 pF and 1.0 pF              -12.3, -11.0   same run
+Input noise at 0.3 pF                             17.3 pA/rtHz   ``signoff sim signoff/didtia.toml noise
+                                                                 --corner ss_hot``
+Range high, input noise at 1.0 pF                 24.4 pA/rtHz   same run
+================================================  =============  ==========================================
 
-On the same ``make pex`` run, the pole at a is 2.95 GHz and the one at d_sig 2.33 GHz. The
-extracted wiring gives inp 45.9 fF, a 41.3 fF, g 56.6 fF and d_sig 41.1 fF in the signal half,
-d_ref 63.1 fF and ripple 149 fF (CF's bottom plate, the ripple plane and MR's strap). Of
-inp's, 23 fF is a direct coupling to d_sig between the source and drain Metal1 columns of
-the M1 fingers.
+With the schematic core the same runs give 2.55 GHz at 0.3 pF, 1.98 GHz at 1.0 pF, 2.32 GHz
+at 0.6 pF, 23.3 pA/rtHz at 1.0 pF and about -23 dB of psr at 0.3 pF. With every block from its
+schematic (``--schematic``) psr is -20.4, -17.9 and -14.2 dB. The extracted core's psr peaks
+near 2.3 GHz. d_ref and ripple carry 76 and 224 fF of wiring against d_sig's 37.5 fF, and the
+reference filter, tuned on the schematic, needs retuning on the extracted core.
 
-The body of each RR unit is extracted as a floating net with 9 fF to vss, tied off by the
-extraction through 1e15 Ohm.
+Planted faults
+~~~~~~~~~~~~~~
 
-``make pex``, ``make sim`` and ``make eye`` read the extracted blocks from
-``build/extracted``, whose inner nets keep their flat extracted names (xsig_a). The benches
-name them that way (xdut.xcore.xsig_a), and ``scripts/sim.tcl`` writes them back as xsig.a
-when it runs a schematic core (``VIEW=schematic``).
-
-Planted fault
-~~~~~~~~~~~~~
-
-``tests/faults/m1_gate_off_strap.patch`` leaves the gate strap of the sixth M1 unit (signal
-half) without its taps, so that its gate floats. The [[fault]] in ``signoff/rgc_core.toml``
-rebuilds with ``make layout`` and is caught by LVS (five MOS devices in the layout against
-four, a floating gate net). On a patched copy, ``signoff run signoff/rgc_core.toml --only
-lvs`` fails, and the clean layout passes.
+``tests/faults/m1_gate_off_strap.patch`` sends the gate taps of the sixth M1 unit (signal
+half) to a bus of their own, so that its gate floats. The [[fault]] in
+``signoff/rgc_core.toml`` rebuilds with ``make layout`` and is caught by LVS.
+``tests/faults/cv_missing.patch`` leaves CV out of the schematic and the layout alike, and
+both still match.
 
 Not done yet
 ~~~~~~~~~~~~
 
-* The RR straps carry the ripple current up to 26 um along Metal2 to Metal4. Only
-  capacitance is extracted, so their resistance is not in any figure.
-* The long bias resistors are matched pairs side by side, not interdigitated.
+* Only capacitance is extracted. vq reaches the load legs and RB1 through Metal4 jumpers
+  (1.6 um wide) and RQ's strips are tapped by one via each, so the rail's wire resistance and
+  the DC drop it adds to A's headroom are in no figure.
+* The two halves' Cb, Cc and their lanes are mirror images, but the dummy half's b and a
+  carry more wire than the signal half's (55.8 and 61.4 fF), since only the signal half's
+  buses keep the wider spacing.
+* The sides of the RS, M1, RD and bias rows are empty. Cc beside them would save the strip
+  below the ring, but x's TopMetal1 lane would then run under Cc's top plate.
 
 postamp
 -------
