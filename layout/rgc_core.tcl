@@ -33,6 +33,7 @@ set sizes {
     CG  {W 15.2 L 15.2}
     CV  {W 16.9 L 16.9}
     CF  {W 52.5 L 52.5}
+    CH  {W 10.6 L 10.6}
 }
 
 # ORDER AND NETS
@@ -49,6 +50,7 @@ set plates {
     CG {cg d_ref}
     CV {d_ref vdd}
     CF {d_ref ripple}
+    CH {d_ref vss}
 }
 
 set bus_widths {vdd 0.8 vss 0.8 vq 1.2 ripple 0.8}
@@ -323,9 +325,10 @@ foreach part {A B} center $islands {
 }
 
 # REFERENCE FILTER PLACES
-# CG, CF and CV side by side over the rail rows, CF in the middle. d_ref runs under them on
+# CG, CF, CV and CH side by side over the rail rows, CF in the middle. d_ref runs under them on
 # TopMetal1, ripple reaches CF from a lane between CG and CF, vdd reaches CV from a lane on its
-# right, and cg reaches CG from a lane on its left.
+# right, cg reaches CG from a lane on its left,
+# and vss reaches CH from a lane on its right.
 set cf_half [expr {[size CF W] / 2.0}]
 set cg_half [expr {[size CG W] / 2.0}]
 set cv_half [expr {[size CV W] / 2.0}]
@@ -336,6 +339,9 @@ set ripple_lane [expr {$cf_x - $cf_half - 1.8}]
 set cg_lane [expr {$cg_x - $cg_half - 2.5}]
 set cv_lane [expr {$cv_x + $cv_half + 2.0}]
 set dref_x [expr {$cf_x + 14.0}]
+set ch_half [expr {[size CH W] / 2.0}]
+set ch_x [expr {$cv_lane + 2.0 + $ch_half}]
+set ch_lane [expr {$ch_x + $ch_half + 2.0}]
 tap ripple $ripple_lane $ripple_channel low
 tap cg $cg_lane $bias_channel low
 tap vdd $cv_lane $rail_vdd_channel high
@@ -344,6 +350,8 @@ hold $ripple_lane $ripple_channel
 hold $cg_lane $bias_channel
 hold $cv_lane $rail_vdd_channel
 hold $dref_x $g_channel
+tap vss $ch_lane $rail_vdd_channel high
+hold $ch_lane $rail_vdd_channel
 
 # RING TIES
 set ring_left [expr {min($rows_left - 3.0, $array_left - $cb_offset - $cb_half - 1.5)}]
@@ -493,12 +501,15 @@ set cg_y [expr {$mim_bottom + $cg_half}]
 mim CG $cg_x $cg_y
 set cv_y [expr {$mim_bottom + $cv_half}]
 mim CV $cv_x $cv_y
+set ch_y [expr {$mim_bottom + $ch_half}]
+mim CH $ch_x $ch_y
 
 set dref_y [bus_y d_ref $g_channel low]
 stack $dref_x $dref_y 3 6
 vwire metal6 $dref_x $dref_y [expr {$mim_bottom + 1.0}] 1.7
-hwire metal6 [expr {$cg_x - 0.85}] [expr {$cv_x + 0.85}] $bar_y 1.7
+hwire metal6 [expr {$cg_x - 0.85}] [expr {$ch_x + 0.85}] $bar_y 1.7
 vwire metal6 $cv_x $bar_y [expr {$mim_bottom + 1.0}] 1.7
+vwire metal6 $ch_x $bar_y [expr {$mim_bottom + 1.0}] 1.7
 via 5 $cg_x $bar_y
 vwire metal5 $cg_x $bar_y $mim_bottom 1.0
 
@@ -515,6 +526,11 @@ set vdd_y [bus_y vdd $rail_vdd_channel high]
 stack $cv_lane $vdd_y 3 5
 vwire metal5 $cv_lane $vdd_y $cv_y 1.0
 hwire metal5 $cv_lane [expr {$cv_x + $cv_half}] $cv_y 1.0
+
+set ch_vss_y [bus_y vss $rail_vdd_channel high]
+stack $ch_lane $ch_vss_y 3 5
+vwire metal5 $ch_lane $ch_vss_y $ch_y 1.0
+hwire metal5 $ch_lane [expr {$ch_x + $ch_half}] $ch_y 1.0
 
 # PORTS
 bus_label x_sig $x_channel high inp

@@ -43,11 +43,15 @@ C {sg13g2_pr/cap_cmim.sym} 820 30 0 0 {name=CV model=cap_cmim w=16.9e-6 l=16.9e-
 T {0.43 pF, what the pair's Cgd brings d_sig from its cascodes} 690 100 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 60 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 880 120 0 0 {name=l10 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 930 30 0 0 {name=CH model=cap_cmim w=10.6e-6 l=10.6e-6 m=1 spiceprefix=X}
+T {0.17 pF, sets d_ref's share of ripple near 2.3 GHz on the drawn core} 900 -40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 930 60 0 0 {name=l43 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 980 30 0 0 {name=CF model=cap_cmim w=52.5e-6 l=52.5e-6 m=1 spiceprefix=X}
 T {4.1 pF, 130 MHz with RD} 1000 20 0 0 0.2 0.2 {}
 N 780 0 820 0 {}
 N 820 0 880 0 {}
-N 880 0 980 0 {}
+N 880 0 930 0 {}
+N 930 0 980 0 {}
 N 980 0 1060 0 {}
 C {lab_pin.sym} 1060 0 0 1 {name=l11 lab=d_ref}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 150 0 0 {name=MR l=1u w=515u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
