@@ -418,8 +418,8 @@ unless another run is named.
    * - R5-1
      - Referred to the pin, psr failed at three corners as built.
      - The row would have failed on landing
-     - As R4-1. psr in the second range is judged when that range is built.
-     - As R4-1.
+     - As R4-1. psr in range high is judged at 0.6 and 1.0 pF (R6-1).
+     - As R4-1, and rows range_psr_0p6 and range_psr_1p0.
    * - R5-2
      - X and the drains could not both gain 20 mV by G alone, and the drains have no room
        for more M1 current.
@@ -430,8 +430,11 @@ unless another run is named.
    * - R5-3
      - 2.0 GHz at 1.0 pF is out of reach by input conductance.
      - Blocks the second range's first budget
-     - The range is budgeted for 2.5 Gb/s. Not built yet.
-     - ``signoff/pending`` (range).
+     - The range is budgeted for 2.5 Gb/s: at least 1.75 GHz at 1.0 pF, and 2.0 GHz with at
+       most 1 dB of peaking at 0.6 pF. Built with MB units switched in both halves (R7-1 to
+       R7-3).
+     - Rows range_bw_1p0, range_bw_0p6, range_peaking_0p6, range_eye_1p0 at every corner, and
+       the first three at both crossings.
    * - R5-4
      - The limiter's first budgets do not fit 1.08 V rppd stages.
      - Blocks the limiter's rows
@@ -470,3 +473,111 @@ Findings while joining the blocks
        and the limiting amplifier's load will also draw on.
      - Row zt_100m at every corner and at both crossings; rows post_gain_100m and
        post_gain_100m_fast on the block alone.
+
+Review of the restored margins and the drawn post-amplifier (R6)
+----------------------------------------------------------------
+
+A reader who had no part in the design read the changed circuits, benches and rows, ran
+single-corner decks on the extracted netlists, and worked the planned range and limiter
+through the circuit as built. R6-2 and R6-4 concern the limiting amplifier, which is not built
+yet, and stay with it on ``signoff/pending`` (la).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R6-1
+     - A followed vdd under RB, G followed A through Cc, and X carried about -17 dB of the
+       pin's ripple in both halves. The signal half drew it through the photodiode into d_sig
+       and the dummy did not, so psr read -15.4 dB at 0.3 pF, -6.2 at 0.6 pF and -2.1 at
+       1.0 pF (both blocks extracted, worst of five corners).
+     - Blocks psr in range high, thin in the normal range
+     - RB and RB1 of both halves hang from a quiet rail vq (RQ about 5 Ohm, MQ about 90 pF of
+       gate, 0.35 GHz), and the reference filter was re-derived: RG in series with CG, and CH
+       (0.17 pF to vss) for the drawn core's wiring (F45 to F47, F53). psr no longer rests on
+       the photodiode. See ``design.rst`` for psr at 0.3, 0.6 and 1.0 pF before and after.
+     - Rows psr at every corner and crossing at 0.3 pF, range_psr_0p6 and range_psr_1p0 in
+       range high.
+   * - R6-3
+     - zt_100m kept 0.67 dB at ff_cold (56.67 dBOhm).
+     - Degrades the zt margin
+     - The rail and the range change neither RD nor the post-amplifier, and the range units
+       leave zt_100m within 0.05 dB, so the gain needed no change.
+     - Rows zt_margin (range low, 0.3 pF) and range_zt_margin (range high, 0.6 and 1.0 pF), at
+       least 56.5 dBOhm at every corner and crossing.
+   * - R6-5
+     - The pass band dips 0.9 to 1.3 dB below the 100 MHz figure near 2 MHz, under 56 dBOhm at
+       ss_hot and ff_cold.
+     - Minor
+     - None for the rows. The ac bench now sweeps from 10 kHz and prints the least and
+       greatest gain from 1 MHz to the band edge and the low corner, which the datasheet
+       gives in both ranges.
+     - ``ac`` bench, figures band_min_dbohm, band_max_dbohm and low_corner_khz.
+
+Review of the quiet rail and the second range (R7)
+--------------------------------------------------
+
+The changed plan (quiet rail, range units with their switches and load legs, the range's rows,
+the mode change, the model and the fault) was read by a reviewer who had no part in it and had
+only the specification, the architecture and the plan. The reviewer worked the cases by hand
+and with small decks on the kit's devices (schematic, no layout).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R7-1
+     - Noise at 1.0 pF, ss_hot: 27.6 pA/rtHz as built, of which MB gives 15.6. Twice MB's gm
+       gives 25.3 at best against 25, and MBR's gate at b adds more.
+     - Blocks range_noise_1p0
+     - MBR of 20 of MB's fingers, biased from b, with the extracted noise measured rather than
+       budgeted: 23.3 pA/rtHz on the schematic core and 24.4 extracted at ss_hot (F52).
+     - Row range_noise_1p0 at every corner and crossing.
+   * - R7-2
+     - A shared rail for RB1 lowers X by 0.9 of the rail's drop, and with 4.8 mA in range high
+       X at ss_cold would fall to 0.316 to 0.321 V against 0.32 V.
+     - Could break op_vx in range high
+     - RB1 was shortened so that X sits where it did on vdd in the normal range, and MBR of
+       40 um draws less than MB. X at ss_cold in range high is 0.335 V (``scripts/sim.tcl op``
+       on 14ed101, schematic core, range=1).
+     - Row op_vx in the normal range; the range-high figure is a design run, not a row.
+   * - R7-3
+     - Range units with source and drain switches leave their channel inverted when off, so b
+       sees 22 to 58 fF and X 16 to 42 fF, against 20 fF.
+     - Degrades the normal range
+     - Weak pull-ups (0.15 by 2 um) lift MBR's source and drain to vdd in range low, which
+       turns the channel off, and MBR is 40 um: 22.8 fF at b, about 17 fF at X, on a deck of
+       the range devices alone at ss_hot (F49 to F52). The drawn wiring adds 3.8 fF at b.
+     - Normal-range rows bw, noise and noise_margin at every corner and crossing.
+   * - R7-4
+     - The new rows at four corners and two crossings add at least 56 CPU minutes, past the
+       160 of CI's budget.
+     - Blocks the CI budget
+     - Each run was timed (ac 5 s, noise 28 s, psr 6 s, eye 185 s, dczt 14 s, loop 7 s,
+       supply 8 s, mode 22 s on the extracted core), which gives about 21 minutes; the eye and
+       the mode change run at the four corners only, and benches save only the nodes they
+       judge.
+     - CI's own report of wall and CPU time.
+   * - R7-5
+     - A fault that leaves the dummy's range units off moves no row, since d_ref's DC does not
+       depend on A and the dummy's auxiliary gain sits behind the 200 MHz filter.
+     - The planted fault would go uncaught
+     - The fault plants the load legs' switches on range instead of range_n, which takes A's
+       headroom in range high.
+     - Fault range_legs_inverted, row range_noise_1p0.
+   * - R7-6
+     - A MOS capacitor of 10 um channel has about 7 Ohm of series resistance at 110 pF, as much
+       as RQ.
+     - Degrades psr
+     - MQ is drawn as fingers of 10 um width and 2 um length, contacted on both sides.
+     - Rows psr, range_psr_0p6 and range_psr_1p0 on the extracted core.

@@ -485,3 +485,24 @@ F52. Wider range units
   at the edge of the 20 fF allowed in the normal range, and 20 fingers (40 um) were kept:
   22.8 fF at b, about 17 fF at X, and 23.3 pA/rtHz at 1.0 pF at ss_hot (schematic core,
   extracted post-amplifier, ``scripts/sim.tcl noise`` on 14ed101 with range=1 and cpd=1.0p).
+
+F53. Reference filter tuned on the schematic core
+  With the core redrawn (rail, range units, the filter of F47), psr on the extracted core was
+  -12.5 dB at 0.3 pF and -11.0 dB at 1.0 pF at ss_hot, and -10.9 dB at 1.0 pF at ffhl,
+  peaking near 2.2 to 2.5 GHz, against about -23 dB at 0.3 pF on the schematic. The drawn
+  d_ref carries 76 fF of wiring and the ripple node 224 fF, against 37.5 fF on d_sig. An ideal
+  capacitor from d_ref to vdd made it worse (+0.2 to +0.4 dB for 40 fF), and 150 fF less CV
+  lost 2 dB at 1.0 pF, while a capacitor from d_ref to vss helped: 180 fF gave -13.8 dB or
+  lower in both ranges at every corner and crossing, and 280 fF favoured 1.0 pF but left
+  -12.1 dB at 0.3 pF at sshc (copies of the psr deck with ideal capacitors at xdut.d_ref, on
+  2ff9b61). CH, a MIM of 0.17 pF with its top plate on d_ref, was drawn beside CV, and psr is
+  -14.0 dB or lower (``signoff sim ... psr`` at the six corners in both ranges on bb19194).
+
+F54. Drawing the redrawn core
+  Four layout failures were met and fixed on the way. The kit's PMOS generator at 0.15 um
+  width puts its gate strap 0.12 um from the drain contact (M1.b) and leaves small metal pads,
+  so MPD and MPS get a hand-drawn poly contact in the middle of their 2 um gate. The row procs
+  drew no Via1 on 0.5 um rppd strips, whose generator adds none under 1 um, which left RB1's
+  and RB2's taps open (72 M1.d errors); ``draw_tap`` now adds it. TopMetal1 L-joints that
+  started at a riser's centre left a notch (TM1.a), and grown channels moved the x tab off
+  Cb's top plate; both were redrawn.
