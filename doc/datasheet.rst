@@ -66,6 +66,9 @@ order.
    * - itest
      - analog out
      - test port, the replica DAC's output, which sinks the same current as the test DAC
+   * - range
+     - digital in
+     - photodiode range, static: low for 0.3 pF, high for 0.6 to 1.0 pF
 
 The sequencer (``rtl/sequencer.sv``) is placed beside the front end and drives code, dac_on
 and hold.

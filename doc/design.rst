@@ -107,11 +107,47 @@ at 0.3 pF at every corner and crossing, and -12.7 dB or lower at 1.0 pF:
 
 The figures are from the psr bench with its photodiode's capacitance made a parameter on a
 copy of the deck (``signoff sim ... --schematic``, commit 6a6b52c before, the rail's commit
-after). The schematic carries no wire load, and the tune still counts on d_sig's wiring (F41).
-With the drawn core's wire loads added by hand (35 fF on d_sig, 57 fF on d_ref, 150 fF on
-ripple), psr is -13.5 to -15.2 dB at 0.3 pF and -9.1 to -9.6 dB at 1.0 pF, so the filter is
-tuned again on the redrawn core's extracted netlist. The core is drawn in common centroid
-(``layout.rst``), and every signoff bench simulates it extracted.
+after). The schematic carries no wire load, and the tune counts on d_sig's wiring (F41). On the
+redrawn core d_ref carries 76 fF of wiring against d_sig's 37.5 fF, and psr fell to -11.0 dB
+at 1.0 pF (F53), so CH (0.17 pF, top plate on d_ref) takes d_ref's excess share of the ripple
+near 2.3 GHz to vss. The core is drawn in common centroid (``layout.rst``), and every signoff
+bench simulates it extracted. With both blocks extracted psr is:
+
+PSR_EXTRACTED_TABLE
+
+Second photodiode range
+-----------------------
+
+The static input ``range`` selects a photodiode of 0.6 to 1.0 pF. Its band is set by the
+photodiode's own series resistance (50 Ohm against about 10 Ohm of input resistance), so the
+range does not aim at 2.0 GHz at 1.0 pF but at 1.75 GHz, 0.7 of the bit rate of 2.5 Gb/s
+(design review R5-3). At 1.0 pF most of the noise was MB's voltage noise times the input
+capacitance, which falls only with the auxiliary amplifier's gm, so range high adds gm there.
+
+Each half carries the same range devices in ``rgc``:
+
+- MBR, 20 of MB's 2 um fingers (40 um), gate on b, so that it takes MB's bias from the replica
+  through RBB and the signal through Cb;
+- MSR and MDR (40 um each), NMOS switches from MBR's source to vss and from its drain to A,
+  gated by range;
+- MPS and MPD (0.15 by 2 um), weak PMOS pull-ups that lift MBR's source and drain to vdd in
+  range low. MBR's channel is then off and both nodes float, so b sees about 23 fF and X about
+  17 fF more than without the range (F49 to F52). Without them the floating nodes settle near
+  ground and leave the channel inverted;
+- MPR (PMOS, 40 um) at the rail end and RBR (about 0.54 kOhm), the load leg from vq to A,
+  gated by range_n. RBR is a little shorter than RB would ask, so that A rises in range high by
+  about MDR's drop and MBR keeps MB's margin.
+
+One inverter (MIP, MIN) in ``rgc_core`` makes range_n. M1, RD, RS and the divider are not
+switched, so X, d_sig and d_ref keep their DC current in both ranges, and no switch sits at X or
+d. MBR was kept at 40 um rather than 48 um, which would have put about 20 fF at X (F52).
+Wider units gain little, because their own gate capacitance weakens Cb's coupling and loads X.
+
+RANGE_TABLE
+
+A toggle of range moves A and MB's current at once, and the loop, which crosses over at
+116 kHz or more, takes the step at the output back within the mode bench's 1 mV well inside
+20 us (row range_change).
 
 Post-amplifier
 --------------

@@ -41,11 +41,12 @@ b leaves MB's row downwards, and RBB's b end is the strip next to it, so b carri
 wire. Cb of each half sits beside the aux row on its own side, with x reached on TopMetal1
 from a lane next to the array and b on Metal5 from the lane outside it. The two Cc sit below
 the ring: a drops to the top plate on TopMetal1, and g crosses the array on TopMetal1 to a
-Metal5 tab of the bottom plate. CG, CF and CV sit side by side over the rail rows, CF in the
-middle. d_ref rises on TopMetal1 into CF and runs under the three MIMs to CV's top plate and,
-through a TopVia1, to CG's bottom plate. ripple reaches CF's bottom plate from a lane between
-CG and CF, vdd reaches CV's from a lane on its right, and cg reaches CG from a lane on its
-left.
+Metal5 tab of the bottom plate. CG, CF, CV and CH sit side by side over the rail rows, CF in
+the middle. d_ref rises on TopMetal1 into CF and runs under the MIMs to the top plates of CV
+and CH and, through a TopVia1, to CG's bottom plate. ripple reaches CF's bottom plate from a
+lane between CG and CF, vdd reaches CV's from a lane on its right, vss reaches CH's from a lane
+on its right, and cg reaches CG from a lane on its left. CH was added after the first
+extraction (``failures.rst``, F53) and fits inside the same outline.
 
 MPD and MPS are 0.15 um wide, too narrow for the generator's gate strap, whose Metal1 then
 sits 0.12 um from the drain contact. The script places them without gate contacts in a space
@@ -86,6 +87,7 @@ Cb     x          b
 CG     cg (RG)    d_ref
 CV     d_ref      vdd
 CF     d_ref      ripple
+CH     d_ref      vss
 =====  =========  ============
 
 CF, CG and CV lie over the rail rows. Their bottom plates shield d_ref from the rail's wires,

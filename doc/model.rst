@@ -7,7 +7,7 @@ small-signal equations with continuous-time elements only. Poles are internal no
 the event functions that it handles wrongly. Its ports are those of ``spice/didtia.spice`` in
 the same order, so a bench can swap the transistors for the model::
 
-    N1 vdd vss inp outp outn code0 code1 code2 dac_on hold itest didtia_model
+    N1 vdd vss inp outp outn code0 code1 code2 dac_on hold itest range didtia_model
     .model didtia_model didtia vx=... rs=... x=...
 
 Every parameter has a default from the fit at tt, so the model runs without a card. The model
@@ -35,6 +35,9 @@ Ports
      - freezes the offset correction
    * - itest
      - replica DAC's sink, equal to the main one
+   * - range
+     - photodiode range: the input stage's rin, cin, fc and faux, the noise density and the
+       supply current move to their range-high values
 
 Equations
 ---------
@@ -56,6 +59,11 @@ In the frequency domain, with H(s) = s/(s + 2 pi fc) times 1/(1 + s/(2 pi faux))
 admittance is Y(s) = 1/rs + s cin + gm1 (1 + aaux H(s)), and the current gain from inp into
 the drain is gm1 (1 + aaux H(s)) / Y(s). It is x/(1 + x) at DC and, where cin and the
 auxiliary pole do not yet count, 1 - rin/rs above the couplings.
+
+Range. The range units change only the input stage, so rin, cin, fc and faux each have a
+second value for range high (rin_high and so on), and the model takes
+p + level(V(range)) (p_high - p). The noise density and the supply current do the same with
+inoise_high and idd_high.
 
 Drain. The internal node dsig carries d_sig less d_ref, which falls with light::
 
@@ -251,7 +259,8 @@ signoff bench. The decks are in ``benches/model_*.sp``.
   and so x and rs. Re(Y) at 100 MHz gives the boost, and rin follows from it. fc puts the
   model's current gain half way (in dB) up its shelf at the frequency where the core's is.
   faux is the pole whose least-squares fit of Y from 0.2 to 6 GHz, with cin as the other
-  unknown, leaves the least error (a grid, then golden section). The shelf, the pole and the
+  unknown, leaves the least error (a grid, then tcllib's math::optimize::minimum in log
+  frequency). The shelf, the pole and the
   boost move each other's readings a little, so these three steps run three times. rd is
   1/Re(1/Z_D) at 100 MHz, and cd is Im(1/Z_D)/w at 1 GHz.
 * ``model_noise``: the core with the photodiode of ``benches/fixture.inc``. Its
@@ -276,11 +285,16 @@ signoff bench. The decks are in ``benches/model_*.sp``.
   ngspice ends a decade sweep on its last point below the stop (2.24 GHz for a stop of
   2.5 GHz at 20 points a decade).
 * idd adds the blocks' supply currents and counts the bias block's own current once.
+* Range high: ``model_core`` runs again with range high and gives rin_high, cin_high, fc_high
+  and faux_high by the same steps, and idd_high from its supply current. ``model_noise`` runs
+  again with range high at 1.0 pF, the photodiode at which the range's noise row is judged,
+  and gives inoise_high, so the model's noise in range high holds at 1.0 pF only.
 
 The fit writes the card, OpenVAF compiles the model into the run folder, and
 ``benches/model_ac.sp`` runs the model with the photodiode, supply and limiting-amplifier load
 of the ac bench. The ac bench itself then runs on transistors with the extracted core, and the
-bench prints bw_error_pct = 100 (model - transistors) / transistors. Any failed simulation or
+bench prints bw_error_pct = 100 (model - transistors) / transistors. Both run again in range
+high at 1.0 pF, and range_bw_error_pct compares them there (row model_range_bw, within 10%). Any failed simulation or
 fit, or a fitted value out of its physical range, ends the bench with exit 1.
 
 ``tclsh scripts/model.tcl fit CARD`` runs the fit alone, under the same environment

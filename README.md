@@ -11,8 +11,9 @@ measures the gain without light. Every block is sg13_lv MOS, rppd and cap_cmim o
  Ipd || 0.3 pF --50-- inp -> RGC signal -- d_sig --> pair, RL, bleed --+-- outp -->
                         ^                           cascodes           |
  test_dac --------------+   RGC dummy --- d_ref --->                   +-- outn -->
-  (code, dac_on, itest)     (200 MHz filter)        steering pair <-- corr, cref
+  (code, dac_on, itest)     (reference filter)      steering pair <-- corr, cref
                                                                         |
+ range --> rgc_core: MB's range units and their load legs, in both halves, on the quiet rail vq
  bias --> every block        offset_loop: sense filters -> OTA -> hold switch -> 20 pF (corr, cref)
  sequencer (RTL, gates) --> code[2:0], dac_on, hold
 ```
@@ -22,7 +23,11 @@ the gate G of the common-gate device M1, the auxiliary amplifier MB drives G thr
 coupling capacitor, and MB's gate is coupled from X and biased from a replica in `bias`.
 A matched dummy half makes the reference, and a resistively loaded post-amplifier with a
 steering pair gives the differential gain. A slow loop senses the outputs and steers the
-post-amplifier to null the offset, and holds its correction in test mode. The test DAC sinks
+post-amplifier to null the offset, and holds its correction in test mode. RB and RB1 of both
+halves hang from a quiet rail (about 5 Ohm and 90 pF of MOS gate), so A and G do not follow the
+supply in the band, and supply ripple no longer reaches the output through the photodiode. The
+static input `range` selects a second photodiode range for 0.6 to 1.0 pF, in which each half
+adds 20 of MB's fingers with their own switched load leg. The test DAC sinks
 8 uA units from inp, and a matched replica DAC drives the test port itest, where the tester
 reads the current it applied.
 
