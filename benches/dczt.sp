@@ -27,7 +27,7 @@ Rcode1 code1_drive code1 200
 Vcode2 code2_drive 0 DC 0 PWL(0 0 2.2u 0 2.2001u {vdd})
 Rcode2 code2_drive code2 200
 
-.option method=gear
+.option method=gear klu
 .tran 1n 4.2u 0 10n
 .control
 save outp outn inp hold dac_on code0 code1 i(vitest)

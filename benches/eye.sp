@@ -8,7 +8,7 @@ eye: PRBS7 at 2.5 Gb/s through the whole front end, from the operating point at 
 
 Xdut vdd vss inp outp outn code0 code1 code2 dac_on hold itest range didtia
 
-.option method=gear
+.option method=gear klu
 .control
 save outp outn xdut.corr xdut.cref
 ac dec 10 50e6 200e6

@@ -21,7 +21,7 @@ Rcode2 dac_drive code2 200
 Vlow low 0 0
 Rcode0 low code0 200
 
-.option method=gear
+.option method=gear klu
 .control
 save outp outn xdut.corr xdut.cref hold
 tran 1n 2.0136m 0 2u

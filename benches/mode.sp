@@ -26,7 +26,7 @@ Rrange range_drive range 200
 
 * Steps of at most 50 ns gave the errors of 20 ns steps within 1 nV at 0.4 of the CPU. The
 * edges are found by the breakpoints of the PWL source.
-.option method=gear
+.option method=gear klu
 .control
 save outp outn range
 tran 1n $&stop 0 50n

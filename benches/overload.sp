@@ -11,7 +11,7 @@ overload: recovery from a 1 mA photocurrent pulse of 20 ns, from dark
 Ipd pd 0 DC 0 PULSE(0 1m {pulse_start} {edge} {edge} {pulse_width} 1)
 Xdut vdd vss inp outp outn code0 code1 code2 dac_on hold itest range didtia
 
-.option method=gear
+.option method=gear klu
 .control
 save outp outn xdut.d_sig xdut.d_ref xdut.corr xdut.cref xdut.xloop.senp xdut.xloop.senn
 tran 10p $&check_end 0 0.2n
