@@ -113,7 +113,43 @@ at 1.0 pF (F53), so CH (0.17 pF, top plate on d_ref) takes d_ref's excess share 
 near 2.3 GHz to vss. The core is drawn in common centroid (``layout.rst``), and every signoff
 bench simulates it extracted. With both blocks extracted psr is:
 
-PSR_EXTRACTED_TABLE
+.. list-table:: psr in dB, both blocks extracted, 0.3 pF in range low, 0.6 and 1.0 pF in range high
+   :header-rows: 1
+
+   * - Corner
+     - 0.3 pF
+     - 0.6 pF
+     - 1.0 pF
+   * - tt
+     - -14.6
+     - -15.8
+     - -14.6
+   * - ss_cold
+     - -14.6
+     - -15.2
+     - -14.8
+   * - ss_hot
+     - -14.6
+     - -14.9
+     - -13.8
+   * - ff_cold
+     - -15.3
+     - -17.2
+     - -16.1
+   * - ffhl
+     - -15.6
+     - -15.8
+     - -13.9
+   * - sshc
+     - -14.1
+     - -15.2
+     - -15.0
+
+These are from ``signoff sim signoff/didtia.toml psr`` (and ``signoff/crossings.toml`` for ffhl
+and sshc) at every corner, on commit 050583a. Before the rail, the same benches on the drawn
+core gave -15.4 dB at 0.3 pF, -6.2 dB at 0.6 pF and -2.1 dB at 1.0 pF at the worst of five
+corners (design review R6-1), so the normal range gives up about 1.3 dB at its worst corner
+for a psr that no longer rests on the photodiode. The -20 dB aim is missed in both ranges.
 
 Second photodiode range
 -----------------------
@@ -143,7 +179,29 @@ switched, so X, d_sig and d_ref keep their DC current in both ranges, and no swi
 d. MBR was kept at 40 um rather than 48 um, which would have put about 20 fF at X (F52).
 Wider units gain little, because their own gate capacitance weakens Cb's coupling and loads X.
 
-RANGE_TABLE
+.. list-table:: Range high at ss_hot, the worst corner for band and noise
+   :header-rows: 1
+
+   * - Figure
+     - Schematic core
+     - Both blocks extracted
+   * - bw at 1.0 pF (at least 1.75 GHz)
+     - 1.98 GHz
+     - 1.85 GHz
+   * - bw at 0.6 pF (at least 2.0 GHz), peaking
+     - 2.32 GHz, 0.43 dB
+     - 2.17 GHz
+   * - noise at 1.0 pF (at most 25 pA/rtHz)
+     - 23.3 pA/rtHz
+     - 24.4 pA/rtHz
+   * - zt_100m at 1.0 pF
+     - 57.1 dBOhm
+     - 57.1 dBOhm
+
+The schematic column is from ``scripts/sim.tcl`` with the post-amplifier extracted on 14ed101,
+and the extracted one from ``signoff sim signoff/didtia.toml ac`` and ``noise`` on ee3cc7a.
+Without the range units, noise at 1.0 pF was 25.4 pA/rtHz extracted (6a6b52c). The CI run named
+in the README gives every corner and crossing.
 
 A toggle of range moves A and MB's current at once, and the loop, which crosses over at
 116 kHz or more, takes the step at the output back within the mode bench's 1 mV well inside
