@@ -581,35 +581,90 @@ RGC's couplings hand over, and its lowest point is 56.7 dBOhm (ss_hot, 1.9 MHz, 
 input-referred noise density falls from 45 pA/rtHz at 10 MHz to 16.1 pA/rtHz near 630 MHz and
 rises again towards 2.5 GHz (tt, DS). The row judges its average over the band.
 
+Second photodiode range
+-----------------------
+
+With ``range`` high the front end serves a photodiode of 0.6 to 1.0 pF at 2.5 Gb/s. Each RGC
+half adds 20 of MB's fingers with their own load leg on the quiet rail, which lowers the noise
+that MB's voltage noise makes on the larger input capacitance. M1, RD, RS and the drains keep
+their current, so the operating points of X, d_sig and d_ref do not move, and the supply
+current rises by about 2 mA. The band at 1.0 pF is set by the photodiode's own 50 Ohm, so the
+range is specified at 0.7 of the bit rate there. ``range`` is static. A toggle in operation, with
+the loop closed, leaves the output within 1 mV of its settled offset 20 us later. Every row
+below is the project's own, judged in range high on the extracted core (run CI2).
+
+RANGE_ROWS
+
+The pass band in both ranges, from the ac bench (run DS2): the least and greatest gain from
+1 MHz to the band edge, and the low corner, where the offset loop takes the gain 3 dB under its
+100 MHz figure. Below the couplings the stage is a plain common gate, so the band sits lowest
+near 1 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Range low, 0.3 pF
+     - Range high, 0.6 pF
+     - Range high, 1.0 pF
+     - Low corner
+   * - tt
+     - 54.5 to 57.5 dBOhm
+     - 54.2 to 57.3 dBOhm
+     - 54.1 to 57.0 dBOhm
+     - 167 kHz
+   * - ss_cold
+     - 55.0 to 58.4 dBOhm
+     - 54.9 to 58.2 dBOhm
+     - 55.1 to 57.8 dBOhm
+     - 151 kHz
+   * - ss_hot
+     - 54.7 to 57.7 dBOhm
+     - SSHOT06
+     - 54.4 to 57.1 dBOhm
+     - 122 kHz
+   * - ff_cold
+     - 53.8 to 57.0 dBOhm
+     - 54.0 to 57.0 dBOhm
+     - 53.8 to 57.0 dBOhm
+     - 227 kHz
+
+The low corner moves by less than 2 kHz with the range.
+
 Plots
 -----
 
-The four plots were drawn by ``make datasheet`` (``doc/datasheet.gp``, gnuplot) from run DS,
+The five plots were drawn by ``make datasheet`` (``doc/datasheet.gp``, gnuplot) from run DS2,
 with both drawn blocks extracted. Each carries the commit of its run in its lower right corner. In the
 transimpedance and supply plots the dashed lines are the limits.
 
 .. figure:: transimpedance.png
 
-   Differential transimpedance at the four corners, ac bench (``make datasheet``, run DS).
+   Differential transimpedance at the four corners, ac bench (``make datasheet``, run DS2).
+
+.. figure:: transimpedance_range.png
+
+   Differential transimpedance in range high at the four corners, 1.0 pF solid and 0.6 pF
+   dashed, ac bench (``make datasheet``, run DS2).
 
 .. figure:: noise.png
 
    Input-referred noise density at tt and its average over 10 MHz to 2.5 GHz, noise bench
-   (``make datasheet``, run DS).
+   (``make datasheet``, run DS2).
 
 .. figure:: eye.png
 
    PRBS7 at 2.5 Gb/s and 50 uA at tt, two bit periods overlaid, with the sampling instants that
-   the eye measurement chose, eye bench (``make datasheet``, run DS).
+   the eye measurement chose, eye bench (``make datasheet``, run DS2).
 
 .. figure:: supply_rejection.png
 
-   Gain from the ripple at the vdd pin to the differential output at the four corners, psr
-   bench (``make datasheet``, run DS).
+   Gain from the ripple at the vdd pin to the differential output at the four corners, 0.3 pF
+   in range low solid and 1.0 pF in range high dashed, psr bench (``make datasheet``, run DS2).
 
 .. figure:: rgc_core.png
 
-   The drawn core, 105 um by 149 um, by ``make layout-png`` (``layout/png.py``, KLayout) from
+   The drawn core, 174 um by 280 um, by ``make layout-png`` (``layout/png.py``, KLayout) from
    the GDS, which ``make datasheet`` calls too. ``layout.rst`` describes it.
 
 .. figure:: postamp.png
@@ -648,49 +703,48 @@ Supply rejection
 
 The supply-to-output row is the project's own, at most -12 dB from 1 MHz to 5 GHz with no
 light, and the ripple is taken at the IP's own vdd pin, since the supply network in front of it
-filters the source above 3 GHz (design review R4-1). The gain stays below -28 dB up to 100 MHz
-and below -23 dB up to 1 GHz, and peaks between 3 and 4.5 GHz. The reference filter makes
-d_ref take the supply as d_sig does: its ripple node returns to the gate of an NMOS, whose
-capacitance follows d_sig's over the corners, and a 0.36 pF MIM from d_ref to vdd matches what
-the post-amplifier pair's Cgd brings d_sig from its cascodes. The figures are from run DS, and
-the crossings from the psr bench of ``signoff/crossings.toml`` on commit 1bdfe69:
+filters the source above 3 GHz (design review R4-1). RB and RB1 of both halves hang from a
+quiet rail, so the auxiliary drain and the common-gate device's gate do not follow the supply in
+the band, and the ripple no longer reaches the output through the photodiode (design review
+R6-1). The reference filter makes d_ref take the supply as d_sig does. The gain is under -32 dB
+at 1 MHz and peaks between 2 and 3.2 GHz. The figures are from the psr bench at every corner
+and crossing in both ranges (``signoff sim``, both blocks extracted, commit 050583a):
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Largest gain
-     - At
-     - At 1 MHz
+     - 0.3 pF, range low
+     - 0.6 pF, range high
+     - 1.0 pF, range high
    * - tt
-     - -16.0 dB
-     - 3.74 GHz
-     - -37.1 dB
+     - -15.1 dB at 2.22 GHz
+     - -15.8 dB at 2.80 GHz
+     - -14.6 dB at 2.64 GHz
    * - ss_cold
-     - -16.4 dB
-     - 3.33 GHz
-     - -38.1 dB
+     - -14.6 dB at 1.98 GHz
+     - -15.2 dB at 2.49 GHz
+     - -14.8 dB at 2.49 GHz
    * - ss_hot
-     - -15.6 dB
-     - 2.97 GHz
-     - -39.1 dB
+     - -14.6 dB at 2.22 GHz
+     - -14.9 dB at 2.49 GHz
+     - -13.8 dB at 2.35 GHz
    * - ff_cold
-     - -16.3 dB
-     - 4.45 GHz
-     - -35.4 dB
+     - -15.3 dB at 2.10 GHz
+     - -17.2 dB at 2.97 GHz
+     - -16.1 dB at 3.15 GHz
    * - ffhl (crossing)
-     - -16.4 dB
-     - 3.33 GHz
-     - -38.5 dB
+     - -15.6 dB at 2.22 GHz
+     - -15.8 dB at 2.49 GHz
+     - -13.9 dB at 2.35 GHz
    * - sshc (crossing)
-     - -15.4 dB
-     - 3.97 GHz
-     - -35.5 dB
+     - -14.1 dB at 2.35 GHz
+     - -15.2 dB at 2.97 GHz
+     - -15.0 dB at 3.15 GHz
 
-Every corner meets the row, and none meets the -20 dB that the design aimed for (F43). With a
-5 mV peak sine at the vdd pin at 3.74 GHz (tt's worst frequency) the PRBS7 eye ratio at tt is
-0.944, and 0.943 at 3.97 GHz, against 0.988 without ripple, with no bit errors (copies of the
-eye bench outside CI, design review R4-1).
+Every corner meets the row in both ranges, and none meets the -20 dB that the design aims for
+(F43, F53). The eye with a supply sine at the pin was last run on the circuit before the rail
+(0.944 at tt with 5 mV peak at 3.74 GHz, design review R4-1) and was not rerun.
 
 Overload recovery
 -----------------

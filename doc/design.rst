@@ -121,7 +121,7 @@ bench simulates it extracted. With both blocks extracted psr is:
      - 0.6 pF
      - 1.0 pF
    * - tt
-     - -14.6
+     - -15.1
      - -15.8
      - -14.6
    * - ss_cold
