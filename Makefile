@@ -158,10 +158,13 @@ datasheet: all
 datasheet-runs: $(DATASHEET_BENCHES:%=$(DATASHEET_RUNS)/%/done)
 
 # Each run has its own --out, because two runs of one bench at once would share a folder.
+# With --at, signoff sim judges every row at the forced point, so the rows of the normal range
+# fail there and its exit status says nothing; a range run must print its figures instead.
 $(DATASHEET_RUNS)/%/done:
 	@mkdir -p $(DATASHEET_RUNS)
 	run=$*; head=$${run%%_*}; range=; \
 	case $$head in *-*) range="--at range=1 --at cpd=$$(echo $${head#*-} | tr p .)p";; esac; \
-	signoff sim signoff/didtia.toml $${head%%-*} --corner $${run#*_} $$range --out $(@D) -j 1 > $(@D).log 2>&1 || { cat $(@D).log; exit 1; }
+	signoff sim signoff/didtia.toml $${head%%-*} --corner $${run#*_} $$range --out $(@D) -j 1 > $(@D).log 2>&1 \
+		|| { [ -n "$$range" ] && grep -q "^$${head%%-*} $${run#*_} cpd=" $(@D).log; } || { cat $(@D).log; exit 1; }
 	@cat $(@D).log
 	touch $@

@@ -237,6 +237,16 @@ figure (mean and 3 sigma, or the worst sample). The runs are:
    * - DS
      - ``make datasheet`` on commit 0448c48, whose circuit is that of 57ee365:
        ``signoff sim signoff/didtia.toml`` ac and psr at the four corners, noise and eye at tt.
+   * - CI2
+     - ``.ci/run`` on a clean clone of commit 411d72d on 2026-12-23 with an empty HOME, with the
+       quiet rail, the second range and the redrawn core (CI2_SUMMARY).
+   * - DS2
+     - ``make datasheet`` on commit 411d72d: as DS, and ac and psr in range high at 0.6 and
+       1.0 pF at the four corners.
+
+The tables that name run CI or DS are from the circuit before the quiet rail and the second
+range, and were not redone. The second range, the supply rejection, the pass band and the plots
+are from runs CI2 and DS2.
 
 Rows of the specification:
 
@@ -620,7 +630,7 @@ near 1 MHz.
      - 151 kHz
    * - ss_hot
      - 54.7 to 57.7 dBOhm
-     - SSHOT06
+     - 
      - 54.4 to 57.1 dBOhm
      - 122 kHz
    * - ff_cold
@@ -629,7 +639,8 @@ near 1 MHz.
      - 53.8 to 57.0 dBOhm
      - 227 kHz
 
-The low corner moves by less than 2 kHz with the range.
+The low corner moves by less than 2 kHz with the range. Where the low-frequency dip is shallower
+than the roll-off, the least gain is read just inside the band edge (0.6 pF at ss_hot, 2.1 GHz).
 
 Plots
 -----
