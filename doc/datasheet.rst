@@ -238,8 +238,12 @@ figure (mean and 3 sigma, or the worst sample). The runs are:
      - ``make datasheet`` on commit 0448c48, whose circuit is that of 57ee365:
        ``signoff sim signoff/didtia.toml`` ac and psr at the four corners, noise and eye at tt.
    * - CI2
-     - ``.ci/run`` on a clean clone of commit 411d72d on 2026-12-23 with an empty HOME, with the
-       quiet rail, the second range and the redrawn core (CI2_SUMMARY).
+     - ``.ci/run`` on a clean clone of commit ecd1917 on 2026-12-23 with an empty HOME, with the
+       quiet rail, the second range and the redrawn core. Crossings ended SIGNOFF OPEN with only
+       the items of ``signoff/pending`` open, didtia's rows were open only on that list, and its
+       faults check failed on the CV fault, whose patch no longer applied. Commit 050583a then
+       drew MQ in wider fingers and solved the transient decks with KLU, for CPU, which moved
+       psr by up to 0.2 dB.
    * - DS2
      - ``make datasheet`` on commit 411d72d: as DS, and ac and psr in range high at 0.6 and
        1.0 pF at the four corners.
@@ -603,7 +607,106 @@ range is specified at 0.7 of the bit rate there. ``range`` is static. A toggle i
 the loop closed, leaves the output within 1 mV of its settled offset 20 us later. Every row
 below is the project's own, judged in range high on the extracted core (run CI2).
 
-RANGE_ROWS
+.. list-table::
+   :header-rows: 1
+   :widths: 36 18 16 16 14
+
+   * - Row, range high
+     - Limit
+     - Worst (corner)
+     - Crossings worst
+     - State
+   * - -3 dB bandwidth, range high, 1.0 pF
+     - at least 1.75 GHz
+     - 1.85 (ss_hot)
+     - 1.8 (ffhl)
+     - met
+   * - -3 dB bandwidth, range high, 0.6 pF
+     - at least 2.0 GHz
+     - 2.18 (ss_hot)
+     - 2.13 (ffhl)
+     - met
+   * - Peaking, range high, 0.6 pF
+     - at most 1 dB
+     - 0.617 (ss_cold)
+     - 0.182 (ffhl)
+     - met
+   * - Transimpedance at 100 MHz, range high, 0.6 and 1.0 pF
+     - at least 56 dBOhm
+     - 56.6 (ff_cold)
+     - 56.7 (sshc)
+     - met
+   * - Transimpedance margin, range low, 0.3 pF
+     - at least 56.5 dBOhm
+     - 56.6 (ff_cold)
+     - 56.7 (sshc)
+     - met
+   * - Transimpedance margin, range high
+     - at least 56.5 dBOhm
+     - 56.6 (ff_cold)
+     - 56.7 (sshc)
+     - met
+   * - Input noise, range high, 1.0 pF
+     - at most 25 pA/rtHz
+     - 24.3 (ss_hot)
+     - 23.9 (ffhl)
+     - met
+   * - Eye, range high, 1.0 pF, over 100 MHz gain times 50 uA
+     - at least 0.6
+     - 0.981 (ss_cold)
+     - not run there
+     - met
+   * - PRBS7 bit errors, range high, 1.0 pF
+     - 0
+     - 0 (tt)
+     - not run there
+     - met
+   * - DC transimpedance, range high
+     - within +-1.5 dB
+     - -1.05 (ss_hot)
+     - -0.981 (ffhl)
+     - met
+   * - Loop phase margin, range high
+     - at least 60 deg
+     - 78.1 (ff_cold)
+     - 77.9 (sshc)
+     - met
+   * - Supply current, range high (tt)
+     - at most 14 mA
+     - 11.2 (tt)
+     - not run there
+     - met
+   * - Supply to output, range high, 0.6 pF
+     - at most -12 dB
+     - -15 (ss_hot)
+     - -15.4 (sshc)
+     - met
+   * - Supply to output, range high, 1.0 pF
+     - at most -12 dB
+     - -14 (ss_hot)
+     - -14.1 (ffhl)
+     - met
+   * - Output 20 us after a range toggle
+     - within 1 mV
+     - 0.00031 (ss_hot)
+     - not run there
+     - met
+   * - Model against transistors on bandwidth, range high
+     - within +-10%
+     - 1.22 (ss_hot)
+     - not run there
+     - met
+   * - Supply to output, range low, 0.3 pF
+     - at most -12 dB
+     - -14.7 (ss_cold)
+     - -14.2 (sshc)
+     - met
+   * - -3 dB bandwidth, range high, 1.0 pF (stretch)
+     - at least 1.9 GHz
+     - 1.85 (ss_hot)
+     - 1.80 (ffhl)
+     - missed
+
 
 The pass band in both ranges, from the ac bench (run DS2): the least and greatest gain from
 1 MHz to the band edge, and the low corner, where the offset loop takes the gain 3 dB under its

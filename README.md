@@ -79,6 +79,41 @@ without their degeneration), five are caught in the same run; the last is not, a
 on `signoff/pending`. PRBS15 on the model (`make eye-long`) gave an eye ratio of 0.945 with no
 bit errors on an earlier circuit (`doc/model.rst`).
 
+### Second range and quiet rail
+
+The rows of range high and the supply rejection in both ranges are from `signoff run` in
+.ci/run on a clean clone of commit ecd1917 with an empty HOME (2026-12-23), which ended SIGNOFF
+OPEN for crossings with only the items of `signoff/pending` open; didtia's rows too were open
+only on `signoff/pending`, and its faults check failed on the CV fault, whose patch no longer
+applied. Commit 050583a then drew MQ in fewer, wider fingers and solved the transient decks
+with KLU, for CPU; psr moved by up to 0.2 dB with it (`doc/design.rst` gives psr on 050583a)
+and the KLU decks gave the same figures at tt. The range-high eye and bit errors are judged at
+the four corners only (`signoff/pending`).
+
+| Row | Limit | Worst (corner) | Crossings worst | Source | State |
+|---|---|---|---|---|---|
+| -3 dB bandwidth, range high, 1.0 pF (own row) | at least 1.75 GHz | 1.85 (ss_hot) | 1.8 (ffhl) | both blocks extracted | met |
+| -3 dB bandwidth, range high, 1.0 pF (stretch, own row) | at least 1.9 GHz | 1.85 (ss_hot) | 1.80 (ffhl) | both blocks extracted | missed |
+| -3 dB bandwidth, range high, 0.6 pF (own row) | at least 2.0 GHz | 2.18 (ss_hot) | 2.13 (ffhl) | both blocks extracted | met |
+| Peaking, range high, 0.6 pF (own row) | at most 1 dB | 0.617 (ss_cold) | 0.182 (ffhl) | both blocks extracted | met |
+| Transimpedance at 100 MHz, range high, 0.6 and 1.0 pF (own row) | at least 56 dBOhm | 56.6 (ff_cold) | 56.7 (sshc) | both blocks extracted | met |
+| Transimpedance margin, range low, 0.3 pF (own row) | at least 56.5 dBOhm | 56.6 (ff_cold) | 56.7 (sshc) | both blocks extracted | met |
+| Transimpedance margin, range high (own row) | at least 56.5 dBOhm | 56.6 (ff_cold) | 56.7 (sshc) | both blocks extracted | met |
+| Input noise, range high, 1.0 pF (own row) | at most 25 pA/rtHz | 24.3 (ss_hot) | 23.9 (ffhl) | both blocks extracted | met |
+| Eye, range high, 1.0 pF, over 100 MHz gain times 50 uA (own row) | at least 0.6 | 0.981 (ss_cold) |  | both blocks extracted | met |
+| PRBS7 bit errors, range high, 1.0 pF (own row) | 0 | 0 (tt) |  | both blocks extracted | met |
+| DC transimpedance, range high (own row) | within +-1.5 dB | -1.05 (ss_hot) | -0.981 (ffhl) | both blocks extracted | met |
+| Loop phase margin, range high (own row) | at least 60 deg | 78.1 (ff_cold) | 77.9 (sshc) | both blocks extracted | met |
+| Supply current, range high (tt) (own row) | at most 14 mA | 11.2 (tt) |  | both blocks extracted | met |
+| Supply to output, range high, 0.6 pF (own row) | at most -12 dB | -15 (ss_hot) | -15.4 (sshc) | both blocks extracted | met |
+| Supply to output, range high, 1.0 pF (own row) | at most -12 dB | -14 (ss_hot) | -14.1 (ffhl) | both blocks extracted | met |
+| Output 20 us after a range toggle (own row) | within 1 mV | 0.00031 (ss_hot) |  | both blocks extracted | met |
+| Model against transistors on bandwidth, range high (own row) | within +-10% | 1.22 (ss_hot) |  | both blocks extracted | met |
+| Supply to output, range low, 0.3 pF (own row) | at most -12 dB | -14.7 (ss_cold) | -14.2 (sshc) | both blocks extracted | met |
+
+The model's bandwidth error and the output 20 us after a range toggle are judged at the four
+corners; the eye, the toggle and the supply current in range high are not in the crossings.
+
 ## Using it
 
 The project needs, on PATH: ngspice 45, OpenVAF, Verilator with a C++ compiler (for ngspice's
