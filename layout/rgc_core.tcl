@@ -16,7 +16,7 @@ set sizes {
     MPS {W 0.15 L 2}
     MIP {W 2    L 0.13 fingers 1}
     MIN {W 1    L 0.13 fingers 1}
-    MQ  {W 3960 L 2    fingers 99  unit 11}
+    MQ  {W 3950 L 2    fingers 395 unit 11}
     MR  {W 515  L 1    fingers 24 units 2}
     RD  {W 4    L 3.75 units 2}
     RS  {W 4    L 5.9  units 2}
@@ -199,11 +199,13 @@ res bias [size RG W] [size RG L] cg vss
 
 row mr {vq ripple}
 set mr_fingers [expr {[size MR fingers] / [size MR units]}]
+mq_units mr 2
 tie mr p 20.0 vss
 for {set unit 0} {$unit < [size MR units]} {incr unit} {
     device mr MR nmos $mr_fingers vss vss ripple top
 }
 tie mr p 20.0 vss
+mq_units mr 2
 
 row rr {vdd}
 set rr_width [expr {double([size RR W]) / [size RR units]}]
@@ -213,9 +215,11 @@ for {set unit 0} {$unit < [size RR units]} {incr unit} {
 
 set rq_width [expr {double([size RQ W]) / [size RQ units]}]
 row rq_low {vq}
+mq_units rq_low 1
 for {set unit 0} {$unit < [size RQ units] / 2} {incr unit} {
     res rq_low $rq_width [size RQ L] vq vdd
 }
+mq_units rq_low 1
 
 row rq_high {vdd}
 for {set unit 0} {$unit < [size RQ units] / 2} {incr unit} {
@@ -225,7 +229,7 @@ for {set unit 0} {$unit < [size RQ units] / 2} {incr unit} {
 set mq_rows 0
 while {$mq_left > 0} {
     row mq$mq_rows {vq}
-    mq_units mq$mq_rows 5
+    mq_units mq$mq_rows 6
     incr mq_rows
 }
 

@@ -89,8 +89,8 @@ C {lab_pin.sym} 1280 -200 0 0 {name=l27 lab=range}
 C {sg13g2_pr/rppd.sym} 460 -190 0 0 {name=RQ w=196e-6 l=3.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {5 Ohm, 12 mV at 2.4 mA, drawn at RD's length} 280 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 460 -220 0 0 {name=l40 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 -90 0 0 {name=MQ l=2u w=3960u ng=99 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {about 90 pF of gate in 40 um fingers, 0.35 GHz with RQ, quiets A and G of both halves} 600 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -90 0 0 {name=MQ l=2u w=3950u ng=395 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {about 90 pF of gate, 0.35 GHz with RQ, quiets A and G of both halves} 600 -240 0 0 0.2 0.2 {}
 N 580 -120 580 -90 {}
 N 580 -90 580 -60 {}
 C {lab_pin.sym} 580 -60 0 0 {name=l41 lab=vss}
