@@ -243,7 +243,7 @@ figure (mean and 3 sigma, or the worst sample). The runs are:
        the items of ``signoff/pending`` open, didtia's rows were open only on that list, and its
        faults check failed on the CV fault, whose patch no longer applied. Commit 050583a then
        drew MQ in wider fingers and solved the transient decks with KLU, for CPU, which moved
-       psr by up to 0.2 dB.
+       psr by up to 0.2 dB, and bad8ad2 drew MQ back in its 395 fingers (mismatch draws).
    * - DS2
      - ``make datasheet`` on commit 411d72d: as DS, and ac and psr in range high at 0.6 and
        1.0 pF at the four corners.

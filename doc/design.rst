@@ -146,7 +146,7 @@ bench simulates it extracted. With both blocks extracted psr is:
      - -15.0
 
 These are from ``signoff sim signoff/didtia.toml psr`` (and ``signoff/crossings.toml`` for ffhl
-and sshc) at every corner, on commit 050583a. Before the rail, the same benches on the drawn
+and sshc) at every corner, on commit 050583a (MQ in 99 fingers of 40 um, drawn back in 395 fingers of 10 um on bad8ad2). Before the rail, the same benches on the drawn
 core gave -15.4 dB at 0.3 pF, -6.2 dB at 0.6 pF and -2.1 dB at 1.0 pF at the worst of five
 corners (design review R6-1), so the normal range gives up about 1.3 dB at its worst corner
 for a psr that no longer rests on the photodiode. The -20 dB aim is missed in both ranges.

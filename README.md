@@ -86,7 +86,7 @@ The rows of range high and the supply rejection in both ranges are from `signoff
 OPEN for crossings with only the items of `signoff/pending` open; didtia's rows too were open
 only on `signoff/pending`, and its faults check failed on the CV fault, whose patch no longer
 applied. Commit 050583a then drew MQ in fewer, wider fingers and solved the transient decks
-with KLU, for CPU; psr moved by up to 0.2 dB with it (`doc/design.rst` gives psr on 050583a)
+with KLU, for CPU; psr moved by up to 0.2 dB with it (`doc/design.rst` gives psr on 050583a), and bad8ad2 drew MQ back in its 395 fingers, because the new device count changed the mismatch draws and dc_zt_margin
 and the KLU decks gave the same figures at tt. The range-high eye and bit errors are judged at
 the four corners only (`signoff/pending`).
 
