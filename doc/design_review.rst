@@ -581,3 +581,9 @@ and with small decks on the kit's devices (schematic, no layout).
      - Degrades psr
      - MQ is drawn as fingers of 10 um width and 2 um length, contacted on both sides.
      - Rows psr, range_psr_0p6 and range_psr_1p0 on the extracted core.
+   * - R8-1
+     - ff, 1.08 V, 85 C with bcs resistors gave 54.9 dBOhm, and no corner paired 1.08 V with
+       typical or bcs resistors.
+     - Blocks zt_100m
+     - Post-amplifier re-sized (F55).
+     - Crossings ffhl_bcs, ffcl_bcs, tthl.
