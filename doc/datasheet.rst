@@ -185,9 +185,11 @@ the sequence of the testmode bench:
 
 #. Hold rst_n high and raise test_en. The sequencer accepts commands two clocks later.
 #. Send HOLD. hold rises, and dac_on follows on the next clock with code 0.
-#. Send STEP once (code 1). Once ready is high, read V1 = outp - outn and the current I1 that
-   flows into itest, with itest held at the operating voltage of inp.
-#. Send STEP five times (code 6). Once ready is high, read V6 and I6.
+#. Send STEP once (code 1). At least 0.75 us after the STEP, with ready high, read
+   V1 = outp - outn and the current I1 that flows into itest, with itest held at the operating
+   voltage of inp.
+#. Send STEP five times (code 6). At least 0.75 us after the last STEP, with ready high, read
+   V6 and I6.
 #. The DC transimpedance is (V6 - V1) / (I6 - I1).
 #. Send RELEASE. dac_on and the code fall at once and hold falls 16 clocks later, so the loop
    never integrates DAC current. Then lower test_en.
@@ -209,7 +211,9 @@ at tt was 56.07 dBOhm, 1.01 dB under the 100 MHz gain of 57.08 dBOhm. It sits un
 ready rises 256 clocks after HOLD (2.56 us at the fastest clock of 100 MHz) and 15 clocks
 after each STEP or CLEAR, and a command during the long wait never shortens it. The long wait
 covers the settling of the DAC's gated bias after dac_on rises, which reaches 0.01% in 0.86 us
-at ss_hot (design review L6). The testmode bench reads code 1 about 0.75 us after HOLD, earlier
+at ss_hot (design review L6). The 15 clocks after a STEP cover the front end's own settling
+only for a tester clock up to 20 MHz, so at a faster clock the tester waits 0.75 us, as the
+testmode bench does. The testmode bench reads code 1 about 0.75 us after HOLD, earlier
 than ready allows, and still meets the dc_zt row.
 
 Results

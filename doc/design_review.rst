@@ -587,3 +587,9 @@ and with small decks on the kit's devices (schematic, no layout).
      - Blocks zt_100m
      - Post-amplifier re-sized (F55).
      - Crossings ffhl_bcs, ffcl_bcs, tthl.
+   * - R8-2
+     - The datasheet read the test codes as ready rose, 15 clocks after STEP, which at a
+       100 MHz tester clock is 0.2 to 0.3 dB short of the settled output.
+     - Degrades dc_zt at test
+     - Read at least 0.75 us after STEP.
+     - The testmode bench.
