@@ -31,14 +31,14 @@ Etail tail 0 xdut.xpost.tail 0 1
 Etail_g tail_g 0 xdut.ib_post 0 1
 Xpair_p_copy pair_p_d pair_p_g tail vss sg13_lv_nmos w=84u l=0.13u ng=6 m=1 mm_ok=0
 Xpair_n_copy pair_n_d pair_n_g tail vss sg13_lv_nmos w=84u l=0.13u ng=6 m=1 mm_ok=0
-Xtail_copy tail tail_g vss vss sg13_lv_nmos w=1200u l=0.3u ng=150 m=1 mm_ok=0
+Xtail_copy tail tail_g vss vss sg13_lv_nmos w=1056u l=0.3u ng=132 m=1 mm_ok=0
 Ebleed_g bleed_g 0 xdut.xpost.pbias 0 1
 Ebleed_p_s bleed_p_s 0 xdut.xpost.bleed_p 0 1
 Ebleed_n_s bleed_n_s 0 xdut.xpost.bleed_n 0 1
 Ebleed_p_d bleed_p_d 0 outp 0 1
 Ebleed_n_d bleed_n_d 0 outn 0 1
-Xbleed_p_copy bleed_p_d bleed_g bleed_p_s vdd sg13_lv_pmos w=100u l=0.13u ng=50 m=1 mm_ok=0
-Xbleed_n_copy bleed_n_d bleed_g bleed_n_s vdd sg13_lv_pmos w=100u l=0.13u ng=50 m=1 mm_ok=0
+Xbleed_p_copy bleed_p_d bleed_g bleed_p_s vdd sg13_lv_pmos w=76u l=0.13u ng=38 m=1 mm_ok=0
+Xbleed_n_copy bleed_n_d bleed_g bleed_n_s vdd sg13_lv_pmos w=76u l=0.13u ng=38 m=1 mm_ok=0
 
 .control
 op

@@ -585,7 +585,7 @@ and with small decks on the kit's devices (schematic, no layout).
      - ff, 1.08 V, 85 C with bcs resistors gave 54.9 dBOhm, and no corner paired 1.08 V with
        typical or bcs resistors.
      - Blocks zt_100m
-     - Post-amplifier re-sized (F55).
+     - Open: re-sizing the post-amplifier alone leaves other rows at their limits (F55).
      - Crossings ffhl_bcs, ffcl_bcs, tthl.
    * - R8-2
      - The datasheet read the test codes as ready rose, 15 clocks after STEP, which at a

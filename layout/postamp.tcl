@@ -7,21 +7,21 @@ source [file join [file dirname [file normalize [info script]]] draw.tcl]
 # drawn as parallel strips (units per half for the pairs).
 set sizes {
     M1  {W 84   L 0.13 fingers 6   units 2}
-    M1C {W 80   L 0.16 fingers 10  units 1}
+    M1C {W 64   L 0.16 fingers 8   units 1}
     M3  {W 30   L 0.13 fingers 15  units 2}
     MX  {W 24   L 0.13 fingers 6   units 1}
-    MPP {W 100  L 0.13 fingers 50  units 1}
+    MPP {W 76   L 0.13 fingers 38  units 1}
     MPD {W 2    L 0.13 stacks 4}
-    MT  {W 1200 L 0.3  fingers 150 units 2}
-    MS  {W 88   L 0.3  fingers 11  units 1}
+    MT  {W 1056 L 0.3  fingers 132 units 2}
+    MS  {W 104  L 0.3  fingers 13  units 1}
     MSX {W 128  L 0.3  fingers 16  units 1}
     MB  {W 8    L 0.3  stacks 4}
     MBR {W 8    L 0.3  stacks 4}
-    RL  {W 4    L 3.2  units 2}
-    RPP {W 6    L 0.75 units 2}
-    RPD {W 1    L 3.6}
+    RL  {W 4    L 2.9  units 2}
+    RPP {W 4    L 0.7  units 2}
+    RPD {W 1    L 4.35}
     RS  {W 2    L 1}
-    CX  {W 9.5  L 9.5}
+    CX  {W 9.2  L 9.2}
 }
 
 # Devices on the outputs and the tail contact only part of each source and drain column

@@ -37,28 +37,28 @@ C {sg13g2_pr/sg13_lv_pmos.sym} -300 -600 0 0 {name=MPD41 l=0.13u w=2u ng=1 m=1 m
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 -480 0 0 {name=MPD42 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 200 0 0 {name=MBR41 l=0.3u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 300 0 0 {name=MBR42 l=0.3u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} -160 -780 0 0 {name=RPD w=1e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 160 -800 0 0 {name=RPP w=6e-6 l=0.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 140 -680 0 0 {name=MPP l=0.13u w=100u ng=50 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 300 -700 0 0 {name=RL1 w=4e-6 l=3.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1240 -800 0 0 {name=RPN w=6e-6 l=0.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 -680 0 1 {name=MPN l=0.13u w=100u ng=50 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1100 -700 0 0 {name=RL2 w=4e-6 l=3.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 -300 0 0 {name=M1C l=0.16u w=80u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -160 -780 0 0 {name=RPD w=1e-6 l=4.35e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 160 -800 0 0 {name=RPP w=4e-6 l=0.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 140 -680 0 0 {name=MPP l=0.13u w=76u ng=38 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 300 -700 0 0 {name=RL1 w=4e-6 l=2.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1240 -800 0 0 {name=RPN w=4e-6 l=0.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 -680 0 1 {name=MPN l=0.13u w=76u ng=38 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1100 -700 0 0 {name=RL2 w=4e-6 l=2.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 -300 0 0 {name=M1C l=0.16u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 -160 0 0 {name=M1 l=0.13u w=84u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 -300 0 1 {name=M2C l=0.16u w=80u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 -300 0 1 {name=M2C l=0.16u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1120 -160 0 1 {name=M2 l=0.13u w=84u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 680 40 0 0 {name=MT l=0.3u w=1200u ng=150 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 40 0 0 {name=MT l=0.3u w=1056u ng=132 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 -300 0 0 {name=MXP l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 -300 0 1 {name=MXN l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 700 -240 3 0 {name=CX model=cap_cmim w=9.5e-6 l=9.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 -240 3 0 {name=CX model=cap_cmim w=9.2e-6 l=9.2e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 -140 0 0 {name=MSXP l=0.3u w=128u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 -140 0 1 {name=MSXN l=0.3u w=128u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -300 0 0 {name=M3 l=0.13u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1780 -300 0 1 {name=M4 l=0.13u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1640 0 3 0 {name=RS w=2e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 200 0 0 {name=MS3 l=0.3u w=88u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1780 200 0 1 {name=MS4 l=0.3u w=88u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 200 0 0 {name=MS3 l=0.3u w=104u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1780 200 0 1 {name=MS4 l=0.3u w=104u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -1180 230 -1180 270 {}
 N -1180 170 -1180 120 {}
 N -1180 120 -1220 120 {}
@@ -274,38 +274,37 @@ T {4 stacks of 2 so each unit draws apart} -1260 0 0 0 0.2 0.2 {}
 T {BLEED REFERENCE} -700 -1000 0 0 0.4 0.4 {}
 T {MPD: W/L of 2 units of MPP, 4 stacks of 2} -700 -960 0 0 0.2 0.2 {}
 T {MBR: mirror of MB, 44 uA into MPD} -700 420 0 0 0.2 0.2 {}
-T {RPD: about 1.0 kOhm, 23 times RPP,} -640 -870 0 0 0.2 0.2 {}
+T {RPD: about 1.4 kOhm, 20 times RPP,} -640 -870 0 0 0.2 0.2 {}
 T {so MPD drops what the bleeds drop} -640 -850 0 0 0.2 0.2 {}
 T {LOADS AND BLEEDS} 100 -1000 0 0 0.4 0.4 {}
-T {RPP: about 44 Ohm, 50 mV at ss_hot,} -150 -870 0 0 0.2 0.2 {}
+T {RPP: about 66 Ohm, 54 mV at ss_hot,} -150 -870 0 0 0.2 0.2 {}
 T {degenerates MPP against its noise} -150 -850 0 0 0.2 0.2 {}
-T {50 units of 2 um, 1.1 mA,} -150 -770 0 0 0.2 0.2 {}
+T {38 units of 2 um, 0.8 mA,} -150 -770 0 0 0.2 0.2 {}
 T {L 0.13 um for the least drain C} -150 -750 0 0 0.2 0.2 {}
-T {about 225 Ohm, the most that the output} 320 -720 0 0 0.2 0.2 {}
-T {common mode allows at 1.08 V} 320 -700 0 0 0.2 0.2 {}
+T {about 205 Ohm} 320 -720 0 0 0.2 0.2 {}
 T {matches RPP} 1260 -820 0 0 0.2 0.2 {}
 T {matches MPP} 1300 -680 0 0 0.2 0.2 {}
 T {matches RL1} 1000 -760 0 0 0.2 0.2 {}
 T {PAIR AND TAIL} 100 120 0 0 0.4 0.4 {}
-T {cascode on vdd, L 0.16 um, 80 um} -120 -320 0 0 0.2 0.2 {}
-T {so its VGS leaves the pair its drain room} -120 -300 0 0 0.2 0.2 {}
-T {gm 19 mS at 1.8 mA,} -120 -190 0 0 0.2 0.2 {}
+T {cascode on vdd, L 0.16 um} -120 -320 0 0 0.2 0.2 {}
+T {leaves the pair its drain room} -120 -300 0 0 0.2 0.2 {}
+T {gm 17 mS at 1.6 mA,} -120 -190 0 0 0.2 0.2 {}
 T {six fingers of 14 um} -120 -170 0 0 0.2 0.2 {}
 T {matches M1C} 1160 -250 0 0 0.2 0.2 {}
 T {matches M1} 1160 -110 0 0 0.2 0.2 {}
-T {150 units of 8 um, about 3.6 mA} 720 120 0 0 0.2 0.2 {}
+T {132 units of 8 um, about 3.2 mA} 720 120 0 0 0.2 0.2 {}
 T {VDSAT of MT hardly falls with width, so the room comes from the pair} 720 140 0 0 0.2 0.2 {}
 T {CROSS PAIR} 560 -560 0 0 0.4 0.4 {}
 T {negative C at the outputs, 24 um for about 4 mS} 560 -520 0 0 0.2 0.2 {}
-T {135 fF, sets the negative C} 640 -200 0 0 0.2 0.2 {}
+T {127 fF, sets the negative C} 640 -200 0 0 0.2 0.2 {}
 T {matches MXP} 920 -250 0 0 0.2 0.2 {}
 T {16 units, 0.4 mA each, separate sinks, so no latch} 560 -80 0 0 0.2 0.2 {}
 T {STEERING} 1460 -560 0 0 0.4 0.4 {}
 T {corr up pulls outp down} 1400 -500 0 0 0.2 0.2 {}
 T {30 um, so the full sink switches within the corr swing} 1400 -480 0 0 0.2 0.2 {}
-T {steering gain 0.45} 1560 40 0 0 0.2 0.2 {}
+T {steering gain 0.5} 1560 40 0 0 0.2 0.2 {}
 T {matches M3} 1800 -250 0 0 0.2 0.2 {}
-T {11 units, 0.27 mA each, sets the +-80 mV range} 1440 420 0 0 0.2 0.2 {}
+T {13 units, 0.31 mA each, sets the +-80 mV range} 1440 420 0 0 0.2 0.2 {}
 C {lab_wire.sym} 900 -60 0 0 {name=l90 sig_type=std_logic lab=tail}
 C {lab_wire.sym} 300 -230 0 0 {name=l91 sig_type=std_logic lab=drain_p}
 C {lab_wire.sym} 1100 -230 0 0 {name=l92 sig_type=std_logic lab=drain_n}
