@@ -251,6 +251,10 @@ figure (mean and 3 sigma, or the worst sample). The runs are:
    * - DS2
      - ``make datasheet`` on commit 411d72d: as DS, and ac and psr in range high at 0.6 and
        1.0 pF at the four corners.
+   * - X3
+     - ``signoff run signoff/crossings.toml`` on commit 3a48567, whose circuit is that of CI2,
+       at the five crossings (SIGNOFF OPEN, with only the items of ``signoff/pending`` open).
+       The crossings columns are from this run.
 
 The tables that name run CI or DS are from the circuit before the quiet rail and the second
 range, and were not redone. The second range, the supply rejection, the pass band and the plots
@@ -273,7 +277,7 @@ Rows of the specification:
      - 57.1
      - 56.7 (ff_cold)
      - both blocks extracted, CI
-     - met
+     - met at the four corners, missed at three crossings (Crossings)
    * - bw, -3 dB bandwidth with 0.3 pF, extracted core
      - at least 2.0 GHz
      - 2.64
@@ -508,7 +512,7 @@ Rows of the project's own (``signoff/didtia.toml``):
      - 15.9
      - 17.3 (ss_hot)
      - both blocks extracted, CI
-     - met
+     - met at the four corners, missed at ffhl_bcs and tthl (Crossings)
    * - hold_drift_mismatch, output drift over 2 ms of hold at code 6, mean and 3 sigma
      - at most 0.5 mV, mean and 3 sigma of 30 samples at ss_hot
      - 0.0094 (mean)
@@ -609,7 +613,8 @@ their current, so the operating points of X, d_sig and d_ref do not move, and th
 current rises by about 2 mA. The band at 1.0 pF is set by the photodiode's own 50 Ohm, so the
 range is specified at 0.7 of the bit rate there. ``range`` is static. A toggle in operation, with
 the loop closed, leaves the output within 1 mV of its settled offset 20 us later. Every row
-below is the project's own, judged in range high on the extracted core (run CI2).
+below is the project's own, judged in range high on the extracted core (run CI2, and X3 for
+the crossings).
 
 .. list-table::
    :header-rows: 1
@@ -623,7 +628,7 @@ below is the project's own, judged in range high on the extracted core (run CI2)
    * - -3 dB bandwidth, range high, 1.0 pF
      - at least 1.75 GHz
      - 1.85 (ss_hot)
-     - 1.8 (ffhl)
+     - 1.80 (ffhl)
      - met
    * - -3 dB bandwidth, range high, 0.6 pF
      - at least 2.0 GHz
@@ -638,23 +643,23 @@ below is the project's own, judged in range high on the extracted core (run CI2)
    * - Transimpedance at 100 MHz, range high, 0.6 and 1.0 pF
      - at least 56 dBOhm
      - 56.6 (ff_cold)
-     - 56.7 (sshc)
-     - met
+     - 54.8 (ffhl_bcs)
+     - met at the corners, missed at three crossings
    * - Transimpedance margin, range low, 0.3 pF
      - at least 56.5 dBOhm
      - 56.6 (ff_cold)
-     - 56.7 (sshc)
-     - met
+     - 54.9 (ffhl_bcs)
+     - met at the corners, missed at three crossings
    * - Transimpedance margin, range high
      - at least 56.5 dBOhm
      - 56.6 (ff_cold)
-     - 56.7 (sshc)
-     - met
+     - 54.8 (ffhl_bcs)
+     - met at the corners, missed at three crossings
    * - Input noise, range high, 1.0 pF
      - at most 25 pA/rtHz
      - 24.3 (ss_hot)
-     - 23.9 (ffhl)
-     - met
+     - 25.4 (ffhl_bcs)
+     - met at the corners, missed at ffhl_bcs
    * - Eye, range high, 1.0 pF, over 100 MHz gain times 50 uA
      - at least 0.6
      - 0.981 (ss_cold)
@@ -668,7 +673,7 @@ below is the project's own, judged in range high on the extracted core (run CI2)
    * - DC transimpedance, range high
      - within +-1.5 dB
      - -1.05 (ss_hot)
-     - -0.981 (ffhl)
+     - -1.02 (tthl)
      - met
    * - Loop phase margin, range high
      - at least 60 deg
@@ -899,9 +904,10 @@ Crossings
 ---------
 
 The crossings are corners that the specification's ranges allow but the four corners do not
-cover: ffhl (fast MOS, 1.08 V, 85 C, wcs passives) and sshc (slow MOS, 1.32 V, -20 C, bcs
-passives). ``signoff/crossings.toml`` runs the front end's short benches there with both
-drawn blocks extracted.
+cover: ffhl (fast MOS, 1.08 V, 85 C, wcs passives), sshc (slow MOS, 1.32 V, -20 C, bcs
+passives), ffhl_bcs and ffcl_bcs (fast MOS, 1.08 V, 85 and -20 C, bcs passives) and tthl
+(typical MOS and passives, 1.08 V, 85 C). ``signoff/crossings.toml`` runs the front end's short
+benches there with both drawn blocks extracted.
 
 .. list-table::
    :header-rows: 1
@@ -913,95 +919,98 @@ drawn blocks extracted.
      - Run
    * - zt_100m
      - at least 56 dBOhm
-     - 56.8 (sshc)
-     - CI
+     - 54.9 (ffhl_bcs), missed, on signoff/pending
+     - X3
    * - bw
      - at least 2.0 GHz
-     - 2.34 (ffhl)
-     - CI
+     - 2.32 (ffhl)
+     - X3
    * - noise
      - at most 20 pA/rtHz
-     - 17.1 (ffhl)
-     - CI
+     - 18.9 (ffhl_bcs)
+     - X3
    * - loop_pm
      - at least 60 deg
      - 77.9 (sshc)
-     - CI
+     - X3
    * - startup
      - at most 5 us, ramp_us 1 and 100
-     - 0.208 (ffhl ramp_us=1)
-     - CI
+     - 0.211 (ffhl ramp_us=1)
+     - X3
    * - dc_zt
      - within +-1.5 dB
-     - -1.03 (ffhl)
-     - CI
+     - -1.06 (tthl)
+     - X3
    * - psr
      - at most -12 dB
-     - -15.4 (sshc)
-     - CI
+     - -14.2 (sshc)
+     - X3
    * - overload
      - at most 5 mV
      - 10.4 (sshc), missed, on signoff/pending
-     - CI
+     - X3
    * - startup_leg
      - at most 1 us, ramp_us 1 and 100
-     - 0.208 (ffhl ramp_us=1)
-     - CI
+     - 0.211 (ffhl ramp_us=1)
+     - X3
    * - op_vx
      - 0.32 to 0.58 V
-     - 0.493 (sshc)
-     - CI
+     - 0.499 (sshc)
+     - X3
    * - op_vg_headroom
      - at least 0.07 V
-     - 0.132 (ffhl)
-     - CI
+     - 0.128 (ffcl_bcs)
+     - X3
    * - op_va_headroom
      - at least 0.12 V
-     - 0.164 (ffhl)
-     - CI
+     - 0.143 (ffhl_bcs)
+     - X3
    * - op_drain
      - at least 0.77 V
-     - 0.777 (ffhl)
-     - CI
+     - 0.776 (ffhl)
+     - X3
    * - op_output_cm
      - at least 0.77 V
-     - 0.776 (ffhl)
-     - CI
+     - 0.775 (ffhl_bcs)
+     - X3
    * - op_output_headroom
      - at least 0.2 V
-     - 0.299 (ffhl)
-     - CI
+     - 0.254 (ffcl_bcs)
+     - X3
    * - op_saturation
      - at least 0.02 V
-     - 0.0485 (ffhl)
-     - CI
+     - 0.0285 (tthl)
+     - X3
    * - op_bleed_saturation
      - at least 0.02 V
-     - 0.0043 (ffhl), missed, on signoff/pending
-     - CI
+     - -0.00664 (ffhl_bcs), missed, on signoff/pending
+     - X3
    * - noise_margin
      - at most 18 pA/rtHz
-     - 17.1 (ffhl)
-     - CI
+     - 18.9 (ffhl_bcs), missed, on signoff/pending
+     - X3
    * - op_drain_mismatch
      - at least 0.75 V in each of 30 samples at ffhl
-     - 0.773 (ffhl, sample 7)
-     - CI
+     - 0.771 (ffhl, sample 21)
+     - X3
    * - steer_gain
      - at least 0.3 V/V
-     - 0.502 (ffhl)
-     - CI
+     - 0.476 (ffcl_bcs)
+     - X3
    * - corr_window
      - at least 0 V
-     - 0.148 (ffhl)
-     - CI
+     - 0.136 (ffcl_bcs)
+     - X3
    * - hold_drift_mismatch
      - at most 0.5 mV, mean and 3 sigma of 30 samples at ffhl
-     - 0.238 (ffhl)
-     - CI
+     - 0.348 (ffhl)
+     - X3
 
-ffhl is the hardest case for the band and for the drains. The drains sit 27 mV above their
-0.75 V budget there, and the output common mode 26 mV above its own.
+ffhl is the hardest case for the band and for the drains, which sit 26 mV above their 0.75 V
+budget there. The low supply with bcs or typical resistors is the hardest case for the gain.
+The transimpedance is 54.9 dBOhm at ffhl_bcs, 55.4 at ffcl_bcs and 56.0 at tthl (54.8 in range
+high at ffhl_bcs), under the 56 dBOhm limit, because at 1.08 V the output common mode and the
+drains leave no drop for larger loads, and the gain follows rppd (``failures.rst``, F55).
 
 Mismatch
 --------
@@ -1017,8 +1026,8 @@ judged (run CI). The figures are in the results table. In short:
   0.771 V at mean less 3 sigma, and A keeps at least 0.127 V over VDSAT of MB.
 * The DC transimpedance of the test mode, read from the replica DAC at ss_hot, is -1.09 dB on
   average and -1.18 dB at 3 sigma, 0.32 dB inside its +-1.5 dB.
-* The hold drift stays inside 0.5 mV, with 0.026 mV at 3 sigma at ss_hot and 0.238 mV at the
-  ffhl crossing.
+* The hold drift stays inside 0.5 mV, with 0.026 mV at 3 sigma at ss_hot and 0.348 mV at the
+  ffhl crossing (run X3).
 * The release kick is not met. When hold falls, corr - cref steps by the offsets of the OTA
   and of its hold buffers, 6.5 mV at 3 sigma at tt against 1 mV. The loop then takes it out at
   its own pace. Sizing trades the kick against the hold drift, and 1 mV needs an auto-zero of

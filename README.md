@@ -39,19 +39,21 @@ SIGNOFF OPEN for didtia and crossings, with only the items of `signoff/pending` 
 SIGNOFF PASS for rgc_core and postamp). Both drawn blocks, the core (`rgc_core`) and the
 post-amplifier (`postamp`), are simulated extracted, with capacitance only, in every bench; the
 other blocks are simulated from their schematics. The worst column is over tt, ss_cold, ss_hot
-and ff_cold; the crossings (ffhl: ff, 1.08 V, 85 C, wcs; sshc: ss, 1.32 V, -20 C, bcs) are in
-`signoff/crossings.toml`. Peaking and the stretch bandwidth are from `make datasheet` on
+and ff_cold. The crossings column is over the five corners of `signoff/crossings.toml` (ffhl: ff,
+1.08 V, 85 C, wcs; sshc: ss, 1.32 V, -20 C, bcs; ffhl_bcs and ffcl_bcs: ff, 1.08 V, 85 and
+-20 C, bcs; tthl: tt, 1.08 V, 85 C), from `signoff run signoff/crossings.toml` on commit
+3a48567, whose circuit is that of the runs above. Peaking and the stretch bandwidth are from `make datasheet` on
 0448c48 (same circuit). `doc/datasheet.rst` gives every row with its typical figure.
 
 | Row | Limit | Worst (corner) | Crossings worst | Source | State |
 |---|---|---|---|---|---|
-| Transimpedance at 100 MHz | at least 56 dBOhm | 56.7 (ff_cold) | 56.8 (sshc) | both blocks extracted | met |
-| -3 dB bandwidth, 0.3 pF | at least 2.0 GHz | 2.38 (ss_hot) | 2.34 (ffhl) | both blocks extracted | met |
-| Input noise, 10 MHz to 2.5 GHz | at most 20 pA/rtHz | 17.3 (ss_hot) | 17.1 (ffhl) | both blocks extracted | met |
+| Transimpedance at 100 MHz | at least 56 dBOhm | 56.7 (ff_cold) | 54.9 (ffhl_bcs) | both blocks extracted | met at the corners; missed at ffhl_bcs, ffcl_bcs and tthl, on `signoff/pending` |
+| -3 dB bandwidth, 0.3 pF | at least 2.0 GHz | 2.38 (ss_hot) | 2.32 (ffhl) | both blocks extracted | met |
+| Input noise, 10 MHz to 2.5 GHz | at most 20 pA/rtHz | 17.3 (ss_hot) | 18.9 (ffhl_bcs) | both blocks extracted | met |
 | Output offset, 30 samples | within +-10 mV (mean and 3 sigma) | 6.0 (tt) | | schematic mismatch, both blocks extracted | met |
 | Eye opening over 100 MHz gain times 50 uA | at least 0.6 | 0.982 (ss_cold) | | both blocks extracted | met |
 | PRBS7 bit errors (function) | 0 | 0 | | both blocks extracted | met |
-| DC transimpedance from codes 1 and 6 | within +-1.5 dB | -1.09 (ss_hot); -1.18 with 30 samples | -1.03 (ffhl) | both blocks extracted, sequencer gates | met |
+| DC transimpedance from codes 1 and 6 | within +-1.5 dB | -1.09 (ss_hot); -1.18 with 30 samples | -1.06 (tthl) | both blocks extracted, sequencer gates | met |
 | Supply current, normal mode | at most 14 mA (tt) | 9.52 | | both blocks extracted | met |
 | Loop phase margin | at least 60 deg | 78.1 (ff_cold) | 77.9 (sshc) | both blocks extracted | met |
 | Bias start-up after the ramp | at most 5 us | 0.22 (ss_hot) | 0.21 (ffhl) | both blocks extracted | met |
@@ -60,13 +62,13 @@ and ff_cold; the crossings (ffhl: ff, 1.08 V, 85 C, wcs; sshc: ss, 1.32 V, -20 C
 | Unknown output bits after reset, bits checked | 0, at least 5 | 0 of 6 | | gate netlist in Icarus | met |
 | Flow violations, setup and hold slack (5% derate) | 0, at least 0 ns | 0; 6.14 ns (slow); 0.123 ns (fast) | | OpenROAD flow | met |
 | Peaking (stretch) | at most 1 dB | 0.73 (ss_cold) | | both blocks extracted | met |
-| Bandwidth (stretch) | at least 2.5 GHz | 2.38 (ss_hot) | 2.34 (ffhl) | both blocks extracted | missed |
-| Supply to output, referred to the vdd pin, 1 MHz to 5 GHz (own row) | at most -12 dB | -15.6 (ss_hot) | -15.4 (sshc) | both blocks extracted | met |
-| Noise margin (own row) | at most 18 pA/rtHz | 17.3 (ss_hot) | 17.1 (ffhl) | both blocks extracted | met |
+| Bandwidth (stretch) | at least 2.5 GHz | 2.38 (ss_hot) | 2.32 (ffhl) | both blocks extracted | missed |
+| Supply to output, referred to the vdd pin, 1 MHz to 5 GHz (own row) | at most -12 dB | -15.6 (ss_hot) | -14.2 (sshc) | both blocks extracted | met |
+| Noise margin (own row) | at most 18 pA/rtHz | 17.3 (ss_hot) | 18.9 (ffhl_bcs) | both blocks extracted | met at the corners; missed at ffhl_bcs and tthl (18.1), on `signoff/pending` |
 | DC transimpedance margin, 30 samples (own row) | within +-1.2 dB | -1.18 (ss_hot) | | both blocks extracted | met |
 | Overload recovery (own row) | at most 5 mV | 10.1 (ff_cold) | 10.4 (sshc) | both blocks extracted | missed, on `signoff/pending` |
 | Release kick with mismatch (own row) | at most 1 mV | 6.5 (tt) | | both blocks extracted | missed, on `signoff/pending` |
-| Bleed saturation with 20 mV of margin (own row) | at least 20 mV | 4.2 (ss_hot) | 4.3 (ffhl) | both blocks extracted | missed, on `signoff/pending` |
+| Bleed saturation with 20 mV of margin (own row) | at least 20 mV | 4.2 (ss_hot) | -6.6 (ffhl_bcs) | both blocks extracted | missed, on `signoff/pending` |
 
 The other rows of the project's own (headroom with 20 mV of margin at every corner and crossing,
 X, the drains, saturation, A and the output common mode under mismatch, hold drift, start-up
@@ -88,7 +90,8 @@ only on `signoff/pending`, and its faults check failed on the CV fault, whose pa
 applied. Commit 050583a then drew MQ in fewer, wider fingers and solved the transient decks
 with KLU, for CPU; psr moved by up to 0.2 dB with it (`doc/design.rst` gives psr on 050583a), and bad8ad2 drew MQ back in its 395 fingers, because the new device count changed the mismatch draws and dc_zt_margin
 and the KLU decks gave the same figures at tt. The range-high eye and bit errors are judged at
-the four corners only (`signoff/pending`).
+the four corners only (`signoff/pending`). The crossings column is from the run on 3a48567
+named above.
 
 | Row | Limit | Worst (corner) | Crossings worst | Source | State |
 |---|---|---|---|---|---|
@@ -96,13 +99,13 @@ the four corners only (`signoff/pending`).
 | -3 dB bandwidth, range high, 1.0 pF (stretch, own row) | at least 1.9 GHz | 1.85 (ss_hot) | 1.80 (ffhl) | both blocks extracted | missed |
 | -3 dB bandwidth, range high, 0.6 pF (own row) | at least 2.0 GHz | 2.18 (ss_hot) | 2.13 (ffhl) | both blocks extracted | met |
 | Peaking, range high, 0.6 pF (own row) | at most 1 dB | 0.617 (ss_cold) | 0.182 (ffhl) | both blocks extracted | met |
-| Transimpedance at 100 MHz, range high, 0.6 and 1.0 pF (own row) | at least 56 dBOhm | 56.6 (ff_cold) | 56.7 (sshc) | both blocks extracted | met |
-| Transimpedance margin, range low, 0.3 pF (own row) | at least 56.5 dBOhm | 56.6 (ff_cold) | 56.7 (sshc) | both blocks extracted | met |
-| Transimpedance margin, range high (own row) | at least 56.5 dBOhm | 56.6 (ff_cold) | 56.7 (sshc) | both blocks extracted | met |
-| Input noise, range high, 1.0 pF (own row) | at most 25 pA/rtHz | 24.3 (ss_hot) | 23.9 (ffhl) | both blocks extracted | met |
+| Transimpedance at 100 MHz, range high, 0.6 and 1.0 pF (own row) | at least 56 dBOhm | 56.6 (ff_cold) | 54.8 (ffhl_bcs) | both blocks extracted | met at the corners; missed at ffhl_bcs, ffcl_bcs and tthl, on `signoff/pending` |
+| Transimpedance margin, range low, 0.3 pF (own row) | at least 56.5 dBOhm | 56.6 (ff_cold) | 54.9 (ffhl_bcs) | both blocks extracted | met at the corners; missed at the same three crossings, on `signoff/pending` |
+| Transimpedance margin, range high (own row) | at least 56.5 dBOhm | 56.6 (ff_cold) | 54.8 (ffhl_bcs) | both blocks extracted | met at the corners; missed at the same three crossings, on `signoff/pending` |
+| Input noise, range high, 1.0 pF (own row) | at most 25 pA/rtHz | 24.3 (ss_hot) | 25.4 (ffhl_bcs) | both blocks extracted | met at the corners; missed at ffhl_bcs, on `signoff/pending` |
 | Eye, range high, 1.0 pF, over 100 MHz gain times 50 uA (own row) | at least 0.6 | 0.981 (ss_cold) |  | both blocks extracted | met |
 | PRBS7 bit errors, range high, 1.0 pF (own row) | 0 | 0 (tt) |  | both blocks extracted | met |
-| DC transimpedance, range high (own row) | within +-1.5 dB | -1.05 (ss_hot) | -0.981 (ffhl) | both blocks extracted | met |
+| DC transimpedance, range high (own row) | within +-1.5 dB | -1.05 (ss_hot) | -1.02 (tthl) | both blocks extracted | met |
 | Loop phase margin, range high (own row) | at least 60 deg | 78.1 (ff_cold) | 77.9 (sshc) | both blocks extracted | met |
 | Supply current, range high (tt) (own row) | at most 14 mA | 11.2 (tt) |  | both blocks extracted | met |
 | Supply to output, range high, 0.6 pF (own row) | at most -12 dB | -15 (ss_hot) | -15.4 (sshc) | both blocks extracted | met |
