@@ -42,7 +42,7 @@ other blocks are simulated from their schematics. The worst column is over tt, s
 and ff_cold. The crossings column is over the five corners of `signoff/crossings.toml` (ffhl: ff,
 1.08 V, 85 C, wcs; sshc: ss, 1.32 V, -20 C, bcs; ffhl_bcs and ffcl_bcs: ff, 1.08 V, 85 and
 -20 C, bcs; tthl: tt, 1.08 V, 85 C), from `signoff run signoff/crossings.toml` on commit
-3a48567, whose circuit is that of the runs above. Peaking and the stretch bandwidth are from `make datasheet` on
+3a48567, whose circuit is that of ecd1917 in the next section. Peaking and the stretch bandwidth are from `make datasheet` on
 0448c48 (same circuit). `doc/datasheet.rst` gives every row with its typical figure.
 
 | Row | Limit | Worst (corner) | Crossings worst | Source | State |
