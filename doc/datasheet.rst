@@ -1008,9 +1008,10 @@ benches there with both drawn blocks extracted.
 
 ffhl is the hardest case for the band and for the drains, which sit 26 mV above their 0.75 V
 budget there. The low supply with bcs or typical resistors is the hardest case for the gain.
-The transimpedance is 54.9 dBOhm at ffhl_bcs, 55.4 at ffcl_bcs and 56.0 at tthl (54.8 in range
-high at ffhl_bcs), under the 56 dBOhm limit, because at 1.08 V the output common mode and the
-drains leave no drop for larger loads, and the gain follows rppd (``failures.rst``, F55).
+The transimpedance is 54.90 dBOhm at ffhl_bcs, 55.38 at ffcl_bcs and 55.95 at tthl (54.83 in
+range high at ffhl_bcs, run X3), under the 56 dBOhm limit, because at 1.08 V the output common
+mode and the drains leave no drop for larger loads, and the gain follows rppd
+(``failures.rst``, F55).
 
 Mismatch
 --------

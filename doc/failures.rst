@@ -516,9 +516,10 @@ F55. Transimpedance at the low supply with typical and fast passives
   at bcs). At 1.08 V the output common mode sits 4.8 mV above row op_output_cm and the lower
   drain 5.6 mV above row op_drain, so neither RL nor RD can take more drop, and the
   post-amplifier's gain there is about 0.31 V times gm over the current in RL. The corners are
-  in ``signoff/crossings.toml`` as ffhl_bcs, ffcl_bcs and tthl. Attempts, the first three with
-  the schematic post-amplifier and the extracted core on copies of the ac, psr, noise and steer
-  decks:
+  in ``signoff/crossings.toml`` as ffhl_bcs, ffcl_bcs and tthl, and these figures are from
+  ``signoff run signoff/crossings.toml`` on 3a48567, both blocks extracted. Attempts, the first
+  three with the schematic post-amplifier and the extracted core on copies of the ac, psr and
+  noise decks:
 
   - Bleeds on the cascode nodes drain_p and drain_n instead of the outputs, with the tail at
     162 units, 72 bleed units and RL of 3.2 um: 57.1 dBOhm at ffhl_bcs, the bleeds 15 to 30 mV
@@ -546,6 +547,8 @@ F55. Transimpedance at the low supply with typical and fast passives
 
   The circuit stays as it was. The post-amplifier's sizes cannot buy the gain at ffhl_bcs
   without taking the common mode, the band in range high, the noise and the steering range to
-  their limits at once, and the rows stay on ``signoff/pending``. What would help is more
-  headroom at 1.08 V or a bias for the post-amplifier whose gm follows 1/rppd, neither of which
-  was tried.
+  their limits at once, and the rows stay on ``signoff/pending``. A bias whose gm follows
+  1/rppd would not help by itself, since at 1.08 V the gain is set by the drop that the output
+  common mode leaves. What would help is more drop there, for example a limiting-amplifier
+  input that takes a lower common mode than the 0.75 V behind row op_output_cm, which was not
+  tried.
