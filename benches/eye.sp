@@ -17,7 +17,8 @@ meas ac zt_100m_dbohm find zt at=100e6
 let eye_reference = 50e-6 * exp(zt_100m_dbohm * ln(10) / 20)
 print eye_reference
 
-tran 5p 103n 0 5p
+* Steps of up to 20 ps are linearized to 5 ps, the grid that the eye script samples.
+tran 5p 103n 0 20p
 let vdiff = v(outp) - v(outn)
 let corr_diff = v(xdut.corr) - v(xdut.cref)
 meas tran start_offset find vdiff at=0

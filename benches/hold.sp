@@ -24,7 +24,7 @@ Rcode0 low code0 200
 .option method=gear klu
 .control
 save outp outn xdut.corr xdut.cref hold
-tran 1n 2.0136m 0 2u
+tran 1n 2.0136m 0 20u
 let vdiff = v(outp) - v(outn)
 
 * The DAC's gated bias settles over microseconds after dac_on, so the drift is taken from 13 us.

@@ -14,7 +14,7 @@ Xdut vdd vss inp outp outn code0 code1 code2 dac_on hold itest range didtia
 .option method=gear klu
 .control
 save outp outn xdut.d_sig xdut.d_ref xdut.corr xdut.cref xdut.xloop.senp xdut.xloop.senn
-tran 10p $&check_end 0 0.2n
+tran 10p $&check_end 0 0.5n
 let vdiff = v(outp) - v(outn)
 meas tran dark avg vdiff from=2n to=9n
 meas tran swing max vdiff from=10n to=31n

@@ -22,7 +22,7 @@ Shold_n xdut.xbias.ngate vss hold_ctl 0 hold_switch
 .model hold_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
 
 .option method=gear
-.tran 10n {release + 20u} 0 50n uic
+.tran 10n {release + 20u} 0 100n uic
 .control
 save hold_ctl @n.xdut.xbias.xmpost.nsg13_lv_pmos[ids]
 

@@ -34,13 +34,13 @@ Rcmd0 cmd0_drive cmd_0 100
 Vcmd1 cmd1_drive 0 PWL(0 0 1990n 0 1990.1n {vdd} 2020n {vdd} 2020.1n 0)
 Rcmd1 cmd1_drive cmd_1 100
 
-* Long steps ahead of a clock edge ended in 'timestep too small' at some corners, so a pacing
-* source holds the step under 0.5 ns from 20 ns before each burst to 20 ns after it, and the
-* gaps and the 2 ms hold stay coarse.
-Vpace1 pace_1 0 PULSE(0 1 0 0.1n 0.1n 0.15n 0.5n 240)
-Vpace2 pace_2 pace_1 PULSE(0 1 775n 0.1n 0.1n 0.15n 0.5n 620)
-Vpace3 pace_3 pace_2 PULSE(0 1 1775n 0.1n 0.1n 0.15n 0.5n 1440)
-Vpace4 pace pace_3 PULSE(0 1 2575n 0.1n 0.1n 0.15n 0.5n 440)
+* Steps of 0.4 ns or more up to a rising clock edge ended in 'timestep too small' at node vdd at
+* some corners, so a pacing source puts four breakpoints in the 0.5 ns ahead of each rising edge,
+* and the step is free elsewhere.
+Vpace1 pace_1 0 PULSE(0 1 4.5n 0.1n 0.1n 0.15n 10n 10)
+Vpace2 pace_2 pace_1 PULSE(0 1 794.5n 0.1n 0.1n 0.15n 10n 28)
+Vpace3 pace_3 pace_2 PULSE(0 1 1794.5n 0.1n 0.1n 0.15n 10n 69)
+Vpace4 pace pace_3 PULSE(0 1 2594.5n 0.1n 0.1n 0.15n 10n 19)
 Rpace pace 0 1k
 .option method=gear klu
 .control

@@ -593,3 +593,10 @@ and with small decks on the kit's devices (schematic, no layout).
      - Degrades dc_zt at test
      - Read at least 0.75 us after STEP.
      - The testmode bench.
+   * - R8-3
+     - CI took 2623 s and 315 CPU minutes, of which the testmode bench's pacing took 117 (29
+       minutes a corner).
+     - Blocks the CI budget
+     - Pacing only ahead of rising clock edges, and longer step ceilings where the figures stay
+       put (F56).
+     - CI's own report of wall and CPU time.

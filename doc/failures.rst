@@ -552,3 +552,23 @@ F55. Transimpedance at the low supply with typical and fast passives
   common mode leaves. What would help is more drop there, for example a limiting-amplifier
   input that takes a lower common mode than the 0.75 V behind row op_output_cm, which was not
   tried.
+
+F56. CI past its budget
+  ``.ci/run`` on a clean clone of 3a48567 took 2623 s and 315 CPU minutes, against 30 minutes
+  and 160. Timed by the files of its run folders, ``signoff run`` on 7bce24b gave 117 CPU
+  minutes to the testmode bench (29 minutes a corner), 44 to the eye (eight runs), 33 to the
+  hold bench's 90 mismatch runs and about 25 to the start-up runs with their faults. The
+  testmode bench's pacing source put four breakpoints in every 0.5 ns of each burst, and
+  ngspice shortens the step after each breakpoint, so the 1.37 us of bursts took about 50,000
+  steps. Pacing only the first 40 ns of each burst, or one breakpoint a nanosecond (steps up to
+  0.4 ns), or clock edges of 300 ps ended in 'timestep too small' at node vdd on a rising clock
+  edge at two or more corners, as in F8. Four breakpoints in the 0.5 ns ahead of each rising
+  edge passed at the four corners in about 5.5 minutes a corner, with dc_zt within 0.002 dB,
+  the release kick within 0.002 mV and test_exit within 0.002 mV of the old deck. A 20 us step
+  ceiling in its hold moved test_exit at ss_hot from 0.019 to 0.055 mV, so that ceiling stays
+  at 2 us. The other decks got longer ceilings where their figures stayed put: the eye 20 ps
+  for 5 (eye ratio within 0.4%), the hold bench 20 us for 2 (drift within 0.2 uV at ss_hot,
+  kick unchanged), the overload 0.5 ns for 0.2 (1 ns read 1.3% low at ss_hot) and the start-up
+  100 ns for 50 (200 ns stopped the fault runs without the start-up leg at tt and ff_cold with
+  'timestep too small'). These were run on copies of the signoff decks of 7bce24b, one corner
+  or four at a time.
