@@ -16,10 +16,12 @@ Vitest itest 0 DC 0.45
 * The tester clocks in four bursts, each around its commands and readings, and stops the clock
 * between them. The clock runs through both readings and the kick window, so its supply bounce
 * stays in what is measured. Sources in series add their bursts.
-Vclk1 clk_1 0 PULSE(0 {vdd} 5n 100p 100p 4.9n 10n 10)
-Vclk2 clk_2 clk_1 PULSE(0 {vdd} 795n 100p 100p 4.9n 10n 28)
-Vclk3 clk_3 clk_2 PULSE(0 {vdd} 1795n 100p 100p 4.9n 10n 69)
-Vclk4 clk_drive clk_3 PULSE(0 {vdd} 2595n 100p 100p 4.9n 10n 19)
+.param burst1_start=5n burst1_clocks=10 burst2_start=795n burst2_clocks=28
+.param burst3_start=1795n burst3_clocks=69 burst4_start=2595n burst4_clocks=19
+Vclk1 clk_1 0 PULSE(0 {vdd} {burst1_start} 100p 100p 4.9n 10n {burst1_clocks})
+Vclk2 clk_2 clk_1 PULSE(0 {vdd} {burst2_start} 100p 100p 4.9n 10n {burst2_clocks})
+Vclk3 clk_3 clk_2 PULSE(0 {vdd} {burst3_start} 100p 100p 4.9n 10n {burst3_clocks})
+Vclk4 clk_drive clk_3 PULSE(0 {vdd} {burst4_start} 100p 100p 4.9n 10n {burst4_clocks})
 Rclk clk_drive clk 100
 Vrst rst_drive 0 PWL(0 0 20n 0 20.1n {vdd})
 Rrst rst_drive rst_n 100
@@ -37,10 +39,10 @@ Rcmd1 cmd1_drive cmd_1 100
 * Steps of 0.4 ns or more up to a rising clock edge ended in 'timestep too small' at node vdd at
 * some corners, so a pacing source puts four breakpoints in the 0.5 ns ahead of each rising edge,
 * and the step is free elsewhere.
-Vpace1 pace_1 0 PULSE(0 1 4.5n 0.1n 0.1n 0.15n 10n 10)
-Vpace2 pace_2 pace_1 PULSE(0 1 794.5n 0.1n 0.1n 0.15n 10n 28)
-Vpace3 pace_3 pace_2 PULSE(0 1 1794.5n 0.1n 0.1n 0.15n 10n 69)
-Vpace4 pace pace_3 PULSE(0 1 2594.5n 0.1n 0.1n 0.15n 10n 19)
+Vpace1 pace_1 0 PULSE(0 1 {burst1_start - 0.5n} 0.1n 0.1n 0.15n 10n {burst1_clocks})
+Vpace2 pace_2 pace_1 PULSE(0 1 {burst2_start - 0.5n} 0.1n 0.1n 0.15n 10n {burst2_clocks})
+Vpace3 pace_3 pace_2 PULSE(0 1 {burst3_start - 0.5n} 0.1n 0.1n 0.15n 10n {burst3_clocks})
+Vpace4 pace pace_3 PULSE(0 1 {burst4_start - 0.5n} 0.1n 0.1n 0.15n 10n {burst4_clocks})
 Rpace pace 0 1k
 .option method=gear klu
 .control
