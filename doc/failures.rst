@@ -570,8 +570,8 @@ F56. CI past its budget
   for 5 (eye ratio within 0.4%), the hold bench 20 us for 2 (drift within 0.2 uV at ss_hot,
   kick unchanged), the overload 0.5 ns for 0.2 (1 ns read 1.3% low at ss_hot) and the start-up
   100 ns for 50 (200 ns stopped the fault runs without the start-up leg at tt and ff_cold with
-  'timestep too small'). These were run on copies of the signoff decks of 7bce24b, one corner
-  or four at a time. ``.ci/run`` on a clean clone of 7674e9e with an empty HOME then took
+  'timestep too small'). These were run on copies of the signoff decks of 7bce24b, both blocks
+  extracted, one corner or four at a time. ``.ci/run`` on a clean clone of 7674e9e with an empty HOME then took
   1304 s and 146 CPU minutes on 8 cores, and ended as before (SIGNOFF OPEN for didtia and
   crossings with only the items of ``signoff/pending`` open, SIGNOFF PASS for postamp and
   rgc_core).
