@@ -575,6 +575,6 @@ F56. CI past its budget
   1304 s and 146 CPU minutes on 8 cores, and ended as before (SIGNOFF OPEN for didtia and
   crossings with only the items of ``signoff/pending`` open, SIGNOFF PASS for postamp and
   rgc_core). The same on a clean clone of b4a4c10, whose benches give the same figures (the
-  testmode bench at tt agreed to 1e-5 relative), took 1519 s and 172 CPU minutes, with every
-  bench 15 to 37% slower than in the run before, so the machine's speed moved between the runs
-  and the 160 CPU minutes are met with little or no margin.
+  testmode bench at tt agreed to 1e-5 relative), took 1519 s and 172 CPU minutes, with each
+  bench but supply 12 to 40% slower than in the run before. The machine's speed moved between
+  the runs, so the 160 CPU minutes were met in one and missed in the other.
