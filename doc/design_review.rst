@@ -600,3 +600,9 @@ and with small decks on the kit's devices (schematic, no layout).
      - Pacing only ahead of rising clock edges, and longer step ceilings where the figures stay
        put (F56).
      - CI's own report of wall and CPU time.
+   * - R8-4
+     - The datasheet's opening sentence promised 56 dBOhm unconditionally; 1.08 V with typical
+       or bcs resistors misses by 1.1 dB.
+     - Misleads the limiter's budget
+     - The sentence names the four corners and the 54.9 dBOhm crossing.
+     - Run X3, Crossings table.
