@@ -4,8 +4,9 @@ didtia datasheet
 didtia is the transimpedance front end of a short-reach optical receiver in IHP SG13G2. It
 takes the current of a 0.3 pF photodiode and gives the limiting amplifier a differential
 voltage, with at least 2.0 GHz, and at least 56 dBOhm at the four corners (down to 54.9 dBOhm at
-1.08 V with typical or bcs resistors, run X3, see Crossings). A test mode lets a tester measure
-the gain without light. Every block is sg13_lv MOS, rppd and cap_cmim on one supply.
+1.08 V with typical or bcs resistors, run X3 with both blocks extracted, see Crossings). A test
+mode lets a tester measure the gain without light. Every block is sg13_lv MOS, rppd and cap_cmim
+on one supply.
 
 The input stage is a regulated cascode with an optimum-bias network. An rppd divider sets the
 gate G of the common-gate device M1, and the auxiliary amplifier MB drives G through a coupling
