@@ -104,18 +104,23 @@ LAYOUT_CONFIGS := signoff/rgc_core.toml signoff/postamp.toml
 
 layout: build/layout/rgc_core.gds build/layout/postamp.gds
 
-build/layout/rgc_core.gds: layout/rgc_core.tcl layout/draw.tcl layout/extblock.py
+# Each drawn cell must pass Magic's DRC and keep every part of its N+ active within 20 um of a
+# substrate tie (LU.b), which the kit's deck checks only shape by shape.
+build/layout/rgc_core.gds: layout/rgc_core.tcl layout/draw.tcl layout/extblock.py layout/tie_reach.py
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rgc_core.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@grep -q "DRC errors in Magic: 0" build/layout/magic.log || { grep "DRC errors" build/layout/magic.log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
+	$(PYTHON_EXE) layout/tie_reach.py $@ || { rm -f $@; exit 1; }
 
 # The core's script clears every GDS in build/layout, so postamp is drawn after it.
-build/layout/postamp.gds: layout/postamp.tcl layout/draw.tcl layout/extblock.py build/layout/rgc_core.gds
+build/layout/postamp.gds: layout/postamp.tcl layout/draw.tcl layout/extblock.py layout/tie_reach.py \
+		build/layout/rgc_core.gds
 	@mkdir -p build/layout/postamp
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/postamp.tcl > build/layout/postamp/magic.log 2>&1 || { tail -20 build/layout/postamp/magic.log; exit 1; }
 	@grep -q "DRC errors in Magic: 0" build/layout/postamp/magic.log || { grep "DRC errors" build/layout/postamp/magic.log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
+	$(PYTHON_EXE) layout/tie_reach.py $@ || { rm -f $@; exit 1; }
 
 drc: all layout
 	for config in $(LAYOUT_CONFIGS); do signoff run $$config --only drc -j 1 || exit 1; done

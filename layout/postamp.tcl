@@ -136,9 +136,13 @@ for {set unit 0} {$unit < $tail_units} {incr unit 2} {
 stacks sinks MB nmos vss ibias ibias [expr {[size MB stacks] - $bias_stacks}]
 stacks sinks MBR nmos vss pbias ibias [expr {[size MBR stacks] - $reference_stacks}]
 
+# Each unit of this row is drawn as two halves with a substrate tie between them, which
+# brings the row's middle within 20 um of a tie (LU.b).
 row tail {tail}
 for {set unit 1} {$unit < $tail_units} {incr unit 2} {
-    single tail MT nmos vss tail ibias $tail_units
+    single tail MT nmos vss tail ibias [expr {2 * $tail_units}]
+    tie tail p 4.0 vss
+    single tail MT nmos vss tail ibias [expr {2 * $tail_units}]
 }
 
 row input {drain_p drain_n steer_p steer_n cross_p cross_n}
@@ -153,12 +157,15 @@ tie input p 4.0 vss
 single input MSX nmos vss cross_p ibias
 single input MSX nmos vss cross_n ibias
 
-# RL units sit between the cascodes and the cross pair, heads up at the outputs.
+# RL units sit between the cascodes and the cross pair, heads up at the outputs. The ties
+# beside M1C bring the middle of the row within 20 um of a substrate tie (LU.b).
 row output {outp outn}
 pair_dummy output M3 nmos bottom vss
 pair output M3 nmos steer out control bottom
 pair_dummy output M3 nmos bottom vss
+tie output p 4.0 vss
 pair output M1C nmos drain out vdd bottom
+tie output p 4.0 vss
 set rl_width [expr {double([size RL W]) / [size RL units]}]
 foreach part [centroid [size RL units]] {
     res output $rl_width [size RL L] [net out $part] vdd

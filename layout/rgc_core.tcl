@@ -199,6 +199,7 @@ res bias [size RG W] [size RG L] cg vss
 
 row mr {vq ripple}
 set mr_fingers [expr {[size MR fingers] / [size MR units]}]
+tie mr p 9.0 vss
 mq_units mr 2
 tie mr p 20.0 vss
 for {set unit 0} {$unit < [size MR units]} {incr unit} {
@@ -206,6 +207,7 @@ for {set unit 0} {$unit < [size MR units]} {incr unit} {
 }
 tie mr p 20.0 vss
 mq_units mr 2
+tie mr p 9.0 vss
 
 row rr {vdd}
 set rr_width [expr {double([size RR W]) / [size RR units]}]
@@ -216,9 +218,11 @@ for {set unit 0} {$unit < [size RR units]} {incr unit} {
 set rq_width [expr {double([size RQ W]) / [size RQ units]}]
 row rq_low {vq}
 mq_units rq_low 1
+tie rq_low p 9.0 vss
 for {set unit 0} {$unit < [size RQ units] / 2} {incr unit} {
     res rq_low $rq_width [size RQ L] vq vdd
 }
+tie rq_low p 9.0 vss
 mq_units rq_low 1
 
 row rq_high {vdd}
