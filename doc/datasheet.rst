@@ -800,7 +800,7 @@ Drawn post-amplifier
 --------------------
 
 The post-amplifier is drawn like the core and every bench simulates it extracted. Its wiring
-adds the capacitances below (``signoff extract signoff/postamp.toml postamp`` on 3ad8c1b,
+adds the capacitances below (``signoff extract signoff/postamp.toml postamp`` on 6399ad4,
 capacitance only), which come on top of the devices' own. About 7 fF of each output's figure
 is the coupling between outp and outn.
 
@@ -810,11 +810,11 @@ is the coupling between outp and outn.
    * - Net
      - Wiring capacitance
    * - outp, outn
-     - 34.7 fF, 34.9 fF
+     - 35.0 fF, 35.1 fF
    * - dsig, dref (the pair's gates)
-     - 5.7 fF, 6.4 fF
+     - 5.7 fF, 6.5 fF
    * - tail
-     - 150 fF
+     - 151 fF
 
 Drawn, the block takes the front end's bandwidth at tt from 2.80 GHz with its schematic to
 2.64 GHz (``make pex``, and ``scripts/sim.tcl ac`` with only the core extracted, on

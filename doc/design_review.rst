@@ -606,3 +606,9 @@ and with small decks on the kit's devices (schematic, no layout).
      - Misleads the limiter's budget
      - The sentence names the four corners and the 54.9 dBOhm crossing.
      - Run X3, Crossings table.
+   * - R8-5
+     - Parts of N+ active in both drawn blocks were 20.1 to 23.25 um from a substrate tie;
+       the kit's deck checks LU.b shape by shape and passed them.
+     - Breaks the kit's LU.b
+     - Added p-ties; worst now 17.68 and 18.99 um (F57).
+     - ``layout/tie_reach.py`` in ``make layout``; its tests.

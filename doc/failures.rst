@@ -578,3 +578,13 @@ F56. CI past its budget
   testmode bench at tt agreed to 1e-5 relative), took 1519 s and 172 CPU minutes, with each
   bench but supply 12 to 40% slower than in the run before. The machine's speed moved between
   the runs, so the 160 CPU minutes were met in one and missed in the other.
+
+F57. N+ active out of a substrate tie's reach
+  Read part by part, as LU.b's text has it, four places of the drawn blocks were more than
+  20 um from a substrate tie: postamp's M1C pair (21.95 um) and the middle of MT's tail row
+  (20.1 um), and rgc_core's outer MQ units of the MR row (20.2 um) and the MQ units of the
+  rq_low row (23.25 um). The kit's KLayout deck passed them, because it flags only a shape that
+  no part of the grown ties touches. The fix adds p-ties beside M1C, splits the tail row's MT
+  around one, and puts one at each end of the MR row and between each rq_low MQ unit and RQ;
+  the worst reach is now 17.68 and 18.99 um, and ``layout/tie_reach.py`` fails ``make layout``
+  over 20 um (commit 6399ad4).

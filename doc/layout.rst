@@ -16,6 +16,10 @@ the channel router runs Metal3 buses between them and joins a net's buses with M
 jumpers, and the script draws by hand only what the rows cannot hold: the MIMs and their
 risers, the n-wells and the two weak pull-ups of each half. ``make layout`` writes
 ``build/layout/rgc_core.gds``, and ``layout/extblock.py`` then adds EXTBlock over each rppd.
+``layout/tie_reach.py`` then measures how far each part of the N+ active in p-well lies from
+a substrate tie, and ``make`` deletes a GDS where that is over LU.b's 20 um. The kit's
+KLayout deck reads LU.b shape by shape and passes a long device that only touches the grown
+ties, so it does not find such a part. Both blocks go through the same steps.
 
 .. image:: rgc_core.png
 
@@ -53,8 +57,10 @@ sits 0.12 um from the drain contact. The script places them without gate contact
 of the aux row and draws a poly contact in the middle of the 2 um gate. Both n-wells are
 painted in the top cell around their units and left out over the devices' own cells.
 
-Substrate ties sit between the MQ units, beside MR, at both ends of M1's row and between the
-groups of the aux row, so that every NMOS is within 20 um of a tie (LU.b).
+Substrate ties sit between the MQ units, at both ends of the MR row and beside MR, between
+the rq_low row's MQ units and RQ, at both ends of M1's row and between the groups of the aux
+row. Every part of the N+ active is within 18.99 um of a tie, at the middle of M1's row
+(``layout/tie_reach.py`` in ``make layout`` on commit 6399ad4; LU.b allows 20 um).
 
 The cell is 175 um by 269 um (47 100 um2, against 15 677 um2 before the quiet rail and the
 range devices). MQ and its ties take about 14 000 um2.
@@ -190,11 +196,11 @@ Floorplan
 Bottom to top:
 
 * sinks: MBR and MB stacks on each side and one half of MT in the middle, gates on ibias
-* tail: the other half of MT
+* tail: the other half of MT, as two units of 33 fingers with a p-tie between them
 * input: MS3, MS4, RS, a p-tie, a dummy, M1 M2 M2 M1 (units of three fingers), a dummy, a
   p-tie, MSXP and MSXN
-* output: a dummy, M3 M4 M4 M3, a dummy, M1C and M2C over the pair, RL1 RL2 RL2 RL1 with
-  their heads up at the outputs, MXP and MXN
+* output: a dummy, M3 M4 M4 M3, a dummy, a p-tie, M1C and M2C over the pair, a p-tie, RL1
+  RL2 RL2 RL1 with their heads up at the outputs, MXP and MXN
 * bleed, in an n-well with an ntap ring to vdd: a dummy, MPP, the four MPD stacks, MPN, a
   dummy, every unit in one orientation with its gate at the top
 * degeneration: RPP, RPN, RPD, RPN, RPP, with RPD over the MPD stacks
@@ -220,19 +226,21 @@ Matching and wires
 Results
 ~~~~~~~
 
-The figures below are from commit 3ad8c1b.
+The figures below are from commit 6399ad4.
 
 =====================================================  ==============  ==============================================
 Figure                                                 Value           Run
 =====================================================  ==============  ==============================================
-DRC (kit KLayout deck and Magic)                       clean           ``signoff run signoff/postamp.toml -j 4``
-LVS                                                    match           same run (52 devices)
+DRC (kit KLayout deck and Magic)                       clean           ``signoff run signoff/postamp.toml -j 2``
+LVS                                                    match           same run (55 devices)
 Area                                                   7 466 um2       same run (postamp.area_um2), 87 um by 87 um
 Gain at 100 MHz, block alone, extracted                8.43 dB         same run, ss_hot, row post_gain_100m (min 8.2)
                                                        9.42 dB         ff_cold, row post_gain_100m_fast (min 9.0)
-Extracted capacitance of outp and outn                 34.7, 34.9 fF   ``signoff extract signoff/postamp.toml postamp``
-Extracted capacitance of dsig and dref                 5.7, 6.4 fF     same
-Extracted capacitance of the tail                      150 fF          same
+Farthest N+ active from a substrate tie                17.68 um        ``make layout`` (``layout/tie_reach.py``), the
+                                                                       tail row; LU.b allows 20 um
+Extracted capacitance of outp and outn                 35.0, 35.1 fF   ``signoff extract signoff/postamp.toml postamp``
+Extracted capacitance of dsig and dref                 5.7, 6.5 fF     same
+Extracted capacitance of the tail                      151 fF          same
 =====================================================  ==============  ==============================================
 
 About 7 fF of each output's capacitance is the coupling between outp and outn, most of it the

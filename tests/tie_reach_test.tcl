@@ -31,49 +31,23 @@ proc near {value expected} {
     expr {$value ne "" && abs($value - $expected) <= 0.05}
 }
 
-test "tie reach of a strip 17 um from its tie, n-well tap ignored" {
-    lassign [tie_reach_case known] code worst
-    expr {$code == 0 && [near $worst 17.0]}
-}
-
-test "tie reach fails the far end of a strip that touches its grown tie" {
-    lassign [tie_reach_case far_end] code worst
-    expr {$code == 1 && [near $worst 49.0]}
-}
-
-test "tie reach measures a diagonal as a straight line" {
-    lassign [tie_reach_case diagonal] code worst
-    expr {$code == 0 && [near $worst 18.38]}
-}
-
-test "tie reach finds the middle between two ties" {
-    lassign [tie_reach_case middle] code worst
-    expr {$code == 1 && [near $worst 21.5]}
-}
-
-test "tie reach passes the middle under a wider limit" {
-    lassign [tie_reach_case middle 22] code worst
-    expr {$code == 0 && [near $worst 21.5]}
-}
-
-test "tie reach takes the worst strip on the left" {
-    lassign [tie_reach_case two_left] code worst
-    expr {$code == 1 && [near $worst 22.0]}
-}
-
-test "tie reach takes the worst strip on the right" {
-    lassign [tie_reach_case two_right] code worst
-    expr {$code == 1 && [near $worst 22.0]}
-}
-
-test "tie reach fails where the only p+ active is in an n-well" {
-    lassign [tie_reach_case well_tie] code worst
-    expr {$code == 2 && $worst eq ""}
-}
-
-test "tie reach fails a layout with no N+ active" {
-    lassign [tie_reach_case no_nmos] code worst
-    expr {$code == 2 && $worst eq ""}
+# name, case, extra arguments, exit code, worst distance in um (empty: none printed)
+foreach {name case extra code worst} {
+    "of a strip 17 um from its tie, n-well tap ignored"         known     {}  0 17.0
+    "fails the far end of a strip that touches its grown tie"   far_end   {}  1 49.0
+    "measures a diagonal as a straight line"                    diagonal  {}  0 18.38
+    "finds the middle between two ties"                         middle    {}  1 21.5
+    "passes the middle under a wider limit"                     middle    22  0 21.5
+    "takes the worst strip on the left"                         two_left  {}  1 22.0
+    "takes the worst strip on the right"                        two_right {}  1 22.0
+    "fails where the only p+ active is in an n-well"            well_tie  {}  2 {}
+    "fails a layout with no N+ active"                          no_nmos   {}  2 {}
+} {
+    test "tie reach $name" [list apply {{case extra code worst} {
+        lassign [tie_reach_case $case {*}$extra] got_code got_worst
+        if {$worst eq ""} {return [expr {$got_code == $code && $got_worst eq ""}]}
+        expr {$got_code == $code && [near $got_worst $worst]}
+    }} $case $extra $code $worst]
 }
 
 test "tie reach fails a garbled layout" {

@@ -150,13 +150,13 @@ CI runs `.ci/run`, which installs what is missing and calls `make test`.
 | Folder | Contents |
 |---|---|
 | xschem/ | one schematic for each block, with the reason for each size beside the device |
-| layout/ | the Magic scripts that draw the core and the post-amplifier, their shared procs, and the GDS and picture helpers |
+| layout/ | the Magic scripts that draw the core and the post-amplifier, their shared procs, the GDS and picture helpers, and the substrate tie reach check |
 | spice/ | the top level `didtia`, which only connects the blocks |
 | model/ | the Verilog-A model of the front end, which `scripts/model.tcl` fits to the blocks |
 | benches/ | ngspice decks, one for each row of the specification and each review check |
 | rtl/, tb/ | the sequencer, its Icarus testbench and its reset test |
 | flow/ | the OpenROAD flow's configuration, constraints and final checks for the sequencer |
 | scripts/ | synthesis, gate netlist to SPICE, the PRBS stimulus, the eye measurement, the model fit, the design-time runner |
-| tests/ | unit tests of the measurements (`tclsh tests/run.tcl`), with their inputs in tests/cases/ |
+| tests/ | unit tests of the measurements and checks (`tclsh tests/run.tcl`, with PYTHON_EXE naming a Python that has the klayout module), with their inputs in tests/cases/ |
 | signoff/ | the configuration, the locked limits and the list of open items |
 | doc/ | datasheet and its plots, design notes, design review, design failures, layout |
