@@ -21,7 +21,9 @@ Shold_p xdut.xbias.pgate vdd hold_ctl 0 hold_switch
 Shold_n xdut.xbias.ngate vss hold_ctl 0 hold_switch
 .model hold_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
 
-.option method=gear
+* reltol=1e-4: at the default, the run without the start-up leg at ff_cold stopped with
+* 'timestep too small' at pd as the bias crept up about 10 us after release (F58).
+.option method=gear reltol=1e-4
 .tran 10n {release + 20u} 0 100n uic
 .control
 save hold_ctl @n.xdut.xbias.xmpost.nsg13_lv_pmos[ids]

@@ -588,3 +588,13 @@ F57. N+ active out of a substrate tie's reach
   around one, and puts one at each end of the MR row and between each rq_low MQ unit and RQ;
   the worst reach is now 17.68 and 18.99 um, and ``layout/tie_reach.py`` fails ``make layout``
   over 20 um (commit 6399ad4).
+
+F58. Start-up run without its leg stopped at ff_cold
+  With the ties of F57 in both blocks, ``.ci/run`` on a clean clone of 424bca3 failed the
+  faults no_startup and no_startup_leg: the start-up deck with the leg left out stopped at
+  ff_cold with ramp_us=1 with 'timestep too small' at node pd, 10.7 us into the run, as the
+  bias crept up from leakage, so the run gave no value. The deck at ngspice's default reltol
+  had passed with the wiring before. With reltol=1e-4 all 16 runs of the deck, with and
+  without the leg, end at the four corners; copies of that CI run's decks gave delays within
+  0.015 us of the old deck with the leg and 10.0 us at ff_cold without it, and took 235 CPU
+  seconds for the eight runs with the leg against 198.
